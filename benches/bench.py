@@ -1,0 +1,98 @@
+"""Shared parts of the command benches and the post scripts."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from baotrip.raw import RawError, read_raw
+from baotrip.threshold import ThresholdError, trip
+
+ROOT = Path(__file__).resolve().parents[1]
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
+VDD = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+# Ramp limits shared by every threshold deck
+TOP = 3.25       # 1 V/ms segment starts here, above the highest trimmed trip
+TOP_TEST = 3.6   # the same for test-mode trips
+LOW = 2.35       # below the lowest trimmed trip
+SLOPE = 1e3      # V/s
+FAST = 1e4       # V/s, only above the 1 V/ms segment
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                    r"Unable to open|no such vector", re.M)
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def falling_ramp(top=TOP, low=LOW, rise=False, powerup=0.2e-3, settle=0.3e-3):
+    """PWL text and stop time: power-up to max(VDD, top), fast fall to top, 1 V/ms to low, and back up."""
+    high = max(VDD, top)
+    points = [(0.0, 0.0), (powerup, high), (powerup + settle, high)]
+    points.append((points[-1][0] + (high - top) / FAST + 1e-9, top))
+    points.append((points[-1][0] + (top - low) / SLOPE, low))
+    if rise:
+        points.append((points[-1][0] + (top - low) / SLOPE, top))
+    return "PWL(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")", points[-1][0]
+
+
+def simulate(name, body, header=None):
+    """Run one deck in the run folder with the corner's models and the cells' netlist; return its raw file."""
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    deck = FOLDER / f"{name}.sp"
+    raw = FOLDER / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    deck.write_text(f"* baotrip {name}\n.include {header}\n.include {netlist}\n"
+                    f".include {ROOT / 'benches' / 'detector.inc'}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=FOLDER,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (FOLDER / f"{name}.log").write_text(log)
+    if done.returncode or ERRORS.search(log):
+        fail(f"ngspice failed on {deck}: {(ERRORS.search(log) or ['exit code %d' % done.returncode])[0]}")
+    return load(raw)
+
+
+def load(path, plot=0):
+    """Read a raw file, refusing a run in which any saved node left the supply range."""
+    try:
+        raw = read_raw(path, plot)
+    except RawError as error:
+        fail(str(error))
+
+    # res_xhigh_po's body has a false solution hundreds of volts high, which ngspice can
+    # reach in one transient step. A run that went there has no figure.
+    ceiling = raw["v(vdd)"].max() + 0.5
+    for name in raw.variables:
+        if name.startswith("v(") and np.abs(raw[name]).max() > ceiling:
+            fail(f"{name} reaches {np.abs(raw[name]).max():.4g} V in {path}, a false solution")
+    return raw
+
+
+def measured(function, *args, **options):
+    """A figure, or nan where the circuit never did what is measured, so that its row fails."""
+    try:
+        return function(*args, **options)
+    except ThresholdError as error:
+        print(f"# not measured: {error}")
+        return float("nan")
+
+
+def below_trip(raw, direction="falling", **options):
+    """The comparator's trip: BELOW crosses half of VDD while VDD moves in the given direction."""
+    edge = "rise" if direction == "falling" else "fall"
+    return measured(trip, raw, "v(xdut.below)", 0.5, direction=direction, edge=edge, relative=True, **options)
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

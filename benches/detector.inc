@@ -1,0 +1,33 @@
+* DETECTOR UNDER TEST
+* The pull-up, TRIM and TM sources hang on the supply node ahead of the VDD ammeter,
+* so i(vidd) is the detector's own current.
+.include ../spice/baotrip_analog.spice
+.param code=0 mode=0
+
+* TRIM[4:0] is the two's complement of code
+.param word={ternary_fcn(code<0, code+32, code)}
+.param bit0={floor(word/1)-2*floor(word/2)} bit1={floor(word/2)-2*floor(word/4)}
+.param bit2={floor(word/4)-2*floor(word/8)} bit3={floor(word/8)-2*floor(word/16)}
+.param bit4={floor(word/16)-2*floor(word/32)}
+Rsupply vsrc vdd 10
+Vidd vdd vdd_dut 0
+Xdut vdd_dut 0 resetn trip trim4 trim3 trim2 trim1 trim0 tm rst baotrip_analog
+
+* OUTPUT LOADS
+Rpullup vdd resetn 10k
+Cresetn resetn 0 20p
+Ctrip trip 0 5p
+
+* STATIC INPUTS
+Etrim4 t4 0 vdd 0 {bit4}
+Etrim3 t3 0 vdd 0 {bit3}
+Etrim2 t2 0 vdd 0 {bit2}
+Etrim1 t1 0 vdd 0 {bit1}
+Etrim0 t0 0 vdd 0 {bit0}
+Etm tms 0 vdd 0 {mode}
+Rtrim4 t4 trim4 10k
+Rtrim3 t3 trim3 10k
+Rtrim2 t2 trim2 10k
+Rtrim1 t1 trim1 10k
+Rtrim0 t0 trim0 10k
+Rtm tms tm 10k

@@ -1,0 +1,6 @@
+* THRESHOLD RAMP
+* Every run starts from 0 V with uic, as a real power-up does, so no operating point is solved.
+* Power-up to the higher of VDD and top, a fast fall to top, then 1 V/ms down to low.
+* The comparator has seen 1 V/ms for at least 300 mV before any trimmed trip.
+.param top=3.25 low=2.35 high={max(vdd,top)}
+.param tpower=0.2m tsettle=0.5m tfast={tsettle+(high-top)/1e4+1n} tlow={tfast+(top-low)/1e3}

@@ -1,0 +1,36 @@
+baotrip bias start-up with the comparator as its load
+.param tramp=1m
+Rsupply vsrc vdd 10
+Vsupply vsrc 0 PWL(0 0 {tramp} {vdd})
+Xbias vdd 0 vbp vbn biasok baotrip_bias
+Xcomparator vdd 0 a b vbp vbn below baotrip_comparator
+
+* CURRENT PROBE
+* A unit copy of the cell's PMOS mirror into an ammeter.
+XMprobe probe vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vprobe probe 0 0
+
+* STAGE NODES
+* Balanced near the trip, with the stage's source resistance.
+Va va 0 0.66
+Vb vb 0 0.655
+Ra va a 50k
+Rb vb b 150k
+Cbelow below 0 20f
+
+.save v(vdd) i(vprobe) v(biasok)
+.control
+tran 1u 1.5m 0 2u uic
+write startup_1ms.raw
+destroy all
+alterparam tramp=10m
+reset
+tran 5u 11m 0 10u uic
+write startup_10ms.raw
+destroy all
+alterparam tramp=10u
+reset
+tran 0.1u 300u 0 0.5u uic
+write startup_10us.raw
+.endc
+.end

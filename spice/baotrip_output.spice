@@ -1,0 +1,57 @@
+.subckt baotrip_output VDD VSS BELOW BIASOK TM RESETN TRIP RST
+
+* INPUT BUFFER
+XMinp BELOWB BELOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small load on comparator
+XMinn BELOWB BELOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small load on comparator
+
+* DEGLITCH FILTER
+* The capacitor is referenced to VSS so that DG powers up at 0 V, which is the reset state.
+* After a large supply drop DG can sit above VDD for a few microseconds, which lengthens the next assertion.
+XRdg1 BELOWB DG1 VSS sky130_fd_pr__res_xhigh_po W=1 L=150   $ sets filter time constant
+XRdg2 DG1 DG2 VSS sky130_fd_pr__res_xhigh_po W=1 L=150      $ sets filter time constant
+XRdg3 DG2 DG3 VSS sky130_fd_pr__res_xhigh_po W=1 L=150      $ sets filter time constant
+XRdg4 DG3 DG4 VSS sky130_fd_pr__res_xhigh_po W=1 L=150      $ sets filter time constant
+XRdg5 DG4 DG VSS sky130_fd_pr__res_xhigh_po W=1 L=150       $ sets filter time constant
+XCdg DG VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31            $ sets filter time constant
+
+* SCHMITT TRIGGER
+XMsp1 SPM DG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum logic
+XMsp2 SCH DG SPM VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum logic
+XMsp3 SPM SCH VSS VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sets low threshold
+XMsn2 SCH DG SNM VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum logic
+XMsn1 SNM DG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum logic
+XMsn3 SNM SCH VDD VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sets high threshold
+
+* RESET LOGIC
+XMrp REL SCH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic
+XMrn REL SCH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic
+XMgp1 RST REL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ drives open-drain gate
+XMgp2 RST BIASOK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives open-drain gate
+XMgn1 RST REL GNM VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ offsets series stacking
+XMgn2 GNM BIASOK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ offsets series stacking
+
+* OPEN-DRAIN DRIVER
+XModn RESETN RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 120 uA at ss 125 C
+
+* TEST OUTPUT
+XMbp BELOWD BELOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum logic
+XMbn BELOWD BELOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum logic
+XMtp1 TRIPB BELOWD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives output stage
+XMtp2 TRIPB TM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ drives output stage
+XMtn1 TRIPB BELOWD TNM VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ offsets series stacking
+XMtn2 TNM TM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ offsets series stacking
+XMop TRIP TRIPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 5 pF pad load
+XMon TRIP TRIPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 5 pF pad load
+
+* WIRE LOADS
+Cw_belowb BELOWB VSS 5f   $ wire load estimate
+Cw_dg DG VSS 5f           $ wire load estimate
+Cw_sch SCH VSS 3f         $ wire load estimate
+Cw_rel REL VSS 3f         $ wire load estimate
+Cw_rst RST VSS 10f        $ wire load estimate
+Cw_resetn RESETN VSS 20f  $ wire load estimate
+Cw_belowd BELOWD VSS 3f   $ wire load estimate
+Cw_tripb TRIPB VSS 3f     $ wire load estimate
+Cw_trip TRIP VSS 20f      $ wire load estimate
+
+.ends baotrip_output
