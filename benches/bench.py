@@ -16,6 +16,8 @@ FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 VDD = float(os.environ.get("SIGNOFF_VDD", "3.3"))
 TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
+TARGET = 2.70    # V, falling trip after trim
+
 # Ramp limits shared by every threshold deck
 TOP = 3.25       # 1 V/ms segment starts here, above the highest trimmed trip
 TOP_TEST = 3.6   # the same for test-mode trips

@@ -4,12 +4,15 @@ import sys
 
 import numpy as np
 
-from bench import FOLDER, VDD, below_trip, fail, load, measured, report
+from bench import FOLDER, TARGET, VDD, below_trip, fail, load, measured, report
 from baotrip.threshold import edge_count, largest_step, peak, trip
 
 
 def untrimmed():
-    report(vfall=below_trip(load(FOLDER / "untrimmed.raw")))
+    # The row holds the three-sigma spread to 6% of 2.70 V, so vfall is printed as the
+    # deviation from 2.70 V and both tails are judged.
+    trip_volts = below_trip(load(FOLDER / "untrimmed.raw"))
+    report(vfall=trip_volts - TARGET, trip=trip_volts)
 
 
 def trim_range():

@@ -2,6 +2,9 @@
 
 * Each segment is sized so that shorting it by its own switch (on-resistance at 2.7 V, tt)
 * moves exactly its share, R - R || Ron. The switches scale with the bit weight.
+* No segment is shorter than 2 um. A shorter xhigh_po body turns to negative resistance
+* at a few volts, which ngspice can reach in one Newton step, so small shares get a
+* longer segment and a weaker switch instead.
 * The string total is the same for every code and hysteresis state.
 
 * VDD-END SEGMENTS
@@ -9,49 +12,49 @@ XRT4 VDD NT4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=22.955   $ sign bit, 16 ste
 XRT3 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=11.535    $ 8 steps
 XRT2 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=5.89      $ 4 steps
 XRT1 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=3.175    $ 2 steps
-XRT0 NT1 NT0 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=1.95    $ one step, 2.12 kohm
-XRTH NT0 NTH VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.33     $ hysteresis, 4.8 kohm
+XRT0 NT1 NT0 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2    $ one step, 2.12 kohm
+XRTH NT0 NTH VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.635     $ hysteresis, 5.2 kohm
 XMT4 NT4 G4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=128 L=0.5 ad=37.1 as=37.1 pd=257 ps=257  $ width scaled with weight
 XMT3 NT3 G3 NT4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=64 L=0.5 ad=18.6 as=18.6 pd=129 ps=129  $ width scaled with weight
 XMT2 NT2 G2 NT3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ width scaled with weight
 XMT1 NT1 G1 NT2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ width scaled with weight
-XMT0 NT0 G0 NT1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 1.1 kohm on
+XMT0 NT0 G0 NT1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=7.15 L=0.5 ad=2.07 as=2.07 pd=14.9 ps=14.9  $ 1.2 kohm on
 XMTH NTH GH NT0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small gate, small kick
 
 * FIXED STRING
-XRTF NTH TAP1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=269.19  $ sets k near 0.456
-XRUF TAP1 NU4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=24.49   $ lower leg above TAP2
-XRLF TAP2 NL4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=195.57  $ lower leg below TAP2
+XRTF NTH TAP1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=269.12  $ sets k near 0.456
+XRUF TAP1 NU4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.34   $ lower leg above TAP2
+XRLF TAP2 NL4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=194.905  $ lower leg below TAP2
 
 * VSS-END SEGMENTS ABOVE TAP2
 * Each VSS-end segment is split 0.115 : 0.885 around TAP2, both halves switched by one gate net,
 * so TAP2 divides the lower leg at one ratio for every code.
 XRU4 NU4 NU3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2.66   $ sign bit upper share
-XRU3 NU3 NU2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=1.37  $ upper share
-XRU2 NU2 NU1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=0.76   $ upper share
-XRU1 NU1 NU0 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=0.495  $ upper share
-XRU0 NU0 NUH VSS sky130_fd_pr__res_xhigh_po W=1.41 L=0.38  $ upper share
-XRUH NUH TAP2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=0.85  $ hysteresis upper share
+XRU3 NU3 NU2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2  $ upper share
+XRU2 NU2 NU1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2   $ upper share
+XRU1 NU1 NU0 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2  $ upper share
+XRU0 NU0 NUH VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2  $ upper share
+XRUH NUH TAP2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2  $ hysteresis upper share
 XMU4 NU4 G4 NU3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=128 L=0.5 ad=37.1 as=37.1 pd=257 ps=257  $ source near 1.1 V
-XMU3 NU3 G3 NU2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=64 L=0.5 ad=18.6 as=18.6 pd=129 ps=129  $ width scaled with weight
-XMU2 NU2 G2 NU1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ width scaled with weight
-XMU1 NU1 G1 NU0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ width scaled with weight
-XMU0 NU0 G0 NUH VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ body effect, 0.85 kohm on
-XMUH NUH GH TAP2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small gate, small kick
+XMU3 NU3 G3 NU2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.3 L=0.5 ad=1.25 as=1.25 pd=9.18 ps=9.18  $ 1.6 kohm on
+XMU2 NU2 G2 NU1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.1 L=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ 6.1 kohm on
+XMU1 NU1 G1 NU0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.445 L=0.5 ad=0.129 as=0.129 pd=1.47 ps=1.47  $ 15 kohm on
+XMU0 NU0 G0 NUH VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1.03 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 33 kohm on
+XMUH NUH GH TAP2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73  $ 12 kohm on, small kick
 
 * VSS-END SEGMENTS BELOW TAP2
-XRLH NL4 NLH VSS sky130_fd_pr__res_xhigh_po W=1.41 L=3.235   $ hysteresis lower share
+XRLH NL4 NLH VSS sky130_fd_pr__res_xhigh_po W=1.41 L=3.49   $ hysteresis lower share
 XRL4 NLH NL3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=20.29  $ sign bit lower share
 XRL3 NL3 NL2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=10.175  $ lower share
 XRL2 NL2 NL1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=5.155  $ lower share
 XRL1 NL1 NL0 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2.715  $ lower share
-XRL0 NL0 VSS VSS sky130_fd_pr__res_xhigh_po W=1.41 L=1.59   $ lower share
+XRL0 NL0 VSS VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2   $ lower share
 XMLH NL4 GH NLH VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small gate, small kick
 XML4 NLH G4 NL3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=64 L=0.5 ad=18.6 as=18.6 pd=129 ps=129  $ width scaled with weight
 XML3 NL3 G3 NL2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ width scaled with weight
 XML2 NL2 G2 NL1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ width scaled with weight
 XML1 NL1 G1 NL0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ width scaled with weight
-XML0 NL0 G0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.65 kohm on
+XML0 NL0 G0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.45 L=0.5 ad=0.42 as=0.42 pd=3.48 ps=3.48  $ 1.8 kohm on
 
 * TAP SELECT
 * Equal gates on both taps, so the select resistance appears in both modes.

@@ -1,7 +1,7 @@
 .subckt baotrip_stage TAP VSS A B
 
 * BRANCH RESISTORS
-* One width for R1, R1 and R2 so that their ratio tracks. R1 + 2 Rth over R2 sets the PTAT gain.
+* One width for both R1 and for R2, so that their ratios track. (R1 + 2 Rth) / R2 sets the PTAT gain.
 XR1A TAP A VSS sky130_fd_pr__res_xhigh_po W=1.41 L=494.2   $ R1, 0.73 Mohm
 XR1B TAP B VSS sky130_fd_pr__res_xhigh_po W=1.41 L=494.2  $ R1, equal to the other branch
 XR2 B E8 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=72.75     $ delta-VBE over R2 sets 0.5 uA
