@@ -1,0 +1,81 @@
+Design notes
+============
+
+These notes keep each design failure met while building the detector, with its cause and
+the fix, and each recorded attempt at a missed limit. Figures are from the schematic,
+simulated in ngspice with the kit's models, unless a note says otherwise.
+
+Delta-VBE stage
+---------------
+
+The stage is sized from a balance sweep of Q1 and eight Q8 units fed from an ideal tap with
+ideal resistors at -40 to 125 C. R2 = 107.5 kohm gives 0.5 uA a branch at 27 C, and
+R1 + 2 Rth = 1.13 Mohm (K = 10.5) gives the smallest box over temperature, 7.4 mV at the tap
+(about 16 mV of VDD), at a balance voltage of 1.232 V. That sets k = 0.4563 for 2.70 V.
+
+* **B on the wrong node.** The first stage netlist put B at the emitters of Q8 instead of at
+  the top of R2. The balance sweep showed VA - VB fixed at 54 mV, the bare delta-VBE, for
+  every tap voltage. B was moved to the top of R2.
+
+Divider
+-------
+
+* **Trim steps not binary.** The first sizing took each segment as its moved share plus the
+  switch's on-resistance. A shorted segment is R || Ron, not Ron, so the LSB moved 18% too
+  much and the code -1 to 0 step was 10 mV against 15 mV at code 0 to 1. Each segment is now
+  sized so that R - R || Ron equals its share, and the steps are 14.0, 15.7 and 18.5 mV at
+  codes -1 to 0, 0 to 1 and 14 to 15.
+* **Down range at the edge.** With a 0.56% centre step the range at code -16 was 8.06% in a
+  stage-only sweep, too close to the 8% limit. The step was raised to 0.58% of k. The
+  ``trim_range`` bench now gives 8.34% down, 9.36% up and an 18.8 mV largest step at tt.
+* **False solution of res_xhigh_po.** In the first full-detector runs node B of the stage
+  jumped to 1280 V, and later TAP to 4 V at slow_cold and 125 C, within one time step. The
+  kit's xhigh_po body resistance falls with the voltage across it and turns negative at
+  about 9 V per um of effective length divided by 1.3, which is only 2.8 V for the 0.38 um
+  segments of the first cut. A Newton step that overshoots there never comes back. The fix
+  has three parts: no divider segment is shorter than 2 um (small shares take a longer
+  segment and a weaker switch), the transient runs at reltol = 1e-4, and every bench refuses
+  a run in which a saved node leaves the supply range by more than 0.5 V.
+* **Operating point at VDD = 0.** The deglitch chain floats when VDD is 0, gmin stepping
+  drove one of its resistors out of range and ngspice stopped. Every bench now starts from
+  0 V with ``uic``, which is also the real power-up.
+* **Chatter at both trips.** BELOW switched three times at each trip on the slow ramp
+  (six edges where two were expected), and fourteen times with the divider hysteresis off.
+  The comparator had no hysteresis of its own, and the gate charge of the hysteresis
+  switches kicked the tap against the new state. The comparator now sinks 1/36 of a bias
+  unit from its first stage while BELOW is high (about 10 mV of trip), and the hysteresis
+  switches are small (W = 4 um or less) and driven through a slow inverter. The ``system``
+  bench shows two edges at every corner.
+* **Hysteresis near its floor at fast_hot.** With a 1.33% divider step the hysteresis was
+  42.8 mV at fast_hot and 125 C against the 40 mV limit. The divider step was raised to
+  1.45%, which gives 45.8 to 56.3 mV over all corners and temperatures.
+
+Comparator and bias
+-------------------
+
+* **BELOW low during power-up.** Between about 1.4 and 1.9 V the bias ran but the input
+  pair had no headroom, the first-stage output floated up and BELOW went low with VA > VB.
+  An NMOS in series with the second stage, gated by the mirror node, opens the stage while
+  the mirror carries no current.
+* **Ramp delay at fast_hot.** On a comparator-only bench with ideal inputs at 34 uV/us, the
+  delay was 1.8 to 3.8 us at tt and slow_cold but 6.3 us at fast_hot and 5.5 V, above the
+  5 us aim of the plan, because the leaker current grows with VDD. It is not a locked row,
+  and the hysteresis and trimmed-trip rows that it feeds are met. The ``trim`` bench prints
+  ``ramp_delay_us`` from the balance of the stage to BELOW, which also holds the
+  comparator's offset and its own hysteresis (12 to 16 us at 1 V/ms, all corners).
+* **BIASOK on a 10 us ramp.** BIASOK first rises about 4.7 us into the ramp at tt and then
+  dips low twice for about 0.2 us, because VBP is dragged up with VDD through the gate
+  capacitance of the comparator tail. Slow ramps are clean. The reset output only sees a
+  longer reset, so this is left open for the corner work.
+
+Output
+------
+
+The open-drain NMOS (W = 6 um) sinks 176 uA at VGS = 1.5 V and VDS = 0.3 V at ss and 125 C,
+47% over the 120 uA that the pull-up draws, and the RC deglitch passes a BELOW pulse of
+3.7 us and rejects one of 3.5 us at tt. These are block-bench figures.
+
+Missed limits
+-------------
+
+No locked transistor row is missed in the last CI run. No attempt is recorded yet.

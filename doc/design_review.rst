@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and
+the plan. Each finding below was worked as a concrete failing case and the plan was changed.
+A second review added the cases S1 to S3. The last column names the run that covers each
+case now, or says that it comes later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A PMOS second stage can never turn off, because its gate cannot rise above the tail
+       node, so BELOW stays high and RESETN never releases at 3.3 or 5.5 V.
+     - high
+     - NMOS common-source second stage with a PMOS current-source load, a weak always-on
+       PMOS leaker on BELOW, and reset held while BIASOK is low.
+     - ``system`` (function_corners at tt, slow_cold and fast_hot), ``supply`` (needs reset
+       released), ``powerup``. Run in CI now.
+   * - R2
+     - Speed budgeted from a step: on the 34 uV/us ramp a comparator that recovers in 8 us
+       from a step lags about 28 us and pushes the hysteresis to about 100 mV.
+     - high
+     - Comparator specified by its ramp delay, clamped first-stage swing, tail near 2 uA.
+     - ``trim`` prints ``ramp_delay_us`` (balance of the stage to BELOW, offset included) and
+       the hysteresis at every corner and temperature. Run in CI now.
+   * - R3
+     - Hysteresis set to 2% (54 mV) plus spread reaches 74 mV, above the 70 mV limit.
+     - medium
+     - Divider hysteresis set below 2% and trimmed against the measured total.
+     - ``trim`` hysteresis at -40, 27 and 125 C on every corner. Run in CI now.
+   * - R4
+     - A fixed test tap ignores the Rth term and moves with the trim code, which puts the
+       test-mode ratio 1.1 to 1.4% off at fast_hot.
+     - high
+     - TAP2 splits every VSS-end segment at one ratio, designed with the Rth term (k1/k2 = 1.1304).
+     - ``testmode`` at codes -8, 0 and +7 on every corner. Run in CI now.
+   * - R5
+     - The test trip sits 37.5 mV above a 3.0 V tester floor and can be missed.
+     - medium
+     - R2 and R4 fixes keep it above 3.0 V at 27 C; the datasheet screen goes to 2.95 V.
+     - ``testmode`` prints ``vtrip`` at every corner now. The datasheet comes later.
+   * - R6
+     - With VCCD absent or late, the up-shifter and the controller power up in any state and
+       can select TAP2.
+     - high
+     - VDD-domain VCCD-present detector that forces TM to 0 and clears the controller.
+     - Later, with the level shifters and the controller (pending ``baotrip_levelshift``).
+   * - R7
+     - The open-drain NMOS sized at slow_cold is short of current at hot corners, where its
+       mobility is lowest with 1.5 V on its gate.
+     - high
+     - Sized at the weakest hot corner with 20% margin (see S1).
+     - ``powerup`` (powerup_hold) at every corner. Run in CI now.
+   * - R8
+     - Trim steps grow towards high codes, and switch resistance distorts the code -1 to 0 step.
+     - medium
+     - Centre step 0.58% of k, each segment sized so that its own switch moves exactly its
+       share, switch widths scaled with the bit weight.
+     - ``trim_range`` prints ``max_step_mv`` over all 32 codes. Run in CI now.
+   * - R9
+     - Two trimmed-trip budget lines were short (VBE curvature and half a step at -8%).
+     - low
+     - Budget lines widened, reserve 9 mV.
+     - ``trim`` (trimmed_threshold) at -40, 27 and 125 C on every corner. Run in CI now.
+   * - R10
+     - Mismatch proportional to temperature survives the 27 C trim, about 18 mV at 3 sigma.
+     - medium
+     - Stage resistors at least 40 um2 and at least 1 um wide (R2 is 103 um2, W = 1.41 um).
+     - Trimmed mismatch run at -40 and 125 C as a make target comes with the corner work.
+   * - R11
+     - The noise estimate can read low or nan from fully-on switches or silent resistors.
+     - low
+     - Noise from the stage and comparator on a kit-resistor divider, after a resistor check.
+     - Later, with the model (pending ``trip_noise``).
+   * - S1
+     - Slow process at 125 C has the same low mobility as fast_hot and a higher threshold, so
+       an open-drain NMOS sized at fast_hot can leave RESETN above 0.3 V at VDD = 1.5 V.
+     - high
+     - The open-drain NMOS is sized at ss, 125 C, VDD = 1.5 V with 20% margin.
+     - Project row ``powerup_hold_slow_hot`` (slow_cold corner at 125 C). Run in CI now.
+   * - S2
+     - In test mode a trip clears TM through the detector's reset, so TRIP is only a pulse as
+       long as the deglitch delay and a tester reading its level sees a dead part.
+     - medium
+     - The deglitched reset is exported as RST from ``baotrip_output`` and ``baotrip_analog``.
+       A minimum TRIP pulse at every corner and edge capture in the datasheet come with the
+       controller.
+     - Partly built. The pulse bench from the key through the level shifters comes later
+       (pending ``testmode_trip_pulse``).
+   * - S3
+     - A key whose first bit equals the shift register's reset value opens test mode after
+       15 bits.
+     - medium
+     - The key's first bit must be the opposite of the register's reset value, and the bench
+       sends the last 15 bits only after reset.
+     - Later, with the controller (pending ``testctl_short_key``).
