@@ -54,9 +54,9 @@ def simulate(name, body, header=None):
     raw = FOLDER / f"{name}.raw"
     raw.unlink(missing_ok=True)
     deck.write_text(f"* baotrip {name}\n.include {header}\n.include {netlist}\n"
-                    f".include {ROOT / 'benches' / 'detector.inc'}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=FOLDER,
-                          capture_output=True, text=True)
+                    f".include {ROOT / 'benches' / 'detector.inc'}\n{body}\n"
+                    f".control\nset num_threads=1\nrun\nwrite {raw.name}\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=FOLDER, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (FOLDER / f"{name}.log").write_text(log)
     if done.returncode or ERRORS.search(log):

@@ -20,6 +20,7 @@ Cbelow below 0 20f
 
 .save v(vdd) i(vprobe) v(biasok)
 .control
+set num_threads=1
 tran 1u 1.5m 0 2u uic
 write startup_1ms.raw
 destroy all

@@ -7,6 +7,7 @@ Vsupply vsrc 0 PWL(0 0 {tpower} {high} {tsettle} {high} {tfast} {top} {tlow} {lo
 .save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)
 .tran 0.2u {tlow} 0 1u uic
 .control
+set num_threads=1
 foreach code -8 0 7
   foreach mode 0 1
     alterparam code = $code

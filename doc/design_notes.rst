@@ -30,9 +30,9 @@ Divider
   ``trim_range`` bench now gives 8.34% down, 9.36% up and an 18.8 mV largest step at tt.
 * **False solution of res_xhigh_po.** In the first full-detector runs node B of the stage
   jumped to 1280 V, and later TAP to 4 V at slow_cold and 125 C, within one time step. The
-  kit's xhigh_po body resistance falls with the voltage across it and turns negative at
-  about 9 V per um of effective length divided by 1.3, which is only 2.8 V for the 0.38 um
-  segments of the first cut. A Newton step that overshoots there never comes back. The fix
+  kit's xhigh_po body resistance falls with the field across it and turns negative near
+  7 V per um of length, which is only 2.8 V across the 0.38 um segments of the first cut.
+  A Newton step that overshoots into that region never comes back. The fix
   has three parts: no divider segment is shorter than 2 um (small shares take a longer
   segment and a weaker switch), the transient runs at reltol = 1e-4, and every bench refuses
   a run in which a saved node leaves the supply range by more than 0.5 V.

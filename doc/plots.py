@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+# Writes the PNG plots in doc/ from the raw files and table of the last `signoff run`.
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from baotrip.raw import read_raw  # noqa: E402
+from baotrip.threshold import trip  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "baotrip" / "spec"
+OUT = ROOT / "doc"
+
+
+def system():
+    raw = read_raw(RUN / "system" / "tt" / "system.raw")
+    time = raw["time"] * 1e3
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
+    axis.plot(time, raw["v(vdd)"], label="VDD")
+    axis.plot(time, raw["v(xdut.below)"], label="BELOW", linewidth=0.8)
+    axis.plot(time, raw["v(resetn)"], label="RESETN", linestyle="--")
+    axis.set_xlabel("time (ms)")
+    axis.set_ylabel("V")
+    axis.set_title("Whole detector at tt, centre code (schematic)")
+    axis.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "system_tt.png")
+
+
+def trim_codes():
+    codes = list(range(-16, 16))
+    falls = [trip(read_raw(RUN / "trim_range" / "tt" / f"trim_range_{code}.raw"), "v(xdut.below)", 0.5,
+                  edge="rise", relative=True) for code in codes]
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.plot(codes, falls, marker=".")
+    axis.axhline(2.70, color="grey", linewidth=0.6)
+    axis.set_xlabel("TRIM code")
+    axis.set_ylabel("falling trip (V)")
+    axis.set_title("Falling trip against code at tt (schematic)")
+    figure.tight_layout()
+    figure.savefig(OUT / "trim_codes.png")
+
+
+def trimmed():
+    found = {}
+    with open(RUN / "values.csv") as stream:
+        for row in csv.DictReader(stream):
+            if row["row"] == "trimmed_threshold":
+                corner, temp = row["where"].split(" temp=")
+                found.setdefault(corner, []).append((float(temp), float(row["value"])))
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, points in sorted(found.items()):
+        points.sort()
+        axis.plot([temp for temp, _ in points], [volts for _, volts in points], marker="o", label=corner)
+    for bar in (2.646, 2.754):
+        axis.axhline(bar, color="red", linewidth=0.6)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("falling trip (V)")
+    axis.set_title("Falling trip after trim at 27 C (schematic)")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "trimmed_trip.png")
+
+
+if __name__ == "__main__":
+    system()
+    trim_codes()
+    trimmed()

@@ -74,6 +74,12 @@ names.
 | bias start-up VDD | 2.3 V | 1.24 V | slow_cold |
 | bias start after a 10 us ramp | 50 us | 0 us (half current before the ramp ends) | all corners |
 
+![Whole detector at tt](doc/system_tt.png)
+
+![Falling trip against code](doc/trim_codes.png) ![Trimmed falling trip](doc/trimmed_trip.png)
+
+The plots are written by doc/plots.py from the files of the same run.
+
 The model, the drawn core, the test-mode controller with its level shifters and its flow,
 and the stretch rows are not built yet. They stand in signoff/pending, which CI prints.
 
