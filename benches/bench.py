@@ -17,13 +17,6 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "3.3"))
 TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 TARGET = 2.70    # V, falling trip after trim
-
-# Ramp limits shared by every threshold deck
-TOP = 3.25       # 1 V/ms segment starts here, above the highest trimmed trip
-TOP_TEST = 3.6   # the same for test-mode trips
-LOW = 2.35       # below the lowest trimmed trip
-SLOPE = 1e3      # V/s
-FAST = 1e4       # V/s, only above the 1 V/ms segment
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open|no such vector", re.M)
 
@@ -33,15 +26,12 @@ def fail(message):
     sys.exit(1)
 
 
-def falling_ramp(top=TOP, low=LOW, rise=False, powerup=0.2e-3, settle=0.3e-3):
-    """PWL text and stop time: power-up to max(VDD, top), fast fall to top, 1 V/ms to low, and back up."""
-    high = max(VDD, top)
-    points = [(0.0, 0.0), (powerup, high), (powerup + settle, high)]
-    points.append((points[-1][0] + (high - top) / FAST + 1e-9, top))
-    points.append((points[-1][0] + (top - low) / SLOPE, low))
-    if rise:
-        points.append((points[-1][0] + (top - low) / SLOPE, top))
-    return "PWL(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")", points[-1][0]
+def ramp(rise=False):
+    """The threshold ramp of ramp.inc, down to low and, with rise, back up to top."""
+    end = "{trise} {top}" if rise else ""
+    return (f".include {ROOT / 'benches' / 'ramp.inc'}\n"
+            f"Vsupply vsrc 0 PWL(0 0 {{tpower}} {{high}} {{tsettle}} {{high}} {{tfast}} {{top}} {{tlow}} {{low}} {end})\n"
+            f".tran 0.2u {{{'trise' if rise else 'tlow'}}} 0 1u uic\n")
 
 
 def simulate(name, body, header=None):

@@ -4,3 +4,4 @@
 * The comparator has seen 1 V/ms for at least 300 mV before any trimmed trip.
 .param top=3.25 low=2.35 high={max(vdd,top)}
 .param tpower=0.2m tsettle=0.5m tfast={tsettle+(high-top)/1e4+1n} tlow={tfast+(top-low)/1e3}
+.param trise={tlow+(top-low)/1e3}

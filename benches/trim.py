@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from bench import FOLDER, TARGET, TEMP, below_trip, fail, falling_ramp, report, simulate
+from bench import FOLDER, TARGET, TEMP, below_trip, fail, ramp, report, simulate
 from baotrip.threshold import crossings
 
 TRIM_TEMP = 27.0
@@ -23,10 +23,7 @@ def header_at(temp):
 
 
 def ramp_deck(code, rise):
-    source, stop = falling_ramp(rise=rise)
-    return (f".param code={code}\nVsupply vsrc 0 {source}\n"
-            f".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n"
-            f".tran 0.2u {stop:.6g} 0 1u uic\n")
+    return f".param code={code}\n{ramp(rise)}.save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n"
 
 
 # SEARCH AT 27 C
@@ -58,19 +55,22 @@ vrise = below_trip(raw, "rising", start=bottom)
 
 # RAMP DELAY
 # Time from the stage's balance to BELOW crossing half of VDD, worse direction. It holds
-# the comparator's offset and its own hysteresis as well as its delay.
+# the comparator's offset and its own hysteresis as well as its delay, and is negative
+# where BELOW switches before the balance.
 time = raw["time"]
-ramp = time[top]
-difference = raw["v(xdut.a)"] - raw["v(xdut.b)"]
-balance = crossings(time, difference, 0.0)
-decided = [(when, sense) for when, sense in crossings(time, raw["v(xdut.below)"] - 0.5 * raw["v(vdd)"], 0.0)
-           if when > ramp]
+
+
+def after_ramp(signal):
+    return [(when, sense) for when, sense in crossings(time, signal, 0.0) if when > time[top]]
+
+
+balance = after_ramp(raw["v(xdut.a)"] - raw["v(xdut.b)"])
+decided = after_ramp(raw["v(xdut.below)"] - 0.5 * raw["v(vdd)"])
 delays = []
 for when, sense in decided:
-    before = [moment for moment, polarity in balance if moment <= when and polarity == sense]
-    if not before:
-        fail(f"BELOW switched at {when:.6g} s with no balance of the stage before it")
-    delays.append(when - before[-1])
+    nearest = min((moment for moment, polarity in balance if polarity == sense),
+                  key=lambda moment: abs(moment - when), default=None)
+    delays.append(float("nan") if nearest is None else when - nearest)
 if len(delays) != 2:
     print(f"# BELOW switched {len(decided)} times on one falling and one rising ramp")
     delays = [float("nan")]
