@@ -27,11 +27,12 @@ def fail(message):
 
 
 def ramp(rise=False):
-    """The threshold ramp of ramp.inc, down to low and, with rise, back up to top."""
-    end = "{trise} {top}" if rise else ""
+    """The falling threshold ramp of the decks and, with rise, its way back up to top."""
+    if not rise:
+        return f".include {ROOT / 'benches' / 'falling.inc'}\n"
     return (f".include {ROOT / 'benches' / 'ramp.inc'}\n"
-            f"Vsupply vsrc 0 PWL(0 0 {{tpower}} {{high}} {{tsettle}} {{high}} {{tfast}} {{top}} {{tlow}} {{low}} {end})\n"
-            f".tran 0.2u {{{'trise' if rise else 'tlow'}}} 0 1u uic\n")
+            "Vsupply vsrc 0 PWL(0 0 {tpower} {high} {tsettle} {high} {tfast} {top} {tlow} {low} {trise} {top})\n"
+            ".tran 0.2u {trise} 0 1u uic\n")
 
 
 def simulate(name, body, header=None):

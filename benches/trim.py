@@ -75,5 +75,7 @@ if len(delays) != 2:
     print(f"# BELOW switched {len(decided)} times on one falling and one rising ramp")
     delays = [float("nan")]
 
-report(vfall=vfall, hysteresis_mv=(vrise - vfall) * 1e3, code=code, ramp_delay_us=max(delays) * 1e6,
+# max() of a list holding nan depends on the order, so any nan is kept as the result.
+worst_delay = float("nan") if np.isnan(delays).any() else max(delays)
+report(vfall=vfall, hysteresis_mv=(vrise - vfall) * 1e3, code=code, ramp_delay_us=worst_delay * 1e6,
        vfall_27c=falls[code], temp_c=TEMP)

@@ -9,9 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from baotrip.raw import read_raw  # noqa: E402
-from baotrip.threshold import trip  # noqa: E402
+from bench import below_trip  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "baotrip" / "spec"
 OUT = ROOT / "doc"
@@ -34,8 +34,7 @@ def system():
 
 def trim_codes():
     codes = list(range(-16, 16))
-    falls = [trip(read_raw(RUN / "trim_range" / "tt" / f"trim_range_{code}.raw"), "v(xdut.below)", 0.5,
-                  edge="rise", relative=True) for code in codes]
+    falls = [below_trip(read_raw(RUN / "trim_range" / "tt" / f"trim_range_{code}.raw")) for code in codes]
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(codes, falls, marker=".")
     axis.axhline(2.70, color="grey", linewidth=0.6)
