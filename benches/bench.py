@@ -35,7 +35,7 @@ def ramp(rise=False):
             ".tran 0.2u {trise} 0 1u uic\n")
 
 
-def simulate(name, body, header=None):
+def simulate(name, body, header=None, fixture="detector.inc"):
     """Run one deck in the run folder with the corner's models and the cells' netlist; return its raw file."""
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -45,7 +45,7 @@ def simulate(name, body, header=None):
     raw = FOLDER / f"{name}.raw"
     raw.unlink(missing_ok=True)
     deck.write_text(f"* baotrip {name}\n.include {header}\n.include {netlist}\n"
-                    f".include {ROOT / 'benches' / 'detector.inc'}\n{body}\n"
+                    f".include {ROOT / 'benches' / fixture}\n{body}\n"
                     f".control\nset num_threads=1\nrun\nwrite {raw.name}\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=FOLDER, capture_output=True, text=True)
     log = done.stdout + done.stderr

@@ -15,6 +15,12 @@ def untrimmed():
     report(vfall=trip_volts - TARGET, trip=trip_volts)
 
 
+def stage():
+    # The stage's own balance: A - B rises through zero as VDD falls.
+    raw = load(FOLDER / "stage.raw")
+    report(vfall=measured(trip, raw, "balance", 0.0, direction="falling", edge="rise"))
+
+
 def trim_range():
     codes = range(-16, 16)
     falls = [below_trip(load(FOLDER / f"trim_range_{code}.raw")) for code in codes]
@@ -106,7 +112,7 @@ def startup():
 
 
 if __name__ == "__main__":
-    benches = {function.__name__: function for function in (untrimmed, trim_range, supply, powerup, testmode, system, startup)}
+    benches = {function.__name__: function for function in (untrimmed, stage, trim_range, supply, powerup, testmode, system, startup)}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         fail(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

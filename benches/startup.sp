@@ -1,4 +1,6 @@
-baotrip bias start-up with the comparator as its load
+baotrip bias start-up with the comparator and the output stage as its load
+.include ../spice/baotrip_comparator.spice
+.include ../spice/baotrip_output.spice
 .param tramp=1m
 Rsupply vsrc vdd 10
 Vsupply vsrc 0 PWL(0 0 {tramp} {vdd})
@@ -17,6 +19,14 @@ Vb vb 0 0.655
 Ra va a 50k
 Rb vb b 150k
 Cbelow below 0 20f
+
+* OUTPUT STAGE ON BIASOK
+Xoutput vdd 0 below biasok tm resetn trip rst baotrip_output
+Rtm tm 0 10k
+Rpullup vdd resetn 10k
+Cresetn resetn 0 20p
+Ctrip trip 0 5p
+Cw_biasok biasok 0 10f
 
 .save v(vdd) i(vprobe) v(biasok)
 .control
