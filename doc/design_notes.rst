@@ -67,6 +67,12 @@ Comparator and bias
   dips low twice for about 0.2 us, because VBP is dragged up with VDD through the gate
   capacitance of the comparator tail. Slow ramps are clean. The reset output only sees a
   longer reset, so this is left open for the corner work.
+* **Bias resistors of no kit width.** Both bias resistors were W = 1 um, which the kit's
+  xhigh_po does not offer, so a drawn cell would either break the kit's rules or simulate
+  another device than the one drawn. They are now W = 0.69 um and L = 235.08 um, which gives
+  the same 741.6 kohm at tt and 27 C as before (ngspice operating point of the kit's model).
+  ``startup`` on the bias configuration's schematic gives 1.02 to 1.24 V for half current
+  over the three corners, against 1.02 to 1.24 V before.
 
 Output
 ------

@@ -17,7 +17,7 @@ XMN2F VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd
 XMN2G VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
 XMN2H VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
 XMN2I VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
-XR1 degen VSS VSS sky130_fd_pr__res_xhigh_po W=1 L=350 $ sets the unit current
+XR1 degen VSS VSS sky130_fd_pr__res_xhigh_po W=0.69 L=235.08 $ sets the unit current, 742 kohm at a kit width
 
 * CURRENT SENSE
 * The x3 sink with its own R equals the unit copy at about half the settled current,
@@ -31,7 +31,7 @@ XMP3 sense VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=
 XMN3A sense replica sdegen VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x3 sink, equal at half current
 XMN3B sense replica sdegen VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x3 sink, equal at half current
 XMN3C sense replica sdegen VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x3 sink, equal at half current
-XR2 sdegen VSS VSS sky130_fd_pr__res_xhigh_po W=1 L=350 $ same as R1
+XR2 sdegen VSS VSS sky130_fd_pr__res_xhigh_po W=0.69 L=235.08 $ same as R1
 
 * START-UP AND BIASOK
 * The start-up pulls VBP down while the sense is low and releases it at half current.
