@@ -81,6 +81,61 @@ The open-drain NMOS (W = 6 um) sinks 176 uA at VGS = 1.5 V and VDS = 0.3 V at ss
 47% over the 120 uA that the pull-up draws, and the RC deglitch passes a BELOW pulse of
 3.7 us and rejects one of 3.5 us at tt. These are block-bench figures.
 
+Drawn stage
+-----------
+
+The stage is one row of 75 xhigh_po segments (W = 1.41 um, 14.51 um long) beside a 5 x 5 array
+of the kit's W3p40L3p40 pnp cell, in 177.3 x 34.7 um. R1 is 34 segments and R2 is 5. The row
+is mirror-symmetric about a middle R2 segment, R1A and R1B alternate, and the other R2
+segments sit every twelfth place, so all three resistors share one centroid. Q1 is the
+middle unit of the array, the eight Q8 units surround it and 16 dummies ring them.
+
+* **PSDM gap at the array.** KLayout's psdm.1 found 0.375 um between the implant of the
+  row's guard ring and that of the pnp cell, which fills its whole 6.7 um box. The array was
+  moved to 0.6 um from the ring.
+* **PSDM gap inside the ring.** psdm.1 again, because the ring's implant stopped 0.155 um
+  short of the resistor cover. One PSDM box now covers the ring and the row.
+* **Doubled mcons on the array's edge.** ct.1_b and ct.2 in KLayout and mcon.2 in Magic: the
+  dummies of the left column put their own mcons on the collector ring, offset from the
+  column of mcons that already ties that ring to VSS. Those dummies now end on the ring's met1.
+* **Series merge in LVS.** Netgen merges each chain and drops the shorted dummy segments,
+  so the first layout matched even the unsegmented schematic within 1%. A chain drawn one
+  segment short therefore shows only through its length, which is 2.9% for R1 and 20% for R2.
+
+Drawn comparator
+----------------
+
+The comparator is drawn by ``draw_comparator`` as three groups stacked inside a VSS substrate
+ring: the NMOS devices at the bottom, the input pair in its own n-well on TAIL, and the VBP
+devices with the leaker in the VDD well at the top. Vertical met3 trunks join the groups, and
+met2 runs across the rows.
+
+* The input pair is two rows of four fingers (W = 7.5 um), AABB over BBAA around shared
+  tail strips. Each row ends on a tail strip, so its dummies share it and sit on TAIL.
+* The NMOS mirror is two rows of two fingers (W = 2 um), XMN1 and XMN2 crossed, with
+  dummies on VSS at the row ends.
+* The 24 VBP units (XMP1 17, XMP4 6, XMP5 1) are three rows of eight with dummies. XMP4
+  takes one pair of fingers in each row on a diagonal through the centre.
+
+These failures were met while drawing:
+
+* **Implant spacing at the dummies.** The psdm of each dummy island stood 0.1 um from the
+  psdm of its row (psdm.1, 0.38 um). One psdm box now covers each row with its dummies.
+* **Contacts where the tap bars cross the ring.** The substrate bars between the groups were
+  drawn across the side bars of the outer ring, and their licons and mcons landed too close
+  to the ring's own (licon.2, mcon.2). The bars now end at the inner edge of the ring.
+* **Pair sources apart.** LVS found the inner tail strips of the pair joined only from row to
+  row, so the inner fingers of XMP2 and XMP3 had a source net apart from TAIL. Every tail
+  strip now runs to the TAIL ring.
+* **Wire loads.** LVS refuses the schematic's ideal ``Cw_*`` capacitors, so they were
+  removed. Extraction gives 759 fF of wiring in all.
+* **Junction areas.** Magic splits a shared strip between the two fingers beside it, so the
+  drawn areas are about half of the first schematic's (XMP2 and XMP3 4.35 um2 a side against
+  8.7 um2). The schematic now carries the extracted areas and perimeters.
+
+``comparator_response`` on the extracted block is 4.72, 4.41 and 1.76 us at tt, slow_cold and
+fast_hot, against 4.17, 3.99 and 1.51 us on the schematic.
+
 Missed limits
 -------------
 
