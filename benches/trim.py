@@ -26,56 +26,67 @@ def ramp_deck(code, rise):
     return f".param code={code}\n{ramp(rise)}.save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n"
 
 
-# SEARCH AT 27 C
-search_header = header_at(TRIM_TEMP)
-falls = {}
+def search():
+    """The code whose falling trip at 27 C lies nearest the target, and the trips seen on the way."""
+    header = header_at(TRIM_TEMP)
+    falls = {}
+
+    def falling(code):
+        if code not in falls:
+            falls[code] = below_trip(simulate(f"search_{code & 0x1F:02d}", ramp_deck(code, False), header))
+        return falls[code]
+
+    low, high = -16, 15
+    while high - low > 1:
+        middle = (low + high) // 2
+        if falling(middle) <= TARGET:
+            low = middle
+        else:
+            high = middle
+    code = min((low, high), key=lambda candidate: (abs(falling(candidate) - TARGET), candidate))
+    return code, falls
 
 
-def falling(code):
-    if code not in falls:
-        falls[code] = below_trip(simulate(f"search_{code & 0x1F:02d}", ramp_deck(code, False), search_header))
-    return falls[code]
+def ramp_delay(raw, top):
+    """Time from the stage's balance to BELOW crossing half of VDD, worse direction.
+
+    It holds the comparator's offset and its own hysteresis as well as its delay, and is
+    negative where BELOW switches before the balance."""
+    time = raw["time"]
+
+    def after_ramp(signal):
+        return [(when, sense) for when, sense in crossings(time, signal, 0.0) if when > time[top]]
+
+    balance = after_ramp(raw["v(xdut.a)"] - raw["v(xdut.b)"])
+    decided = after_ramp(raw["v(xdut.below)"] - 0.5 * raw["v(vdd)"])
+    delays = []
+    for when, sense in decided:
+        nearest = min((moment for moment, polarity in balance if polarity == sense),
+                      key=lambda moment: abs(moment - when), default=None)
+        delays.append(float("nan") if nearest is None else when - nearest)
+    if len(delays) != 2:
+        print(f"# BELOW switched {len(decided)} times on one falling and one rising ramp")
+        return float("nan")
+
+    # max() of a list holding nan depends on the order, so any nan is kept as the result.
+    return float("nan") if np.isnan(delays).any() else max(delays)
 
 
-low, high = -16, 15
-while high - low > 1:
-    middle = (low + high) // 2
-    if falling(middle) <= TARGET:
-        low = middle
-    else:
-        high = middle
-code = min((low, high), key=lambda candidate: (abs(falling(candidate) - TARGET), candidate))
-
-# MEASUREMENT AT THE RUN'S TEMPERATURE
-raw = simulate("measure", ramp_deck(code, True))
-top = int(np.argmax(raw["v(vdd)"]))
-bottom = raw["time"][top + np.argmin(raw["v(vdd)"][top:])]
-vfall = below_trip(raw, "falling")
-vrise = below_trip(raw, "rising", start=bottom)
-
-# RAMP DELAY
-# Time from the stage's balance to BELOW crossing half of VDD, worse direction. It holds
-# the comparator's offset and its own hysteresis as well as its delay, and is negative
-# where BELOW switches before the balance.
-time = raw["time"]
+def measure_fall(code, header=None, name="measure"):
+    """Falling trip alone at the header's temperature."""
+    return below_trip(simulate(name, ramp_deck(code, False), header))
 
 
-def after_ramp(signal):
-    return [(when, sense) for when, sense in crossings(time, signal, 0.0) if when > time[top]]
+def measure(code, header=None, name="measure"):
+    """Falling and rising trip at the header's temperature, with the ramp delay."""
+    raw = simulate(name, ramp_deck(code, True), header)
+    top = int(np.argmax(raw["v(vdd)"]))
+    bottom = raw["time"][top + np.argmin(raw["v(vdd)"][top:])]
+    return below_trip(raw, "falling"), below_trip(raw, "rising", start=bottom), ramp_delay(raw, top)
 
 
-balance = after_ramp(raw["v(xdut.a)"] - raw["v(xdut.b)"])
-decided = after_ramp(raw["v(xdut.below)"] - 0.5 * raw["v(vdd)"])
-delays = []
-for when, sense in decided:
-    nearest = min((moment for moment, polarity in balance if polarity == sense),
-                  key=lambda moment: abs(moment - when), default=None)
-    delays.append(float("nan") if nearest is None else when - nearest)
-if len(delays) != 2:
-    print(f"# BELOW switched {len(decided)} times on one falling and one rising ramp")
-    delays = [float("nan")]
-
-# max() of a list holding nan depends on the order, so any nan is kept as the result.
-worst_delay = float("nan") if np.isnan(delays).any() else max(delays)
-report(vfall=vfall, hysteresis_mv=(vrise - vfall) * 1e3, code=code, ramp_delay_us=worst_delay * 1e6,
-       vfall_27c=falls[code], temp_c=TEMP)
+if __name__ == "__main__":
+    code, falls = search()
+    vfall, vrise, delay = measure(code)
+    report(vfall=vfall, hysteresis_mv=(vrise - vfall) * 1e3, code=code, ramp_delay_us=delay * 1e6,
+           vfall_27c=falls[code], temp_c=TEMP)
