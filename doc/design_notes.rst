@@ -136,6 +136,66 @@ These failures were met while drawing:
 ``comparator_response`` on the extracted block is 4.72, 4.41 and 1.76 us at tt, slow_cold and
 fast_hot, against 4.17, 3.99 and 1.51 us on the schematic.
 
+Drawn bias cell
+---------------
+
+The bias cell is drawn by ``draw_bias`` in 91.0 x 37.7 um inside a VSS substrate ring. The
+NMOS pair sits at the bottom left with the resistor row beside it, a band above the pair
+holds the three MIM capacitors and the small NMOS devices below a substrate tap bar, and the
+PMOS devices share one n-well along the top. Met2 runs across the cell and met3 carries VBN,
+VBP and BIASOK up to the top edge.
+
+======  ======  =========================================
+port    metal   place (cell origin at the ring's corner)
+======  ======  =========================================
+BIASOK  met3    top edge, x = 10.53 um
+VDD     met3    top edge, x = 16.13 um
+VBN     met3    top edge, x = 28.36 um
+VBP     met3    top edge, x = 46.10 um
+VSS     met1    substrate ring
+======  ======  =========================================
+
+* The 1:9 pair is twenty W = 8 um halves in two rows of ten, one half of XMN1 in each row.
+  The upper row is the lower one mirrored, so XMN1 and XMN2 share one centroid. A single
+  W = 16 um unit cannot sit at the centroid of nine others, so the schematic now carries the
+  halves too (XMN1A and B, XMN2A to R).
+* R1 and R2 are twelve segments of 19.59 um each at W = 0.69 um, ABBA in one row with a
+  dummy at each end, and both are written as segments in the schematic.
+* The four VBP units are one row with a dummy at each end: XMP3 and XMP1 share a source,
+  then XMP2 and XMP7, so XMP1 and XMP2 stand side by side in the middle.
+* The MIM top plates leave on met4 and come down to met3 only 1.4 um or more from any capm,
+  above Magic's 1.34 um for unrelated met3. KLayout flags li, met1 and poly edges under a
+  capm (capm.10), so the capacitors sit on bare field.
+
+These failures were met while drawing:
+
+* **Poly over the n-tap ring.** LVS found two ``cap_var`` devices that the schematic does
+  not have. The PMOS gates reach 0.485 um below the diffusion and crossed the bottom bar of
+  the n-tap ring, which Magic extracts as a varactor. The row now starts 0.835 um above the
+  ring.
+* **li at the short gates.** XMN6 and XMP4 (L = 0.5 um) are too short for the row of gate
+  licons that ``mos`` draws, so each takes one licon and its own li to met1 pad. The pad
+  stood 0.155 um from the li of the strips (li.3 in both decks) and was moved 0.1 um
+  further out.
+* **Poly to the VDD bar.** XMP4 stands 0.5 um higher than the PMOS row, but the VDD tap bar
+  was placed from the row's poly, so XMP4's poly ended 0.015 um from it (Magic's poly.5).
+  The bar is now placed from the higher of the two.
+* **Wire loads.** The ``Cw_*`` estimates (54 fF in all) were removed for LVS. Extraction
+  gives 236 fF of wiring.
+
+``startup`` on the extracted cell, VDD at half current:
+
+============  =========  ==========
+corner        1 ms ramp  10 ms ramp
+============  =========  ==========
+tt            1.134 V    1.150 V
+slow_cold     1.243 V    1.231 V
+fast_hot      1.023 V    1.067 V
+============  =========  ==========
+
+The schematic gives 1.018 to 1.241 V, and the settled unit current at tt is 124.0 nA on
+both.
+
 Missed limits
 -------------
 

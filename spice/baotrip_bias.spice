@@ -1,23 +1,49 @@
 .subckt baotrip_bias VDD VSS VBP VBN BIASOK
 
+* Junction areas are those of the drawn block, where neighbouring fingers split a shared strip.
+
 * PMOS MIRROR
-* Unit devices are pfet_g5v0d10v5 W=2 L=10 on VBP and nfet_g5v0d10v5 W=16 L=4 on VBN,
-* each carrying about 120 nA at tt and 27 C (95 nA at slow_cold, 160 nA at fast_hot).
-XMP1 VBN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, feeds diode side
-XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, mirror diode
+* Unit devices are pfet_g5v0d10v5 W=2 L=10 on VBP and two nfet_g5v0d10v5 W=8 L=4 halves on
+* VBN, each unit carrying about 124 nA at tt (85 nA at slow_cold, 210 nA at fast_hot).
+XMP1 VBN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ unit, feeds diode side
+XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ unit, mirror diode
 
 * NMOS PAIR 1:9
-XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, weak inversion
-XMN2A VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
-XMN2B VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
-XMN2C VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
-XMN2D VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
-XMN2E VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
-XMN2F VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
-XMN2G VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
-XMN2H VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
-XMN2I VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of the x9 side
-XR1 degen VSS VSS sky130_fd_pr__res_xhigh_po W=0.69 L=235.08 $ sets the unit current, 742 kohm at a kit width
+* Twenty W=8 halves in a common-centroid array: two for XMN1 and eighteen for XMN2.
+XMN1A VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of the x1 side, weak inversion
+XMN1B VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of the x1 side, weak inversion
+XMN2A VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ half of the x9 side
+XMN2B VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ half of the x9 side
+XMN2C VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ half of the x9 side
+XMN2D VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ half of the x9 side
+XMN2E VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ half of the x9 side
+XMN2F VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ half of the x9 side
+XMN2G VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=2.32 as=1.16 pd=16.58 ps=8.29 $ half of the x9 side
+XMN2H VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=2.32 as=1.16 pd=16.58 ps=8.29 $ half of the x9 side
+XMN2I VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ half of the x9 side
+XMN2J VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ half of the x9 side
+XMN2K VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ half of the x9 side
+XMN2L VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ half of the x9 side
+XMN2M VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ half of the x9 side
+XMN2N VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ half of the x9 side
+XMN2O VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ half of the x9 side
+XMN2P VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ half of the x9 side
+XMN2Q VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ half of the x9 side
+XMN2R VBP VBN degen VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 ad=1.16 as=1.16 pd=8.29 ps=8.29 $ half of the x9 side
+
+* R1 in twelve segments, in one row with those of R2
+XR1_01 degen r1_01 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59 $ R1 sets the unit current, 742 kohm in all
+XR1_02 r1_01 r1_02 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR1_03 r1_02 r1_03 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR1_04 r1_03 r1_04 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR1_05 r1_04 r1_05 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR1_06 r1_05 r1_06 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR1_07 r1_06 r1_07 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR1_08 r1_07 r1_08 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR1_09 r1_08 r1_09 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR1_10 r1_09 r1_10 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR1_11 r1_10 r1_11 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR1_12 r1_11 VSS VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
 
 * CURRENT SENSE
 * The x3 sink with its own R equals the unit copy at about half the settled current,
@@ -25,31 +51,36 @@ XR1 degen VSS VSS sky130_fd_pr__res_xhigh_po W=0.69 L=235.08 $ sets the unit cur
 * The sink takes its gate from a private replica of the PMOS current, so the sense
 * follows the PMOS side alone. The small replica devices and XC1 keep the sense
 * behind the replica node, which avoids a false BIASOK early in a fast ramp.
-XMP7 replica VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy of the cell current
+XMP7 replica VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ unit copy of the cell current
 XMN7 replica replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, settles ahead of sense
-XMP3 sense VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy of the cell current
-XMN3A sense replica sdegen VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x3 sink, equal at half current
-XMN3B sense replica sdegen VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x3 sink, equal at half current
-XMN3C sense replica sdegen VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x3 sink, equal at half current
-XR2 sdegen VSS VSS sky130_fd_pr__res_xhigh_po W=0.69 L=235.08 $ same as R1
+XMP3 sense VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ unit copy of the cell current
+XMN3A sense replica sdegen VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=0.58 pd=8.58 ps=4.29 $ x3 sink, equal at half current
+XMN3B sense replica sdegen VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=0.58 as=0.58 pd=4.29 ps=4.29 $ x3 sink, equal at half current
+XMN3C sense replica sdegen VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ x3 sink, equal at half current
+
+* R2 in twelve segments, in one row with those of R1
+XR2_01 sdegen r2_01 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59 $ same as R1
+XR2_02 r2_01 r2_02 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR2_03 r2_02 r2_03 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR2_04 r2_03 r2_04 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR2_05 r2_04 r2_05 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR2_06 r2_05 r2_06 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR2_07 r2_06 r2_07 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR2_08 r2_07 r2_08 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR2_09 r2_08 r2_09 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR2_10 r2_09 r2_10 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR2_11 r2_10 r2_11 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
+XR2_12 r2_11 VSS VSS sky130_fd_pr__res_xhigh_po W=0.69 L=19.59
 
 * START-UP AND BIASOK
 * The start-up pulls VBP down while the sense is low and releases it at half current.
 XMP4 start sense VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, start follows VDD
-XMN4 start sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long, low crowbar current
-XMN5 VBP start VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=10 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak pull on VBP
-XMP6 BIASOK start VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak, skews BIASOK low
+XMN4 start sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=4 ad=0.145 as=0.0725 pd=1.58 ps=0.79 $ long, low crowbar current
+XMN5 VBP start VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=10 ad=0.145 as=0.0725 pd=1.58 ps=0.79 $ weak pull on VBP
+XMP6 BIASOK start VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, skews BIASOK low
 XMN6 BIASOK start VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, skews BIASOK low
 XC1 sense VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ sense lags the replica node
 XC2 VDD start sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ start follows a VDD ramp
 XC3 BIASOK VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ holds BIASOK low below threshold
-
-* WIRE LOADS
-Cw_vbp VBP VSS 20f $ wire load estimate
-Cw_vbn VBN VSS 20f $ wire load estimate
-Cw_sense sense VSS 3f $ wire load estimate
-Cw_replica replica VSS 3f $ wire load estimate
-Cw_start start VSS 3f $ wire load estimate
-Cw_biasok BIASOK VSS 5f $ wire load estimate
 
 .ends baotrip_bias
