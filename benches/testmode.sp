@@ -1,20 +1,29 @@
 baotrip test-mode trip against the normal trip at codes -8, 0 and +7
 .include detector.inc
 .include falling.inc
-* Test mode trips near 3.04 V, so this ramp starts above it.
-.param top=3.6
 .save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)
 .control
 set num_threads=1
 foreach code -8 0 7
-  foreach mode 0 1
-    alterparam code = $code
-    alterparam mode = $mode
-    reset
-    run
-    write testmode_{$code}_{$mode}.raw
-    destroy all
-  end
+  alterparam code = $code
+
+* Normal trips lie near 2.58 to 2.82 V and test trips 12.5% higher, so each mode gets its
+* own window with 300 mV of ramp above its highest trip.
+  alterparam mode = 0
+  alterparam top = 3.25
+  alterparam low = 2.35
+  reset
+  run
+  write testmode_{$code}_0.raw
+  destroy all
+
+  alterparam mode = 1
+  alterparam top = 3.6
+  alterparam low = 2.75
+  reset
+  run
+  write testmode_{$code}_1.raw
+  destroy all
 end
 .endc
 .end

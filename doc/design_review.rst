@@ -101,3 +101,47 @@ case now, or says that it comes later.
      - The key's first bit must be the opposite of the register's reset value, and the bench
        sends the last 15 bits only after reset.
      - Later, with the controller (pending ``testctl_short_key``).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as netlists and waveforms, and four more cases were found.
+They were fixed while the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The test-mode ratio was judged only without mismatch, but the resistance between TAP1
+       and TAP2 has its own mismatch, which moves the ratio by about 0.1% per sigma.
+     - medium
+     - The ``testmode`` bench also runs over 40 fixed-seed mismatch samples at tt, every
+       sample within 1%.
+     - ``testmode_trip_samples`` in CI.
+   * - V2
+     - Both bias resistors were W = 1 um, which is no kit width of xhigh_po, so the drawn cell
+       would break the kit's rules or simulate another device.
+     - medium
+     - W = 0.69 um at the same resistance, re-simulated, then drawn as twelve segments of one
+       width.
+     - LVS and ``bias_startup`` on the drawn bias cell (signoff/baotrip_bias.toml) in CI.
+   * - V3
+     - The hysteresis at fast_hot and 125 C had the smallest margin of any locked row (45.8 mV
+       against 40 mV on the schematic), and extraction loads the comparator's first stage.
+     - low
+     - Read again with the extracted core. The figure and what moved it are in the design
+       notes.
+     - ``hysteresis`` (``trim`` bench) at fast_hot and 125 C on the extracted core, in CI.
+   * - V4
+     - One mismatch sample of the ``testmode`` bench jumped to a false solution at its trip,
+       with TAP above VDD, so the row had no value.
+     - medium
+     - See the design notes on the mismatch sample's false solution. The guard that refuses
+       such a run is kept.
+     - ``testmode_trip_samples`` gives a value for all 40 samples, in CI.
