@@ -196,6 +196,24 @@ fast_hot      1.023 V    1.067 V
 The schematic gives 1.018 to 1.241 V, and the settled unit current at tt is 124.0 nA on
 both.
 
+Extracted core in the detector
+------------------------------
+
+The models configuration simulates the stage, the bias cell and the comparator extracted
+from their layout (capacitance only) in every bench, and the divider and the output stage
+from their schematics with their wire loads.
+
+* **Hysteresis at fast_hot and 125 C.** This row had the smallest margin on the first cut
+  (45.8 mV against 40 mV). The ``trim`` bench at fast_hot and 125 C now gives 45.32 mV on the
+  schematics as they stand and 45.04 mV with the extracted core, so the schematic changes of
+  this round (segmented stage resistors, drawn junction areas, wider divider segments, wire
+  loads removed) took 0.5 mV and the extracted wiring 0.3 mV. The bench's worse-direction
+  ramp delay, which also holds the comparator's offset and its own hysteresis, moved from
+  14.5 to 9.0 us with extraction, and the falling trip at code 0 moved from 2.7057 to
+  2.7005 V. The divider's hysteresis step is unchanged. Runs: ``signoff sim signoff/baotrip.toml trim
+  --corner fast_hot --at temp=125 --schematic`` and the full ``signoff run`` before the last
+  CI run.
+
 Missed limits
 -------------
 

@@ -13,7 +13,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from baotrip.raw import read_raw  # noqa: E402
 from bench import below_trip  # noqa: E402
 
-RUN = ROOT / "build" / "signoff" / "baotrip" / "spec"
+RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "baotrip" / "spec"
 OUT = ROOT / "doc"
 
 
@@ -26,7 +26,7 @@ def system():
     axis.plot(time, raw["v(resetn)"], label="RESETN", linestyle="--")
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("V")
-    axis.set_title("Whole detector at tt, centre code (schematic)")
+    axis.set_title("Whole detector at tt, centre code (extracted core)")
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "system_tt.png")
@@ -40,7 +40,7 @@ def trim_codes():
     axis.axhline(2.70, color="grey", linewidth=0.6)
     axis.set_xlabel("TRIM code")
     axis.set_ylabel("falling trip (V)")
-    axis.set_title("Falling trip against code at tt (schematic)")
+    axis.set_title("Falling trip against code at tt (extracted core)")
     figure.tight_layout()
     figure.savefig(OUT / "trim_codes.png")
 
@@ -60,7 +60,7 @@ def trimmed():
         axis.axhline(bar, color="red", linewidth=0.6)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("falling trip (V)")
-    axis.set_title("Falling trip after trim at 27 C (schematic)")
+    axis.set_title("Falling trip after trim at 27 C (extracted core)")
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "trimmed_trip.png")

@@ -23,22 +23,24 @@ changes and Rth stays put.
           +-----v-------v----+   TAP   +-----------+  A, B  +------------+  BELOW  +------------+
  VDD -----+ baotrip_divider  +-------->+ baotrip_  +------->+ baotrip_   +-------->+ baotrip_   +--> RESETN
           |  TAP1 / TAP2     |         | stage     |        | comparator |    |    | output     +--> TRIP
-          +--------^---------+         | Q1 : 8xQ8 |        +-----^------+    |    | deglitch,  +--> RST
-                   |                   +-----------+              | VBP, VBN  |    | open drain |
-                   +--------------- HYST (BELOW) -----------------|-----------+    +-----^------+
+          +--------^---------+         | Q1 : 8xQ8 |        | (drawn)    |    |    | deglitch,  +--> RST
+                   |                   | (drawn)   |        +-----^------+    |    | open drain |
+                   |                   +-----------+              | VBP, VBN  |    +-----^------+
+                   +--------------- HYST (BELOW) -----------------|-----------+          |
                                                             +-----+--------+             |
                                                             | baotrip_bias +-- BIASOK ---+
+                                                            | (drawn)      |
                                                             +--------------+
 ```
 
-| block | file | content |
-|---|---|---|
-| divider | spice/baotrip_divider.spice | 800 kohm string, five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select |
-| stage | spice/baotrip_stage.spice | Q1, eight Q8 units and 16 dummies, R1, R1 and R2 at W = 1.41 um |
-| bias | spice/baotrip_bias.spice | weak-inversion beta multiplier, start-up, BIASOK |
-| comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis |
-| output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN, TRIP driver, RST |
-| analog top | spice/baotrip_analog.spice | the five blocks, ports VDD VSS RESETN TRIP TRIM4..TRIM0 TM RST |
+| block | file | content | drawn |
+|---|---|---|---|
+| divider | spice/baotrip_divider.spice | 800 kohm string, five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select | no |
+| stage | spice/baotrip_stage.spice | Q1, eight Q8 units and 16 dummies, R1, R1 and R2 as 34, 34 and 5 segments of 14.51 um at W = 1.41 um | 177.3 x 34.7 um, 6151 um2 |
+| bias | spice/baotrip_bias.spice | weak-inversion beta multiplier with a 1:9 pair, start-up, BIASOK | 91.0 x 37.7 um, 3429 um2 |
+| comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis | 108.3 x 56.5 um, 6117 um2 |
+| output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN, TRIP driver, RST | no |
+| analog top | spice/baotrip_analog.spice | the five blocks, ports VDD VSS RESETN TRIP TRIM4..TRIM0 TM RST | no |
 
 ## Ports of baotrip_analog
 
@@ -53,44 +55,56 @@ changes and Rth stays put.
 
 ## Results
 
-All figures come from the schematic (no layout yet) in `signoff run signoff/baotrip.toml`
-as run by `make test` in CI. Each is the worst over the corners and temperatures that its row
-names.
+The stage, the bias cell and the comparator are simulated extracted from their layout
+(capacitance only) in every row below, and the divider and the output stage from their
+schematics with estimated wire loads. The three rows of the drawn blocks alone are judged in
+their own configurations, on the extracted block. Figures come from `signoff run` on each
+configuration in signoff/ as `make test` runs them, in the run named under the table. Each is
+the worst over the corners and temperatures that its row names.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| trimmed falling trip | 2.646 to 2.754 V | 2.6866 V (2.6866 to 2.7034) | fast_hot, -40 C |
-| hysteresis | 40 to 70 mV | 45.8 mV (45.8 to 56.3) | fast_hot, 125 C |
-| untrimmed spread, mean -/+ 3 sigma from 2.70 V | 0.162 V | -0.094 / +0.099 V | tt, 40 samples |
-| trim range down / up | 8% | 8.34% / 9.36% | tt |
-| supply current | 12 uA | 7.35 uA | tt |
-| reset response | 20 us | 11.3 us | fast_hot |
-| power-up hold | 0.3 V | 0.156 V | fast_hot |
-| power-up hold, ss at 125 C (project row) | 0.3 V | 0.196 V | slow_cold at 125 C |
-| test-mode ratio error | -1 to 1% | -0.39% | fast_hot |
-| whole detector trip on RESETN | 2.538 to 2.862 V | 2.6954 V | tt |
-| whole detector function | 1 | 1 | all corners |
-| chatter, extra BELOW edges | 0 | 0 | all corners |
-| bias start-up VDD | 2.3 V | 1.24 V | slow_cold |
-| bias start after a 10 us ramp | 50 us | 0 us (half current before the ramp ends) | all corners |
+RESULTS_TABLE
 
 ![Whole detector at tt](doc/system_tt.png)
 
 ![Falling trip against code](doc/trim_codes.png) ![Trimmed falling trip](doc/trimmed_trip.png)
 
-The plots are written by doc/plots.py from the files of the same run.
+The plots are written by doc/plots.py from the raw files of the same run.
 
-The model, the drawn core, the test-mode controller with its level shifters and its flow,
-and the stretch rows are not built yet. They stand in signoff/pending, which CI prints.
+The model with its noise estimate, the test-mode controller with its level shifters and its
+flow, and the datasheet are not built yet. They stand in signoff/pending, which CI prints.
+
+## Drawn core
+
+layout/core.py draws the three blocks by hand with klayout.db into build/gds/, reading the
+kit's pnp_05v5 W3p40L3p40 cell from the kit's GDS at run time. Each block has its own
+configuration (signoff/baotrip_stage.toml, baotrip_bias.toml and baotrip_comparator.toml),
+which requires zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
+match, and its row on the extracted block at every corner.
+
+| block | size | area | matching |
+|---|---|---|---|
+| stage | 177.3 x 34.7 um | 6151 um2 | Q1 in the centre of a 3 x 3 core of pnp units, 16 dummies around it; R1, R1 and R2 interleaved in one row of 75 segments, symmetric about the middle, dummy at each end |
+| bias | 91.0 x 37.7 um | 3429 um2 | 1:9 pair as twenty half units in two mirrored rows with a common centroid; PMOS units side by side with dummies; R1 and R2 as ABBA segments |
+| comparator | 108.3 x 56.5 um | 6117 um2 | input pair AABB over BBAA in its own n-well on TAIL; NMOS mirror crossed; VBP units in three rows with a common centroid |
+
+![Stage](doc/baotrip_stage_layout.png)
+
+![Bias cell](doc/baotrip_bias_layout.png) ![Comparator](doc/baotrip_comparator_layout.png)
+
+doc/layout_pictures.py writes the pictures from the built GDS.
 
 ## Set-up and use
 
 `signoff` is a tool this project needs. It is installed on the project's machines, not in
-this repository, and only a last line of `SIGNOFF PASS` is signed off. ngspice and the
-SKY130 kit under `$PDK_ROOT` are needed too.
+this repository, and only a last line of `SIGNOFF PASS` is signed off. ngspice, Magic,
+netgen, KLayout with its Python module (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`
+are needed too.
 
-    make sim     # whole detector at typical, prints its falling trip (system vfall)
-    make test    # pytest, then signoff run on every configuration
+    make sim               # whole detector at typical, prints its falling trip (system vfall)
+    make test              # pytest, then the layout and signoff run on every configuration
+    make layout            # the drawn core into build/gds
+    make crossings         # block benches at the crossings of the ranges, outside CI
+    make trimmed-mismatch  # 40 samples trimmed at 27 C and measured at -40 and 125 C, outside CI
 
 `make test` first prints signoff/pending, the list of open items. `.ci/run` installs what
 the tests use and runs `make test`.
@@ -100,8 +114,9 @@ the tests use and runs `make test`.
 | folder | content |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
+| layout/ | the klayout.db script that draws the stage, the bias cell and the comparator |
 | benches/ | ngspice decks and the Python that reads their raw files |
 | baotrip/ | the threshold extractor, product code with its own tests |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ written by tests/make_cases.py, tests/faults/ planted bugs |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review, and the scripts of the plots and layout pictures |
