@@ -2,8 +2,9 @@ CONFIG := signoff/baotrip.toml
 DRAWN := signoff/baotrip_stage.toml signoff/baotrip_bias.toml signoff/baotrip_comparator.toml
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+JOBS ?= 3
 
-.PHONY: all sim test pytest layout signoff cases clean
+.PHONY: all sim test pytest layout signoff crossings trimmed-mismatch cases clean
 
 all: test
 
@@ -25,6 +26,21 @@ signoff: layout
 	@status=0; for config in $(DRAWN) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
+
+# RECORDS OUTSIDE CI
+# Block benches at the crossings of the ranges, recorded in build/crossings.txt
+crossings: layout
+	@mkdir -p build
+	@status=0; signoff sim benches/crossings/baotrip_crossings.toml startup stage comparator response system powerup hold \
+	  -j $(JOBS) --out build/crossings > build/crossings.txt 2>&1 || status=1; cat build/crossings.txt; exit $$status
+
+# Forty mismatch samples, each trimmed at 27 C and measured at -40 and 125 C, recorded in
+# build/trimmed_mismatch.txt. The summary is written even when a sample misses its row.
+trimmed-mismatch: layout
+	@mkdir -p build
+	@status=0; signoff sim benches/mismatch/baotrip_mismatch.toml mismatch --samples 40 -j $(JOBS) \
+	  --out build/mismatch || status=1; \
+	PYTHONPATH=. $(PYTHON) benches/mismatch.py build/mismatch build/trimmed_mismatch.txt || status=1; exit $$status
 
 cases:
 	$(PYTHON) tests/make_cases.py

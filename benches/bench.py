@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import deque
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "3.3"))
 TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 TARGET = 2.70    # V, falling trip after trim
+RECENT = 20e-6   # s, window of the VDD that bounds every node
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open|no such vector", re.M)
 
@@ -64,11 +66,39 @@ def load(path, plot=0):
 
     # res_xhigh_po's body has a false solution hundreds of volts high, which ngspice can
     # reach in one transient step. A run that went there has no figure.
-    ceiling = raw["v(vdd)"].max() + 0.5
+    vdd = raw["v(vdd)"]
+    ceiling = vdd.max() + 0.5
     for name in raw.variables:
         if name.startswith("v(") and np.abs(raw[name]).max() > ceiling:
             fail(f"{name} reaches {np.abs(raw[name]).max():.4g} V in {path}, a false solution")
+
+    # A milder false solution holds TAP a few hundred millivolts above a falling VDD and
+    # drives current back into the supply, so each node is also held to the highest VDD
+    # of the last RECENT seconds. The window covers capacitive lag after a supply step.
+    recent = recent_peak(raw["time"], vdd, RECENT) + 0.5
+    for name in raw.variables:
+        if name.startswith("v(") and (raw[name] > recent).any():
+            when = int(np.argmax(raw[name] - recent))
+            fail(f"{name} is {raw[name][when] - recent[when] + 0.5:.3g} V above VDD at "
+                 f"{raw['time'][when] * 1e6:.1f} us in {path}, a false solution")
     return raw
+
+
+def recent_peak(time, values, window):
+    """Highest value over the preceding window at each point of a monotonic time scale."""
+    peaks = np.empty_like(values)
+    queue = deque()
+    start = 0
+    for index, value in enumerate(values):
+        while queue and values[queue[-1]] <= value:
+            queue.pop()
+        queue.append(index)
+        while time[start] < time[index] - window:
+            start += 1
+        while queue[0] < start:
+            queue.popleft()
+        peaks[index] = values[queue[0]]
+    return peaks
 
 
 def measured(function, *args, **options):

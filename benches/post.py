@@ -93,6 +93,18 @@ def system():
     report(vfall=vfall, ok=float(all(checks.values())), extra_edges=max(edges - 2, 0), below_edges=edges)
 
 
+def hold():
+    # The plateau starts once VDD is within 1% of its final value.
+    raw = load(FOLDER / "hold.raw")
+    time, vdd = raw["time"], raw["v(vdd)"]
+    plateau = vdd >= 0.99 * vdd[-1]
+    last = time >= time[-1] - 0.5e-3
+    current = np.trapezoid(raw["i(vidd)"][last], time[last]) / np.ptp(time[last])
+    report(reset_max_v=raw["v(resetn)"][plateau].max(), released=float(raw["v(resetn)"][-1] >= 0.9 * vdd[-1]),
+           biasok=float(raw["v(xdut.biasok)"][-1] >= 0.5 * vdd[-1]), below_v=raw["v(xdut.below)"][-1],
+           idd_ua=current * 1e6)
+
+
 def half_current(name):
     """Index of the first sample at which the probe reaches half of its final current."""
     raw = load(FOLDER / f"{name}.raw")
@@ -112,7 +124,7 @@ def startup():
 
 
 if __name__ == "__main__":
-    benches = {function.__name__: function for function in (untrimmed, stage, trim_range, supply, powerup, testmode, system, startup)}
+    benches = {function.__name__: function for function in (untrimmed, stage, trim_range, supply, powerup, testmode, system, hold, startup)}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         fail(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

@@ -2,18 +2,18 @@
 
 * Each segment is sized so that shorting it by its own switch (on-resistance at 2.7 V, tt)
 * moves exactly its share, R - R || Ron. The switches scale with the bit weight.
-* No segment is shorter than 2 um. A shorter xhigh_po body turns to negative resistance
-* at a few volts, which ngspice can reach in one Newton step, so small shares get a
-* longer segment and a weaker switch instead.
+* The xhigh_po body model turns negative near 7 V per um of length, and ngspice can get
+* there in one Newton step. No segment is under 3 kohm (small shares get a weaker switch),
+* and those under 6 um at W = 1.41 are drawn at W = 5.73, so none turns negative below 59 V.
 * The string total is the same for every code and hysteresis state.
 
 * VDD-END SEGMENTS
 XRT4 VDD NT4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=22.955   $ sign bit, 16 steps
 XRT3 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=11.535    $ 8 steps
-XRT2 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=5.89      $ 4 steps
-XRT1 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=3.175    $ 2 steps
-XRT0 NT1 NT0 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2    $ one step, 2.12 kohm
-XRTH NT0 NTH VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.635     $ hysteresis, 5.2 kohm
+XRT2 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=24.73      $ 4 steps
+XRT1 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=13.35    $ 2 steps
+XRT0 NT1 NT0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43    $ one step, 2.12 kohm
+XRTH NT0 NTH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=19.47     $ hysteresis, 5.2 kohm
 XMT4 NT4 G4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=128 L=0.5 ad=37.1 as=37.1 pd=257 ps=257  $ width scaled with weight
 XMT3 NT3 G3 NT4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=64 L=0.5 ad=18.6 as=18.6 pd=129 ps=129  $ width scaled with weight
 XMT2 NT2 G2 NT3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ width scaled with weight
@@ -29,12 +29,12 @@ XRLF TAP2 NL4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=194.905  $ lower leg below
 * VSS-END SEGMENTS ABOVE TAP2
 * Each VSS-end segment is split 0.115 : 0.885 around TAP2, both halves switched by one gate net,
 * so TAP2 divides the lower leg at one ratio for every code.
-XRU4 NU4 NU3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2.66   $ sign bit upper share
-XRU3 NU3 NU2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2  $ upper share
-XRU2 NU2 NU1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2   $ upper share
-XRU1 NU1 NU0 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2  $ upper share
-XRU0 NU0 NUH VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2  $ upper share
-XRUH NUH TAP2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2  $ hysteresis upper share
+XRU4 NU4 NU3 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=11.195   $ sign bit upper share
+XRU3 NU3 NU2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ upper share
+XRU2 NU2 NU1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43   $ upper share
+XRU1 NU1 NU0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ upper share
+XRU0 NU0 NUH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ upper share
+XRUH NUH TAP2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ hysteresis upper share
 XMU4 NU4 G4 NU3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=128 L=0.5 ad=37.1 as=37.1 pd=257 ps=257  $ source near 1.1 V
 XMU3 NU3 G3 NU2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.3 L=0.5 ad=1.25 as=1.25 pd=9.18 ps=9.18  $ 1.6 kohm on
 XMU2 NU2 G2 NU1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.1 L=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ 6.1 kohm on
@@ -43,12 +43,12 @@ XMU0 NU0 G0 NUH VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1.03 ad=0.122 as=0.122
 XMUH NUH GH TAP2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73  $ 12 kohm on, small kick
 
 * VSS-END SEGMENTS BELOW TAP2
-XRLH NL4 NLH VSS sky130_fd_pr__res_xhigh_po W=1.41 L=3.49   $ hysteresis lower share
+XRLH NL4 NLH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=14.67   $ hysteresis lower share
 XRL4 NLH NL3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=20.29  $ sign bit lower share
 XRL3 NL3 NL2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=10.175  $ lower share
-XRL2 NL2 NL1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=5.155  $ lower share
-XRL1 NL1 NL0 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2.715  $ lower share
-XRL0 NL0 VSS VSS sky130_fd_pr__res_xhigh_po W=1.41 L=2   $ lower share
+XRL2 NL2 NL1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=21.65  $ lower share
+XRL1 NL1 NL0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=11.425  $ lower share
+XRL0 NL0 VSS VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43   $ lower share
 XMLH NL4 GH NLH VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small gate, small kick
 XML4 NLH G4 NL3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=64 L=0.5 ad=18.6 as=18.6 pd=129 ps=129  $ width scaled with weight
 XML3 NL3 G3 NL2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ width scaled with weight
