@@ -214,6 +214,74 @@ from their schematics with their wire loads.
   --corner fast_hot --at temp=125 --schematic`` and the full ``signoff run`` before the last
   CI run.
 
+Mismatch sample false solution
+------------------------------
+
+Over 40 mismatch samples of the ``testmode`` bench at tt, one sample jumped at its trip to a
+branch that no real part has, with TAP and node B of the stage above VDD, and the bench's
+guard refused the run. The short xhigh_po segments of the divider (W = 1.41 um, 2 to 6 um
+long) carry the largest field of any body, and the body's resistance falls with the field
+until it turns negative, so one Newton step that overshoots there does not come back.
+
+* The short segments of both string ends are now W = 5.73 um, the widest kit width, at the
+  same resistance, so each body is about four times longer and sees a quarter of the field.
+  The long segments are unchanged.
+* The guard is now tighter as well. Every saved node must stay within 0.5 V of the highest
+  VDD of the last 20 us, which also refuses a milder false solution that holds TAP a few
+  hundred millivolts above a falling VDD.
+* ``testmode_trip_samples`` then gives a value for all 40 samples, from -0.43% to +0.16%
+  (``signoff sim signoff/baotrip.toml testmode --corner tt --samples 40``, extracted core).
+
+Corner crossings
+----------------
+
+``make crossings`` runs the block benches once at the crossings of the specified ranges,
+from benches/crossings/baotrip_crossings.toml, with the extracted core and the divider and
+output stage as schematics. Every figure meets the row of the same bench, so no block needed
+a repair and no project row was added. The run took 35 minutes on three cores.
+
+==================  =========  =========  ==========  ===========  =========  ============
+crossing            startup    stage      comparator  system trip  powerup    hold
+                    (V)        (V)        (us)        (V)          (V)        (V)
+==================  =========  =========  ==========  ===========  =========  ============
+ss, -40 C, 3.0 V    1.245      2.6951     4.15        2.6849       0.126      released
+ss, -40 C, 2.7 V    1.240                                                     0.093 held
+ss, -40 C, 1.5 V    1.225                                                     0.128 held
+ff, 125 C, 2.7 V    1.000      2.7022                 2.6969       0.157      0.144 held
+ff, 125 C, 1.5 V    0.991                                                     0.158 held
+ss, 125 C           1.050      2.7032     2.88        2.6962       0.196      released
+ss, RC low, -40 C   1.260      2.6960     3.46        2.6881       0.126      released
+ss, RC low, 125 C   1.087      2.7074     2.12        2.7027       0.196      released
+ff, RC high, -40 C  1.213      2.6913     15.75       2.6802       0.097      released
+ff, RC high, 125 C  1.000      2.6993     10.42       2.6922       0.156      released
+==================  =========  =========  ==========  ===========  =========  ============
+
+The ``hold`` bench powers the detector up to a fixed supply and holds it there. Below the
+trip (1.5 and 2.7 V) RESETN stays under 0.16 V with the bias running, and above it RESETN is
+released. The slowest block figure is the comparator's response with ff devices and high R
+and C at -40 C (15.75 us against 20 us), where the bias current is lowest against the
+largest load.
+
+Trimmed mismatch
+----------------
+
+``make trimmed-mismatch`` trims 40 fixed-seed mismatch samples at 27 C and tt, with one
+binary search each, and measures each sample's falling trip at -40 and 125 C with the same
+mismatch draw (extracted core, divider and output stage as schematics). Every sample was
+measured. The run took 55 minutes on three cores.
+
+===========  =========  =========  ======================
+temperature  mean       sigma      worst sample
+===========  =========  =========  ======================
+27 C         2.6993 V   4.31 mV    2.7078 V (+7.8 mV)
+-40 C        2.6889 V   5.94 mV    2.6778 V (-22.3 mV)
+125 C        2.6999 V   5.72 mV    2.6834 V (-16.6 mV)
+===========  =========  =========  ======================
+
+The worst sample stays 31.7 mV inside the 54 mV of the trimmed row at -40 C. The sigma
+grows from 4.3 mV at 27 C to about 6 mV at both ends, which is the part of the mismatch that
+one trim at 27 C cannot remove.
+
 Missed limits
 -------------
 

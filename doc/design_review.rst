@@ -73,7 +73,8 @@ case now, or says that it comes later.
      - Mismatch proportional to temperature survives the 27 C trim, about 18 mV at 3 sigma.
      - medium
      - Stage resistors at least 40 um2 and at least 1 um wide (R2 is 103 um2, W = 1.41 um).
-     - Trimmed mismatch run at -40 and 125 C as a make target comes with the corner work.
+     - ``make trimmed-mismatch``, 40 samples trimmed at 27 C and measured at -40 and 125 C on
+       the extracted core, recorded in the design notes (worst sample 22.3 mV from 2.70 V).
    * - R11
      - The noise estimate can read low or nan from fully-on switches or silent resistors.
      - low
