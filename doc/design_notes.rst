@@ -217,70 +217,193 @@ from their schematics with their wire loads.
 Mismatch sample false solution
 ------------------------------
 
-Over 40 mismatch samples of the ``testmode`` bench at tt, one sample jumped at its trip to a
-branch that no real part has, with TAP and node B of the stage above VDD, and the bench's
-guard refused the run. The short xhigh_po segments of the divider (W = 1.41 um, 2 to 6 um
-long) carry the largest field of any body, and the body's resistance falls with the field
-until it turns negative, so one Newton step that overshoots there does not come back.
+The ``testmode`` bench over 40 mismatch samples at tt (row ``testmode_trip_samples``) gave
+no value for sample 15 on the first-cut schematic. At code +7 in normal mode, as BELOW rose
+at the trip, one time step put VDD at 3.45 V behind the 10 ohm source while the source was
+at 2.80 V, with TAP at 4.66 V, and ``load()`` refused the run. The other 39 samples lay
+within -0.44 to +0.18%.
 
-* The short segments of both string ends are now W = 5.73 um, the widest kit width, at the
-  same resistance, so each body is about four times longer and sees a quarter of the field.
-  The long segments are unchanged.
-* The guard is now tighter as well. Every saved node must stay within 0.5 V of the highest
-  VDD of the last 20 us, which also refuses a milder false solution that holds TAP a few
-  hundred millivolts above a falling VDD.
-* ``testmode_trip_samples`` then gives a value for all 40 samples, from -0.43% to +0.16%
-  (``signoff sim signoff/baotrip.toml testmode --corner tt --samples 40``, extracted core).
+We reran that sample's deck alone with every node saved, under the same ngspice start-up
+file as signoff (without it the run did not repeat the failure).
 
-Corner crossings
-----------------
+* The first wrong step (1295.92 us, 20 ns long) put 29.9 V across the body of XRLH, the
+  3.49 um hysteresis share below TAP2, as its switch XMLH started to turn on. Later steps
+  moved the large voltages onto the 2 um upper shares XRU1, XRU0 and XRUH (17 to 27 V each),
+  which held the false state to the end of the ramp and drove current back into VDD.
+* The kit's xhigh_po body turns negative at 16.3 V across a 2 um body and at 26.9 V across
+  3.49 um at W = 1.41 um, so these short segments could each sit on a branch that no real
+  part has.
+* No Newton iteration failed on that step, since itl4 = 100 gave the same run. A time grid
+  shifted by a fraction of a step made the event go away, so it is a hazard that any
+  sample can meet rather than a property of sample 15.
 
-``make crossings`` runs the block benches once at the crossings of the specified ranges,
-from benches/crossings/baotrip_crossings.toml, with the extracted core and the divider and
-output stage as schematics. Every figure meets the row of the same bench, so no block needed
-a repair and no project row was added. The run took 35 minutes on three cores.
+To count the event we made it frequent on purpose, with reltol = 1e-3 and a 4 us step limit,
+and ran the testmode deck at codes -8, 0 and +7 in both modes over seeds 1 to 40.
 
-==================  =========  =========  ==========  ===========  =========  ============
-crossing            startup    stage      comparator  system trip  powerup    hold
-                    (V)        (V)        (us)        (V)          (V)        (V)
-==================  =========  =========  ==========  ===========  =========  ============
-ss, -40 C, 3.0 V    1.245      2.6951     4.15        2.6849       0.126      released
-ss, -40 C, 2.7 V    1.240                                                     0.093 held
-ss, -40 C, 1.5 V    1.225                                                     0.128 held
-ff, 125 C, 2.7 V    1.000      2.7022                 2.6969       0.157      0.144 held
-ff, 125 C, 1.5 V    0.991                                                     0.158 held
-ss, 125 C           1.050      2.7032     2.88        2.6962       0.196      released
-ss, RC low, -40 C   1.260      2.6960     3.46        2.6881       0.126      released
-ss, RC low, 125 C   1.087      2.7074     2.12        2.7027       0.196      released
-ff, RC high, -40 C  1.213      2.6913     15.75       2.6802       0.097      released
-ff, RC high, 125 C  1.000      2.6993     10.42       2.6922       0.156      released
-==================  =========  =========  ==========  ===========  =========  ============
+======================  ==========================  ==========================
+short segments          false solutions in divider  in the stage (B at 1.3 kV)
+======================  ==========================  ==========================
+first cut, W = 1.41 um  10 of 240                   4 of 240
+wider, W = 5.73 um      0 of 240                    4 of 240
+======================  ==========================  ==========================
 
-The ``hold`` bench powers the detector up to a fixed supply and holds it there. Below the
-trip (1.5 and 2.7 V) RESETN stays under 0.16 V with the bias running, and above it RESETN is
-released. The slowest block figure is the comparator's response with ff devices and high R
-and C at -40 C (15.75 us against 20 us), where the bias current is lowest against the
-largest load.
+With W = 2.85 um and twice the length, sample 15 alone still failed in 3 of 72 shifted runs
+at reltol = 1e-3, against 6 of 72 for the first cut and none at W = 5.73 um.
+
+The fix is in the circuit. Every divider segment that would be shorter than 6 um at W =
+1.41 um is drawn at W = 5.73 um with four times the length (8.43 to 24.73 um) and the same
+resistance at tt within 0.05%, so the shortest body turns negative only above 59 V. The
+mismatch of those segments falls as well. The remaining stage events are the stage's R2
+(72.75 um at W = 1.41 um, negative above about 420 V), which needs a jump of over 400 V
+and was not seen at the bench settings.
+
+The same work found a milder false solution that the guard let through. With the
+first-cut divider on the extracted stage and comparator, the trim search at tt met it at
+code -1: VDD rose 87 mV above the source and TAP sat 0.57 to 0.79 V above VDD, below the
+old ceiling of the highest VDD of the run plus 0.5 V. BELOW never rose, the search read no
+trip at that code and settled on code -2 at 2.6717 V, while the row still passed.
+``load()`` now also refuses a run in which a saved node exceeds the highest VDD of the
+preceding 20 us by 0.5 V. The window covers the lag of RESETN after the 1 us supply step
+of the response bench. It refuses that search run and none of the runs below.
+
+The figures after the fix come from ``signoff sim`` on signoff/baotrip.toml: ``testmode``
+over 40 samples at tt (20 min 48 s on three cores), then every other bench at every corner.
+The stage, bias cell and comparator are extracted, and the divider and output are
+schematics.
+
+============================  ======================  =================
+row                           after the fix           worst at
+============================  ======================  =================
+testmode_trip_samples         -0.432 to +0.161%       tt, sample 4
+testmode_trip                 -0.389 to +0.081%       fast_hot
+trimmed_threshold             2.6870 to 2.7018 V      fast_hot, -40 C
+hysteresis                    45.04 to 57.47 mV       fast_hot, 125 C
+powerup_hold                  0.156 V                 fast_hot
+powerup_hold_slow_hot         0.196 V                 slow_cold, 125 C
+function_typical              2.6952 V                tt
+untrimmed_spread              -0.106 / +0.099 V       tt, 40 samples
+trim_range_down, _up          8.34% / 9.36%           tt
+supply_current                8.21 uA                 tt
+reset_response                12.57 us                fast_hot
+bias_startup                  1.245 V                 slow_cold
+trimmed_drift (stretch)       32.4 ppm/C              fast_hot
+============================  ======================  =================
+
+``function_corners`` and ``no_chatter`` hold at every corner, and ``bias_startup_fast`` is
+0 us everywhere.
+
+Before the bias cell was drawn, the same rows on the first-cut divider gave 44.93 mV of
+hysteresis at fast_hot and 125 C and the wider segments 45.02 mV, so the smallest margin
+stays where it was.
 
 Trimmed mismatch
 ----------------
 
-``make trimmed-mismatch`` trims 40 fixed-seed mismatch samples at 27 C and tt, with one
-binary search each, and measures each sample's falling trip at -40 and 125 C with the same
-mismatch draw (extracted core, divider and output stage as schematics). Every sample was
-measured. The run took 55 minutes on three cores.
+``make trimmed-mismatch`` trims 40 fixed-seed mismatch samples at tt with the binary search
+of the ``trim`` bench at 27 C, then measures the falling trip of each sample at -40 and
+125 C at the code that its own search found. Every deck of a sample includes the same
+seeded header with only its ``.temp`` line changed, so all three temperatures see one
+mismatch draw. As a check, a measurement deck of sample 1 moved back to 27 C read its search
+trip again to every printed digit.
 
-===========  =========  =========  ======================
-temperature  mean       sigma      worst sample
-===========  =========  =========  ======================
-27 C         2.6993 V   4.31 mV    2.7078 V (+7.8 mV)
--40 C        2.6889 V   5.94 mV    2.6778 V (-22.3 mV)
-125 C        2.6999 V   5.72 mV    2.6834 V (-16.6 mV)
-===========  =========  =========  ======================
+The figures below come from the run in ``build/mismatch`` (54 min 41 s on three cores), on
+the extracted stage, bias cell and comparator with the divider and output as schematics.
 
-The worst sample stays 31.7 mV inside the 54 mV of the trimmed row at -40 C. The sigma
-grows from 4.3 mV at 27 C to about 6 mV at both ends, which is the part of the mismatch that
-one trim at 27 C cannot remove.
+======  =========  ========  ===========================
+temp    mean       sigma     worst sample
+======  =========  ========  ===========================
+27 C    2.6993 V   4.3 mV    34, 2.7078 V (+7.8 mV)
+-40 C   2.6889 V   5.9 mV    21, 2.6778 V (-22.3 mV)
+125 C   2.6999 V   5.7 mV    32, 2.6834 V (-16.6 mV)
+======  =========  ========  ===========================
+
+* Every sample stays within 2.646 to 2.754 V at both ends of the range. The searches chose
+  codes -5 to +5.
+* The 4.3 mV at 27 C is the trim step alone, a uniform error of one 15 mV step.
+* At 125 C three sigma is 17 mV, close to the 18 mV that the plan expected from the R1
+  pair, R1 to R2 and pnp errors that grow with absolute temperature.
+* At -40 C the mean sits 11 mV low, as it does without mismatch (VBE curvature).
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench once at the crossings of the
+specified ranges, with its own configuration in ``benches/crossings/``, the rows of the
+locked table that apply there and three rows for ``hold``. That bench belongs to the
+crossings alone. The whole detector ramps to the crossing supply in 1 ms and rests there
+for 2 ms. The ramp benches (``stage``, ``system`` and ``powerup``) top out at the higher of
+the supply and 3.25 V, so they run once for each process and temperature.
+
+==============  =======  ======  ======  ======
+crossing        devices  R, C    VDD     temp
+==============  =======  ======  ======  ======
+ss_cold         ss       high    3.0 V   -40 C
+ss_cold_2v7     ss       high    2.7 V   -40 C
+ss_cold_1v5     ss       high    1.5 V   -40 C
+ff_hot_2v7      ff       low     2.7 V   125 C
+ff_hot_1v5      ff       low     1.5 V   125 C
+ss_hot          ss       high    3.0 V   125 C
+ss_rclow_cold   ss       low     3.0 V   -40 C
+ss_rclow_hot    ss       low     3.0 V   125 C
+ff_rchigh_cold  ff       high    5.5 V   -40 C
+ff_rchigh_hot   ff       high    5.5 V   125 C
+==============  =======  ======  ======  ======
+
+The figures are from the run in ``build/crossings`` (34 min 39 s on three cores), and those
+of ``response`` from a separate run of the same configuration (3 min 33 s), before the bench
+joined the target. Stage, bias cell and
+comparator are extracted, and divider and output are schematics. The bias start-up VDD is
+the higher of the 1 ms and 10 ms ramps. The bias reached half its current within the
+10 us ramp at every crossing.
+
+==============  ==========  =========  ==========  ==========
+crossing        bias start  stage      comparator  response
+                            trip       delay
+==============  ==========  =========  ==========  ==========
+ss_cold         1.245 V     2.6951 V   4.15 us     9.15 us
+ss_cold_2v7     1.240 V
+ss_cold_1v5     1.225 V
+ff_hot_2v7      1.000 V     2.7022 V
+ff_hot_1v5      0.991 V
+ss_hot          1.050 V     2.7032 V   2.88 us     7.35 us
+ss_rclow_cold   1.260 V     2.6960 V   3.46 us     6.24 us
+ss_rclow_hot    1.087 V     2.7074 V   2.12 us     4.71 us
+ff_rchigh_cold  1.213 V     2.6913 V   15.75 us    29.25 us
+ff_rchigh_hot   1.000 V     2.6993 V   10.42 us    17.71 us
+==============  ==========  =========  ==========  ==========
+
+==============  ==========  ========  ============================  ===========
+crossing        system      power-up  hold                          hold supply
+                trip        RESETN                                  current
+==============  ==========  ========  ============================  ===========
+ss_cold         2.6849 V    0.126 V   released                      6.0 uA
+ss_cold_2v7                           held, RESETN at most 0.093 V  5.1 uA
+ss_cold_1v5                           held, RESETN at most 0.128 V  1.9 uA
+ff_hot_2v7      2.6969 V    0.157 V   held, RESETN at most 0.144 V  9.0 uA
+ff_hot_1v5                            held, RESETN at most 0.158 V  5.2 uA
+ss_hot          2.6962 V    0.196 V   released                      7.6 uA
+ss_rclow_cold   2.6881 V    0.126 V   released                      8.0 uA
+ss_rclow_hot    2.7027 V    0.196 V   released                      10.3 uA
+ff_rchigh_cold  2.6802 V    0.097 V   released                      10.3 uA
+ff_rchigh_hot   2.6922 V    0.156 V   released                      11.9 uA
+==============  ==========  ========  ============================  ===========
+
+* Every ``system`` run passed its function check with two BELOW edges and no chatter.
+* At 1.5 and 2.7 V the detector holds reset, as it must below its rising trip (2.746 to
+  2.753 V in the ``powerup`` runs). BELOW stays at VDD, BIASOK is high, so the bias has
+  started, and the open-drain output keeps RESETN below 0.16 V at ff and 125 C with only
+  1.5 V on its gate. The comparator and response benches step down from the crossing
+  supply and do not apply there.
+* The supply current limit applies at tt and 3.3 V only. At 5.5 V it reaches 11.9 uA.
+
+One row is missed. The reset response at ff devices with high R and C, -40 C, is
+29.25 us against 20 us, stepping from 5.5 V. BELOW crosses half of VDD 24.7 us after the
+step, and the deglitch filter and driver add 4.5 us. The same crossing gives 10.1 us from
+3.3 V and 16.1 us from 4.4 V, and the comparator bench alone gives 15.7 us from 5.5 V and
+5.1 us from 3.3 V. The delay is the comparator's recovery from a large supply step, which
+grows with high R and at low temperature (10.4 us for the comparator at 125 C). The
+comparator and bias cell are drawn blocks, so the case is listed as an open item rather
+than mended in the output stage, which adds only its 4.5 us.
 
 Missed limits
 -------------
