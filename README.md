@@ -62,7 +62,38 @@ their own configurations, on the extracted block. Figures come from `signoff run
 configuration in signoff/ as `make test` runs them, in the run named under the table. Each is
 the worst over the corners and temperatures that its row names.
 
-RESULTS_TABLE
+| row | limit | worst | where | netlist |
+|---|---|---|---|---|
+| trimmed falling trip | 2.646 to 2.754 V | 2.6870 V (2.6870 to 2.7018) | fast_hot, -40 C | extracted core |
+| hysteresis | 40 to 70 mV | 45.04 mV (45.04 to 57.47) | fast_hot, 125 C | extracted core |
+| untrimmed spread, mean -/+ 3 sigma from 2.70 V | 0.162 V | -0.106 / +0.099 V | tt, 40 samples | extracted core |
+| trim range down / up | 8% | 8.34% / 9.36% | tt | extracted core |
+| supply current | 12 uA | 8.21 uA | tt | extracted core |
+| reset response | 20 us | 12.57 us | fast_hot | extracted core |
+| power-up hold | 0.3 V | 0.156 V | fast_hot | extracted core |
+| power-up hold, ss at 125 C (project row) | 0.3 V | 0.196 V | slow_cold at 125 C | extracted core |
+| test-mode ratio error | -1 to 1% | -0.39% | fast_hot | extracted core |
+| test-mode ratio error, every mismatch sample | -1 to 1% | -0.43% (-0.43 to +0.16) | tt, 40 samples | extracted core |
+| whole detector trip on RESETN | 2.538 to 2.862 V | 2.6952 V | tt | extracted core |
+| whole detector function | 1 | 1 | all corners | extracted core |
+| chatter, extra BELOW edges | 0 | 0 | all corners | extracted core |
+| bias start-up VDD | 2.3 V | 1.245 V | slow_cold | extracted core |
+| bias start after a 10 us ramp | 50 us | 0 us (half current before the ramp ends) | all corners | extracted core |
+| trimmed drift, box method (stretch) | 60 ppm/C | 32.4 ppm/C | fast_hot | extracted core |
+| drawn stage balance, divider at code 0 | 2.538 to 2.862 V | 2.6918 V (2.6918 to 2.7060) | fast_hot, -40 C | extracted stage |
+| drawn bias cell start-up VDD | 2.3 V | 1.243 V | slow_cold | extracted bias cell |
+| drawn comparator response | 20 us | 8.07 us | fast_hot | extracted comparator |
+
+"Extracted core" means the stage, the bias cell and the comparator extracted from their
+layout, with the divider and the output stage as schematics. The figures come from the
+clean-clone run of `bash .ci/run` at commit 7c96f5e, which ended SIGNOFF PASS on the three
+drawn blocks and SIGNOFF OPEN on signoff/baotrip.toml, where only the rows of parts not built
+yet are open.
+
+The block benches were also run once outside CI at the crossings of the ranges
+(`make crossings`). The reset response misses its 20 us there with ff devices, high R and C,
+-40 C and a step from 5.5 V (29.25 us), and stands in signoff/pending until the comparator
+is mended. The design notes give that run and the trimmed mismatch run in full.
 
 ![Whole detector at tt](doc/system_tt.png)
 
