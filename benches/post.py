@@ -31,11 +31,16 @@ def trim_range():
            max_step_mv=largest_step(falls) * 1e3, centre=centre)
 
 
+def settled_current(raw):
+    """Mean VDD pin current over the last 0.5 ms of a run, and the window it covers."""
+    time = raw["time"]
+    window = time >= time[-1] - 0.5e-3
+    return np.trapezoid(raw["i(vidd)"][window], time[window]) / np.ptp(time[window]), window
+
+
 def supply():
     raw = load(FOLDER / "supply.raw")
-    time, current = raw["time"], raw["i(vidd)"]
-    window = time >= time[-1] - 0.5e-3
-    mean = np.trapezoid(current[window], time[window]) / np.ptp(time[window])
+    mean, window = settled_current(raw)
     if raw["v(resetn)"][window].min() < 0.9 * VDD:
         print("# not measured: RESETN is not released while the supply current is averaged")
         mean = float("nan")
@@ -96,10 +101,9 @@ def system():
 def hold():
     # The plateau starts once VDD is within 1% of its final value.
     raw = load(FOLDER / "hold.raw")
-    time, vdd = raw["time"], raw["v(vdd)"]
+    vdd = raw["v(vdd)"]
     plateau = vdd >= 0.99 * vdd[-1]
-    last = time >= time[-1] - 0.5e-3
-    current = np.trapezoid(raw["i(vidd)"][last], time[last]) / np.ptp(time[last])
+    current, _ = settled_current(raw)
     report(reset_max_v=raw["v(resetn)"][plateau].max(), released=float(raw["v(resetn)"][-1] >= 0.9 * vdd[-1]),
            biasok=float(raw["v(xdut.biasok)"][-1] >= 0.5 * vdd[-1]), below_v=raw["v(xdut.below)"][-1],
            idd_ua=current * 1e6)
