@@ -15,17 +15,37 @@ sim: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Test-mode controller bench and reset test in Icarus, run in build/logic
+.PHONY: logic
+logic:
+	PYTHONPATH=. $(PYTHON) benches/logic.py
+
 # Stage, bias cell and comparator into build/gds
 layout:
 	$(PYTHON_EXE) layout/core.py
 
 # Every configuration runs even after one fails, and the target fails if any did.
-signoff: layout
+signoff: layout testctl
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(DRAWN) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
+
+# TEST-MODE CONTROLLER
+# The flow's own synthesis step, its netlist as kit cells in one ngspice subcircuit. The flow
+# runs in a clean environment, so that this make's variables and flags do not reach it.
+.PHONY: testctl flow
+testctl:
+	rm -rf build/testctl
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp make -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/testctl synth
+	$(PYTHON) -m baotrip.netlist build/testctl/results/sky130hd/baotrip_testctl/base/1_2_yosys.v \
+	  build/testctl/baotrip_testctl.spice --ports "tclk test rst_n test_mode"
+
+# Whole stock flow into build/flow; prints violations and the worst slacks
+flow:
+	$(PYTHON) flow/flow.py build/flow
 
 # RECORDS OUTSIDE CI
 # Block benches at the crossings of the ranges, recorded in build/crossings.txt
