@@ -39,6 +39,12 @@ def ramp(rise=False):
 
 def simulate(name, body, header=None, fixture="detector.inc"):
     """Run one deck in the run folder with the corner's models and the cells' netlist; return its raw file."""
+    control = f".control\nset num_threads=1\nrun\nwrite {name}.raw\n.endc\n"
+    return load(run_deck(name, f".include {ROOT / 'benches' / fixture}\n{body}\n{control}", header))
+
+
+def run_deck(name, body, header=None):
+    """Run a deck of the corner's models, the cells' netlist and body; return the path of its raw file."""
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -46,15 +52,15 @@ def simulate(name, body, header=None, fixture="detector.inc"):
     deck = FOLDER / f"{name}.sp"
     raw = FOLDER / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    deck.write_text(f"* baotrip {name}\n.include {header}\n.include {netlist}\n"
-                    f".include {ROOT / 'benches' / fixture}\n{body}\n"
-                    f".control\nset num_threads=1\nrun\nwrite {raw.name}\n.endc\n.end\n")
+    deck.write_text(f"* baotrip {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=FOLDER, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (FOLDER / f"{name}.log").write_text(log)
     if done.returncode or ERRORS.search(log):
         fail(f"ngspice failed on {deck}: {(ERRORS.search(log) or ['exit code %d' % done.returncode])[0]}")
-    return load(raw)
+    if not raw.exists():
+        fail(f"ngspice wrote no {raw.name} for {deck}")
+    return raw
 
 
 def load(path, plot=0):
