@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 3
 
-.PHONY: all sim test pytest layout signoff crossings trimmed-mismatch cases clean
+.PHONY: all sim test pytest layout signoff crossings trimmed-mismatch model-report cases clean
 
 all: test
 
@@ -61,6 +61,15 @@ trimmed-mismatch: layout
 	@status=0; signoff sim benches/mismatch/baotrip_mismatch.toml mismatch --samples 40 -j $(JOBS) \
 	  --out build/mismatch || status=1; \
 	PYTHONPATH=. $(PYTHON) benches/mismatch.py build/mismatch build/trimmed_mismatch.txt || status=1; exit $$status
+
+# Model parameters at twelve temperatures on each corner, drawn as the datasheet's model curves,
+# with the trimmed box of each corner in build/model_report.txt
+model-report: layout
+	@mkdir -p build
+	@status=0; signoff sim benches/model/baotrip_model.toml report -j $(JOBS) --out build/model_report \
+	  > build/model_report.txt 2>&1 || status=1; \
+	$(PYTHON) doc/model_report.py build/model_report/spec/report >> build/model_report.txt 2>&1 || status=1; \
+	cat build/model_report.txt; exit $$status
 
 cases:
 	$(PYTHON) tests/make_cases.py
