@@ -405,6 +405,148 @@ grows with high R and at low temperature (10.4 us for the comparator at 125 C). 
 comparator and bias cell are drawn blocks, so the case is listed as an open item rather
 than mended in the output stage, which adds only its 4.5 us.
 
+Model
+-----
+
+``baotrip/model.py`` writes the falling trip as
+
+    VDD_trip = (V_BE + K dV_BE + V_os + V_ramp) / k(code, mode, VDD_trip),   K = (R1 + 2 Rth) / R2
+
+and solves it for VDD, because the switches make k move slightly with VDD. The ``model``
+bench takes every term from block runs at the same corner and temperature, through the
+corner's header with its temperature replaced:
+
+* The divider alone gives k against VDD and Rth for each code, on a slow triangle of VDD from
+  a power-up. The two slopes are averaged. Their difference is below 2e-4 in k.
+* The stage, the bias cell and the comparator, loaded by the output stage and fed by the
+  divider's Thevenin source, run a falling ramp at 1 V/ms and one that ends at 0.25 V/ms.
+  A second stage on its own source gives the balance, and with it V_BE, the branch current
+  and R1. The overdrive at which BELOW rises is V_os plus a term that grows as the square
+  root of the input slope, so the two ramps give both V_os and the ramp delay.
+* Q1 and the eight Q8 units, forced to the stage's branch current, give dV_BE, and with it
+  R2 = dV_BE / I.
+
+Nothing in the model is fitted to the whole detector. The bench then runs the whole
+detector at codes -16, 0 and +15 at -40, 27 and 125 C and prints the worst difference.
+
+We met three failures while building it:
+
+* A DC sweep of the divider landed on the xhigh_po false solution at a few points (TAP at
+  4.4 V with VDD at 3.16 V, code +15, -40 C). The divider is now swept by a slow
+  transient triangle from a power-up, which stays on the real branch.
+* A DC sweep of the stage with the comparator took five minutes for three codes, and BELOW
+  crossed half of VDD five times in one sweep, because the comparator's own hysteresis
+  makes the DC solution jump. The comparator terms now come from the two ramps.
+* At 125 C the comparator decides before the stage balances on the slow ramp, and its kick
+  moved A - B, so the balance read on the same stage came out 1.2 mV of VDD low. The balance
+  is now read on the second, unloaded stage.
+
+The first CI-length runs (``signoff sim signoff/baotrip.toml model``, extracted core, before
+the reference stage was added at ss and ff) gave a worst difference of 1.81 mV at
+slow_cold and 1.90 mV at fast_hot, and 1.0 mV at tt with the reference stage, against
+the 10 mV limit. At tt and 27 C the terms are V_BE = 0.6618 V, K = 10.525,
+dV_BE = 54.44 mV (1.2% above (kT/q) ln 8), V_os = +0.66 mV and V_ramp = -2.72 mV at the
+tap, and k = 0.45653.
+
+Trip noise estimate
+-------------------
+
+The ``noise`` bench gives the rms trip noise referred to VDD as an estimate from ngspice's
+.noise (stretch row ``trip_noise``). ngspice's devices are silent in transient, so no trip is
+measured with noise.
+
+The deck holds the stage, the bias cell and the comparator with the output stage as their
+load, as in the model bench, fed by a stand-in for the divider at code 0. The stand-in is two
+xhigh_po bodies (W = 1.41 um) sized to the tap ratio k and Thevenin resistance Rth of the
+real divider at 2.70 V, which the model bench's divider run gives at the corner's
+temperature. It is read open and loaded by 1.2 Mohm like the divider and corrected once,
+because the substrate term of the kit's body model moves the top resistor by about 0.1%.
+The divider's switches are left out, because the kit gives a fully-on nfet_g5v0d10v5
+negative thermal noise. A resistive network at one temperature shows 4kT Rth at its port
+whatever it is made of, so the stand-in gives the divider's noise at the tap as long as the
+switches act as resistors.
+
+The kit's xhigh_po body is a behavioural resistor, which .noise treats as silent, and only
+the two head resistors of each instance make noise. The bench puts the body's noise back in
+its own copy of the netlist. Beside every xhigh_po instance it places a plain resistor of
+that instance's resistance, read from an operating point of the same geometry at 1 uA, and a
+VCCS of -1/R. The pair adds 4kT/R of noise current and no conductance, so DC, AC and
+transient are unchanged.
+
+The noise is read at the comparator's first stage (``xcomparator.first``) with VDD as the
+input source, so the input-referred spectrum is referred to VDD through every path, the
+divider and the comparator's supply alike. It is integrated from 1 Hz to 1/(2 tau), where tau
+is the comparator's ramp delay on the 1 V/ms ramp, taken from the model bench's two ramps at
+the same corner. The comparator decides on roughly the mean of its input over one ramp
+delay, and the mean of white noise over tau has the variance of a band of 1/(2 tau). Noise
+below 1 Hz moves the trip as slowly as drift does, and the bench prints the estimate from
+0.1 Hz as well.
+
+The comparator's output feedback makes the DC solution three-valued within a few millivolts
+of the trip, and an operating point from scratch can land on any branch. Bisection on VDD
+finds where the operating points turn from BELOW high to BELOW released. The bench then steps
+up by 0.5 mV until an operating point holds BELOW released with a positive gain from VDD to
+the first stage, which is the stable branch that a falling ramp follows into the trip. The
+bench fails if a node of any operating point lies outside the supply range, if a point of
+the spectrum is negative or nan, or if the run did not use the default sparse solver.
+
+The figures below come from ``signoff sim signoff/baotrip.toml noise`` at the three corners
+on one core (about 50 s a corner), with the stage, the bias cell and the comparator
+extracted (capacitance only) and the output stage as a schematic. Every one is an estimate
+from .noise.
+
+=============================  ==========  ==========  ==========
+figure                         tt          slow_cold   fast_hot
+=============================  ==========  ==========  ==========
+trip noise, 1 Hz to 1/(2 tau)  0.910 mV    0.884 mV    0.850 mV
+the same from 0.1 Hz           0.945 mV    0.923 mV    0.882 mV
+at the comparator input        31.7 uV     30.9 uV     29.5 uV
+density at 10 kHz              2.92 uV     2.89 uV     2.98 uV
+ramp delay tau                 5.96 us     6.47 us     7.30 us
+noise bandwidth 1/(2 tau)      83.9 kHz    77.2 kHz    68.4 kHz
+bias point                     2.7120 V    2.7011 V    2.7062 V
+stand-in Rth                   200.0 kohm  229.5 kohm  170.6 kohm
+=============================  ==========  ==========  ==========
+
+The density is referred to VDD and given per root hertz. Near balance A - B moves by 34.7 to
+35.0 mV per volt of VDD at the three bias points, so the noise at the comparator input stays
+under the 34 uV of the plan's budget. The row is met at every corner, by 9% at tt.
+
+The checks of the same run:
+
+=============================================  ========  =========  ========
+check                                          tt        slow_cold  fast_hot
+=============================================  ========  =========  ========
+lone stage segment, bare, of sqrt(4kTR)        0.080     0.078      0.073
+the same with its companion                    1.003     1.003      1.003
+lone divider switch, negative points of 31     25        26         29
+=============================================  ========  =========  ========
+
+The segment is W = 1.41 um and L = 14.51 um at 1 uA, and the switch is the divider's XML0 with
+its gate at the corner's supply, both read from 1 Hz to 1 MHz. The bench fails when the
+companion is more than 10% away from 1.
+
+A rerun of each corner's noise deck with ngspice's per-device summary splits the variance
+into the stage's pnp devices (40 to 49%, mostly their 1/f noise), the comparator's NMOS
+mirror (26%), its input pair (13 to 18%) and the stage resistors (12 to 15%). The bias cell,
+the stand-in divider and the output stage add under 1% together. The kit gives the xhigh_po
+body no 1/f noise, so the stage resistors count with their thermal noise alone.
+
+We met three failures while building the bench:
+
+* A direct Newton start put one node of the bias cell's resistor string at -1.4e9 V at
+  fast_hot, with every other node in place. The guard refused it, and every operating point
+  of the front end now starts with gmin stepping (``.options noopiter``).
+* The first bias search aimed at the first stage's own balance (``first`` equal to
+  ``mirror``), which lies inside the hysteresis. It ended on the unstable middle branch,
+  where the gain from VDD to the first stage is -0.78 at tt.
+* The first stage's own noise bandwidth at the bias point was the first choice of band. It
+  changes along the released branch, because the clamp follower takes over the first stage
+  away from the trip. At fast_hot it gives 1.07 mV at 2.708 V and 2.17 mV at 2.750 V, while
+  the referred density at 10 kHz moves by 3%. The bench still prints it
+  (``trip_rms_own_bandwidth_mv``): 1.003, 0.935 and 1.167 mV at the bias points above,
+  for 158, 127 and 248 kHz of bandwidth.
+
 Missed limits
 -------------
 
