@@ -4,9 +4,13 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 3
 
-.PHONY: all sim test pytest layout signoff crossings trimmed-mismatch model-report cases clean
+.PHONY: all setup sim test pytest layout signoff crossings trimmed-mismatch model-report cases clean
 
 all: test
+
+# Python packages of the extractor, the model, the plots and the tests
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # Whole detector at typical; prints its falling trip read on RESETN
 sim: layout
