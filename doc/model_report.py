@@ -55,7 +55,14 @@ def trimmed(found):
     return lines
 
 
+def code_ratios(model):
+    """Trip at each code over the trip at code 0, tt and 27 C, for the trim procedure."""
+    centre = model.trip(27.0, 0)
+    return [f"{code:+d} {model.trip(27.0, code) / centre:.4f}" for code in range(-16, 16)]
+
+
 if __name__ == "__main__":
     found = models()
     trip_against_code(found["tt"])
     print("\n".join(trimmed(found)))
+    print("trip ratio to code 0 at tt, 27 C: " + ", ".join(code_ratios(found["tt"])))
