@@ -28,11 +28,19 @@ logic:
 layout:
 	$(PYTHON_EXE) layout/core.py
 
-# Every configuration runs even after one fails, and the target fails if any did.
+# The configurations run side by side, each into its own log, which is printed in turn once
+# all have ended. The target fails if any did.
 signoff: layout testctl
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@status=0; for config in $(DRAWN) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@status=0; pids=; \
+	for config in $(DRAWN) $(CONFIG); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(DRAWN) $(CONFIG); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: pytest signoff
 

@@ -1,5 +1,6 @@
-"""Trim at 27 C by binary search of the code, then falling and rising trip at the run's temperature."""
+"""Trim at 27 C by a search of the code, then falling and rising trip at the run's temperature."""
 
+import math
 import os
 import re
 
@@ -9,6 +10,8 @@ from bench import FOLDER, TARGET, TEMP, below_trip, fail, ramp, report, simulate
 from baotrip.threshold import crossings
 
 TRIM_TEMP = 27.0
+LOWEST, HIGHEST = -16, 15
+STEP = 0.0055          # relative trip step of one code near the centre
 
 
 def header_at(temp):
@@ -27,22 +30,33 @@ def ramp_deck(code, rise):
 
 
 def search():
-    """The code whose falling trip at 27 C lies nearest the target, and the trips seen on the way."""
+    """The code whose falling trip at 27 C lies nearest the target, and the trips seen on the way.
+
+    The trip rises with the code by about 0.55% a step, so the code is first predicted from
+    the centre code's trip, then walked one step at a time until two neighbours straddle
+    the target. This takes three or four ramps where a bisection takes six."""
     header = header_at(TRIM_TEMP)
     falls = {}
 
     def falling(code):
         if code not in falls:
             falls[code] = below_trip(simulate(f"search_{code & 0x1F:02d}", ramp_deck(code, False), header))
+            if not np.isfinite(falls[code]):
+                fail(f"no falling trip at code {code} in the search")
         return falls[code]
 
-    low, high = -16, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if falling(middle) <= TARGET:
-            low = middle
-        else:
-            high = middle
+    def clamped(code):
+        return max(LOWEST, min(HIGHEST, code))
+
+    code = clamped(round(math.log(TARGET / falling(0)) / math.log(1 + STEP)))
+    if falling(code) <= TARGET:
+        while code < HIGHEST and falling(code + 1) <= TARGET:
+            code += 1
+        low, high = code, clamped(code + 1)
+    else:
+        while code > LOWEST and falling(code - 1) > TARGET:
+            code -= 1
+        low, high = clamped(code - 1), code
     code = min((low, high), key=lambda candidate: (abs(falling(candidate) - TARGET), candidate))
     return code, falls
 
