@@ -4,8 +4,9 @@ import sys
 
 import numpy as np
 
-from bench import FOLDER, TARGET, VDD, below_trip, fail, load, measured, report
-from baotrip.threshold import edge_count, largest_step, peak, trip
+from bench import FOLDER, RECENT, TARGET, VDD, below_trip, fail, load, measured, recent_peak, report
+from baotrip.raw import RawError, read_raw
+from baotrip.threshold import crossings, edge_count, largest_step, peak, trip
 
 
 def untrimmed():
@@ -58,7 +59,13 @@ def powerup():
 
 
 def testmode():
-    for code in (-8, 0, 7):
+    try:
+        codes = [int(word) for word in (FOLDER / "testmode_codes.txt").read_text().split()]
+    except (OSError, ValueError) as error:
+        fail(f"no list of the codes that the testmode deck ran: {error}")
+    if 0 not in codes:
+        fail(f"the testmode deck ran codes {codes} without the centre code")
+    for code in codes:
         normal = below_trip(load(FOLDER / f"testmode_{code}_0.raw"))
         test = below_trip(load(FOLDER / f"testmode_{code}_1.raw"))
         report(ratio_error_pct=(test / (1.125 * normal) - 1) * 100)
@@ -127,8 +134,170 @@ def startup():
     report(fast_us=float("nan") if reached is None else max(raw["time"][reached] - 10e-6, 0.0) * 1e6)
 
 
+def vccd_late():
+    # TM and TRIP are judged from VDD = 1.5 V on the power-up ramp to the end of the run.
+    normal = load(FOLDER / "vccd_late_normal.raw")
+    late = load(FOLDER / "vccd_late.raw")
+    vdd = late["v(vdd)"]
+    powered = np.argmax(vdd >= 1.5)
+    reference = measured(trip, normal, "v(xdut.xanalog.below)", 0.5, direction="falling", edge="rise", relative=True)
+    vfall = measured(trip, late, "v(xdut.xanalog.below)", 0.5, direction="falling", edge="rise", relative=True)
+    report(tm_max_v=late["v(xdut.tm)"][powered:].max(), trip_max_v=late["v(trip)"].max(),
+           trip_shift_mv=(vfall - reference) * 1e3, vfall=vfall, vfall_normal=reference,
+           test_mode_max_v=late["v(xdut.tm_core)"][powered:].max())
+
+
+def load_supplies(path, rails, plot=0):
+    """Read a raw file of a deck with more than one supply, refusing a false solution.
+
+    The checks are those of load(), held to the highest of the given supplies, since a
+    VCCD node may stand above a low VDD.
+    """
+    try:
+        raw = read_raw(path, plot)
+    except RawError as error:
+        fail(str(error))
+    highest = np.max([raw[rail] for rail in rails], axis=0)
+    recent = recent_peak(raw["time"], highest, RECENT) + 0.5
+    for name in raw.variables:
+        if name.startswith("v(") and (raw[name] > recent).any():
+            when = int(np.argmax(raw[name] - recent))
+            fail(f"{name} is {raw[name][when] - recent[when] + 0.5:.3g} V above the supplies at "
+                 f"{raw['time'][when] * 1e6:.1f} us in {path}, a false solution")
+    return raw
+
+
+def edges(raw, name, level, sense, start=None, stop=None):
+    """Times at which a node crosses a level in one direction, within a window."""
+    return [when for when, polarity in crossings(raw["time"], raw[name] - level, 0.0)
+            if polarity == sense and (start is None or when >= start) and (stop is None or when <= stop)]
+
+
+def delay_ns(raw, source, source_level, output, output_level, sense, output_sense, window):
+    """From the one source edge of a window to the next edge of the output, both read at 50%."""
+    start = edges(raw, source, source_level, sense, *window)
+    if len(start) != 1:
+        print(f"# not measured: {source} has {len(start)} edges where one was driven")
+        return float("nan")
+    after = [when for when in edges(raw, output, output_level, output_sense) if when > start[0]]
+    if not after:
+        print(f"# not measured: {output} never follows the edge of {source}")
+        return float("nan")
+    return (after[0] - start[0]) * 1e9
+
+
+def lowest_logic_supply(raw):
+    """Probe supply from which the toggling flip-flop holds a new state before every clock edge."""
+    time, supply = raw["time"], raw["v(vlogic)"]
+    ticks = np.array(edges(raw, "v(probeclk)", 0.5 * supply, 1, start=float(time[np.argmax(supply > 0.1)])))
+    if ticks.size < 3:
+        fail("the probe clock of levelshift.raw has fewer than three edges")
+
+    # Q is read 50 ns ahead of each edge, so a slow clock-to-Q delay counts while it fits
+    # in the period.
+    before = ticks - 50e-9
+    high = np.interp(before, time, raw["v(qprobe)"]) > 0.5 * np.interp(before, time, supply)
+    toggled = high[1:] != high[:-1]
+    if not toggled[-1]:
+        print("# not measured: the probe flip-flop does not toggle at the top of its supply ramp")
+        return float("nan")
+    first = toggled.size - int(np.argmin(toggled[::-1])) if not toggled.all() else 0
+    return float(np.interp(ticks[first], time, supply))
+
+
+def levelshift():
+    raw = load_supplies(FOLDER / "levelshift.raw", ["v(vdd)", "v(vccd)", "v(vlogic)"])
+    time, vccd, tm, rst_n, absent = raw["time"], raw["v(vccd)"], raw["v(tm)"], raw["v(rst_n)"], raw["v(xshift.x)"]
+    vdd, core = raw["v(vdd)"][-1], vccd.max()
+
+    # EDGES
+    # The four driven edges, TM_CORE down and up, then RST up and down, come while VCCD
+    # stands at its top.
+    steady = time[np.argmax(vccd >= core - 1e-3)]
+    falling = time[len(vccd) - 1 - np.argmax(vccd[::-1] >= core - 1e-3)]
+    span = (steady, falling)
+    up_fall = delay_ns(raw, "v(tm_core)", 0.5 * core, "v(tm)", 0.5 * vdd, -1, -1, span)
+    up_rise = delay_ns(raw, "v(tm_core)", 0.5 * core, "v(tm)", 0.5 * vdd, 1, 1, span)
+    down_fall = delay_ns(raw, "v(rst)", 0.5 * vdd, "v(rst_n)", 0.5 * core, 1, -1, span)
+    down_rise = delay_ns(raw, "v(rst)", 0.5 * vdd, "v(rst_n)", 0.5 * core, -1, 1, span)
+    driven = sorted(edges(raw, "v(tm_core)", 0.5 * core, 1, *span) + edges(raw, "v(tm_core)", 0.5 * core, -1, *span)
+                    + edges(raw, "v(rst)", 0.5 * vdd, 1, *span) + edges(raw, "v(rst)", 0.5 * vdd, -1, *span))
+    if len(driven) != 4:
+        fail(f"{len(driven)} driven edges in levelshift.raw where four were expected")
+    tm_core_down, tm_core_up, rst_up, rst_down = driven
+
+    # VCCD THRESHOLDS
+    vccd_on = measured(trip, raw, "v(xshift.x)", 0.5 * vdd, supply="v(vccd)", direction="rising", edge="fall")
+    vccd_off = measured(trip, raw, "v(xshift.x)", 0.5 * vdd, supply="v(vccd)", direction="falling", edge="rise")
+    vccd_logic = lowest_logic_supply(raw)
+
+    # STATIC STATES
+    def at(values, when):
+        return float(np.interp(when - 1e-6, time, values))
+
+    # X is the detector's decision node, high while VCCD reads absent. It rises on a weak
+    # keeper, so the forced states are judged once it has settled above 90% of VDD.
+    powered = time > time[np.argmax(raw["v(vdd)"] >= 0.99 * vdd)]
+    reads_absent = powered & (absent > 0.9 * vdd)
+    qload = raw["v(qload)"]
+    rising = time[np.argmax(vccd > 0.05)]
+    checks = {
+        "VCCD absent reads absent": at(absent, rising) >= 0.9 * vdd,
+        "one edge on the rising VCCD ramp": edge_count(raw, "v(xshift.x)", 0.5 * vdd, start=rising, stop=steady) == 1,
+        "one edge on the falling VCCD ramp": edge_count(raw, "v(xshift.x)", 0.5 * vdd, start=falling) == 1,
+        "TM low wherever VCCD reads absent": tm[reads_absent].max() <= 0.1 * vdd,
+        "controller reset wherever VCCD reads absent": rst_n[reads_absent].max() <= 0.1 * core,
+        "VCCD present reads present": absent[(time > steady) & (time < falling)].max() <= 0.1 * vdd,
+        "TM high from TM_CORE": min(at(tm, tm_core_down), at(tm, rst_up), at(tm, falling)) >= 0.9 * vdd,
+        "controller released": min(at(rst_n, tm_core_down), at(rst_n, tm_core_up), at(rst_n, rst_up)) >= 0.9 * core,
+        "TM low from TM_CORE": at(tm, tm_core_up) <= 0.1 * vdd,
+        "TM low while RST is high": tm[(time > rst_up + 1e-6) & (time < rst_down)].max() <= 0.1 * vdd,
+        "controller reset while RST is high": at(rst_n, rst_down) <= 0.1 * core,
+        "flip-flop loaded before the reset": at(qload, rst_up) >= 0.9 * core,
+        "flip-flop cleared by the reset": at(qload, rst_down) <= 0.1 * core,
+        "flip-flop loaded after the reset": at(qload, falling) >= 0.9 * core,
+        "TM low at the end": tm[-1] <= 0.1 * vdd,
+    }
+    for name, passed in checks.items():
+        print(f"# {name}: {'yes' if passed else 'no'}")
+
+    # SUPPLY CURRENT
+    # The mean over the 30 us before the first driven edge, with VCCD present and TM high.
+    window = (time >= tm_core_down - 35e-6) & (time <= tm_core_down - 5e-6)
+    current = np.trapezoid(raw["i(vidd)"][window], time[window]) / np.ptp(time[window])
+
+    # np.maximum keeps a nan, where max() could drop it.
+    report(up_delay_ns=float(np.maximum(up_fall, up_rise)), down_delay_ns=float(np.maximum(down_fall, down_rise)),
+           up_rise_ns=up_rise, up_fall_ns=up_fall, down_rise_ns=down_rise, down_fall_ns=down_fall,
+           states_ok=float(all(checks.values())), vccd_on_v=vccd_on, vccd_off_v=vccd_off,
+           vccd_hysteresis_mv=(vccd_on - vccd_off) * 1e3, vccd_logic_v=vccd_logic,
+           logic_margin_v=vccd_off - vccd_logic, idd_na=current * 1e9)
+
+
+def vccd_absent():
+    raw = load_supplies(FOLDER / "vccd_absent.raw", ["v(vdd)", "v(vccd)"])
+    time, vccd = raw["time"], raw["v(vccd)"]
+
+    # PHASES FROM VCCD
+    # VCCD is absent until it rises once VDD is back at 3.3 V.
+    rises = time[np.argmax(vccd > 0.05)]
+    present = time[np.argmax(vccd >= vccd.max() - 1e-3)]
+    trip_absent = below_trip(raw, stop=rises)
+    trip_present = below_trip(raw, start=present)
+
+    # The shifters' current on the second 3.3 V plateau, reset released, VCCD present.
+    window = (time >= present + 50e-6) & (time <= present + 300e-6)
+    current = np.trapezoid(raw["i(vidd)"][window], time[window]) / np.ptp(time[window])
+    if raw["v(resetn)"][window].min() < 0.9 * raw["v(vdd)"][window].min():
+        print("# not measured: RESETN is not released on the plateau")
+        current = float("nan")
+
+    report(tm_max_v=raw["v(tm)"][time < rises].max(), trip_shift_mv=abs(trip_absent - trip_present) * 1e3,
+           vfall_absent=trip_absent, vfall_present=trip_present, shift_idd_na=current * 1e9)
+
 if __name__ == "__main__":
-    benches = {function.__name__: function for function in (untrimmed, stage, trim_range, supply, powerup, testmode, system, hold, startup)}
+    benches = {function.__name__: function for function in (untrimmed, stage, trim_range, supply, powerup, testmode, system, hold, startup, vccd_late,
+                                                            levelshift, vccd_absent)}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         fail(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

@@ -79,7 +79,11 @@ case now, or says that it comes later.
      - The noise estimate can read low or nan from fully-on switches or silent resistors.
      - low
      - Noise from the stage and comparator on a kit-resistor divider, after a resistor check.
-     - Later, with the model (pending ``trip_noise``).
+     - ``noise`` bench in CI (stretch row trip_noise, an estimate from .noise). It shows that
+       a bare xhigh_po segment gives 0.08 of its thermal noise, puts the noise back with a
+       resistor and an equal negative transconductance beside every xhigh_po instance, shows
+       that a fully-on divider switch gives negative noise, and so feeds the stage from an
+       xhigh_po divider of the same k and Rth without switches.
    * - S1
      - Slow process at 125 C has the same low mobility as fast_hot and a higher threshold, so
        an open-drain NMOS sized at fast_hot can leave RESETN above 0.3 V at VDD = 1.5 V.
@@ -101,7 +105,10 @@ case now, or says that it comes later.
      - medium
      - The key's first bit must be the opposite of the register's reset value, and the bench
        sends the last 15 bits only after reset.
-     - Later, with the controller (pending ``testctl_short_key``).
+     - The key is B36D, whose first bit is 1 against a register that resets to 0. The
+       ``logic`` bench (logic_bench) sends the last 15 bits after reset in case
+       ``testctl_short_key``, and the planted fault that resets the register to ones is
+       caught there. Run in CI now.
 
 Review of the first cut
 -----------------------
@@ -123,7 +130,8 @@ They were fixed while the core was drawn.
        and TAP2 has its own mismatch, which moves the ratio by about 0.1% per sigma.
      - medium
      - The ``testmode`` bench also runs over 40 fixed-seed mismatch samples at tt, every
-       sample within 1%.
+       sample within 1%. The samples run the centre code, and codes -8 and +7 are judged at
+       the three corners.
      - ``testmode_trip_samples`` in CI.
    * - V2
      - Both bias resistors were W = 1 um, which is no kit width of xhigh_po, so the drawn cell
