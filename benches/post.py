@@ -135,16 +135,17 @@ def startup():
 
 
 def vccd_late():
-    # TM and TRIP are judged from VDD = 1.5 V on the power-up ramp to the end of the run.
+    # TM and TRIP are judged from VDD = 1.5 V on the power-up ramp to the end of the run, and
+    # the controller's test_mode from the time VCCD is up.
     normal = load(FOLDER / "vccd_late_normal.raw")
     late = load(FOLDER / "vccd_late.raw")
-    vdd = late["v(vdd)"]
-    powered = np.argmax(vdd >= 1.5)
+    powered = np.argmax(late["v(vdd)"] >= 1.5)
+    core_up = np.argmax(late["v(vccd)"] >= 0.9 * late["v(vccd)"][-1])
     reference = measured(trip, normal, "v(xdut.xanalog.below)", 0.5, direction="falling", edge="rise", relative=True)
     vfall = measured(trip, late, "v(xdut.xanalog.below)", 0.5, direction="falling", edge="rise", relative=True)
     report(tm_max_v=late["v(xdut.tm)"][powered:].max(), trip_max_v=late["v(trip)"].max(),
            trip_shift_mv=(vfall - reference) * 1e3, vfall=vfall, vfall_normal=reference,
-           test_mode_max_v=late["v(xdut.tm_core)"][powered:].max())
+           test_mode_max_v=late["v(xdut.tm_core)"][core_up:].max())
 
 
 def load_supplies(path, rails, plot=0):

@@ -674,6 +674,109 @@ each of the 40 samples). We changed three things:
   code 0, 2.6999 V and 56.2 mV, in 59 s against about 4 min).
 * ``make test`` runs the four configurations side by side.
 
+Top cell and test-mode key
+--------------------------
+
+The top cell ``baotrip`` (spice/baotrip.spice) joins the five VDD-domain blocks of
+``baotrip_analog``, the shifters of ``baotrip_levelshift`` and the controller
+``baotrip_testctl``. Every new net carries an estimated wire load.
+
+============  ======================================  =========
+net           from, to                                wire load
+============  ======================================  =========
+RST           output stage to both shifters           20 fF
+RST_N_CORE    down-shifter to the controller's rst_n  10 fF
+TM_CORE       controller's test_mode to up-shifter    10 fF
+TM            up-shifter to divider and output stage  20 fF
+TEST, TCLK    pads to the controller                  10 fF
+============  ======================================  =========
+
+=============  =========  ==============================================
+port           direction  function
+=============  =========  ==============================================
+VDD, VSS       supply     1.5 to 5.5 V, monitored rail
+VCCD           supply     1.62 to 1.98 V, core rail of the controller
+RESETN         output     open drain, low while VDD is below the trip
+TRIM4..TRIM0   input      static trim code, two's complement
+TEST, TCLK     input      key data and tester clock, VCCD levels
+TRIP           output     comparator output while test mode is set
+=============  =========  ==============================================
+
+The controller is simulated as its synthesised netlist of sky130_fd_sc_hd cells in
+transistors, so that the shifters see the real VCCD thresholds and edges of the logic and no
+ideal element stands between the blocks, as the bridges of a mixed-mode model would.
+
+A command bench and a deck run the whole top cell at every corner, with the stage, bias
+cell and comparator extracted, the divider, output stage and shifters as schematics and the
+controller as the flow's netlist of kit cells. VDD is 3.3 V at every corner, as the tester
+holds it.
+
+* ``testmode_key`` switches VDD on in 10 us and ramps VCCD over 20 to 30 us. At 60 us it
+  clocks 16'hB36D into TEST on a 4 MHz TCLK with 2 ns edges through 1 kohm and 1 pF, then
+  swings VDD from 3.3 to 2.55 V at 1 V/ms. The test trip and the normal trip of the same
+  swing are read on BELOW. A second run clocks the first 15 bits only and swings to the
+  2.95 V floor of the tester.
+* ``vccd_late`` ramps VDD over 1 ms with VCCD at 0 V, holds VDD for 1 ms, ramps VCCD over
+  100 us and then swings VDD through the normal trip. The normal run switches both rails on
+  within 30 us and swings the same way.
+
+Figures from ``signoff sim`` of both benches at all corners (two cores):
+
+==========  ========  ========  ======  =========  =======  =======  ======
+corner      test      normal    ratio   TRIP       cleared  partial  run
+            trip      trip      error   pulse               key
+==========  ========  ========  ======  =========  =======  =======  ======
+tt          3.0361 V  2.7000 V  -0.05%  3.22 us    1        0        197 s
+slow_cold   3.0293 V  2.6908 V  +0.07%  4.50 us    1        0        212 s
+fast_hot    3.0310 V  2.7005 V  -0.23%  2.47 us    1        0        216 s
+==========  ========  ========  ======  =========  =======  =======  ======
+
+==========  ========  ========  ==========  ===============  ======
+corner      TM        TRIP      trip shift  test_mode after  run
+            highest   highest               VCCD is up
+==========  ========  ========  ==========  ===============  ======
+tt          25 mV     0.7 mV    0.000 mV    0.03 mV          147 s
+slow_cold   15 mV     1.1 mV    0.000 mV    1.8 mV           119 s
+fast_hot    11 mV     0.6 mV    0.000 mV    0.3 mV           188 s
+==========  ========  ========  ==========  ===============  ======
+
+The TRIP pulse lasts as long as the deglitch filter takes to assert RST, which then clears
+the controller and forces TM low, and test_mode falls 2.46 to 4.49 us after TRIP rises. The
+``testmode_trip_pulse`` row asks for 2 us, so a tester that strobes TRIP every microsecond
+sees it high at least once, with a fifth of the fast_hot pulse to spare.
+
+These failures were met while building the benches:
+
+* **Power-up from 0 V at fast_hot.** The first ``testmode_key`` ramped VDD over 200 us, and
+  its signoff run at fast_hot was stopped after 15 minutes. Outside signoff the same deck
+  had reached 1.7 us after 8 minutes, with steps under 1 ns while VDD was below 30 mV and the
+  comparator's leaker node ``leak1`` ringing. The detector alone starts the same way, with
+  steps near 1 ns and about 26 Newton iterations a step in its first microsecond, and the
+  controller's 21 cells make each iteration about three times dearer. ``testmode_key`` now
+  switches VDD on in 10 us, and ``vccd_late`` steps VDD to 0.3 V in 1 us before its 1 ms
+  ramp.
+* **Every flip-flop cleared at once at slow_cold.** In the first ``testmode_key`` run at
+  slow_cold, all seventeen flip-flops were cleared within one 50 ns step as BELOW rose
+  through 0.62 V, with RST_N_CORE, TCLK and VCCD steady, so TM fell and TRIP never rose.
+  The run repeated outside signoff with every node saved. A charge tolerance of 1e-15 or
+  1e-16 in place of 1e-14 removed the event at 1.9 and 2.8 times the time points, and so
+  did the later time line of the bench. None of eight runs of the present bench at
+  slow_cold with the step limit shifted, four of them at the default tolerance, met it
+  again. We read it as a Newton solution on the other state of the latches. The bench fails
+  when it occurs, since ``cleared`` and the ratio then have no value.
+* **Stage false solution as VCCD ramped.** In the first ``vccd_late`` run at tt the normal
+  run never tripped. At 22.55 us, with VCCD at 0.46 V, one step put TAP at 4.75 V and B at
+  3.9 V, B reached 12.9 kV by the end of the run and VDD stood 90 mV above its source. The
+  stage's extracted R1 and R2 are 14.51 um segments, whose xhigh_po bodies turn negative
+  near 110 V rather than the 420 V of a single 72.75 um R2. The deck saved no stage node, so
+  the post script's guard could not see it. Both benches now save TAP, A and B, and hold
+  the time step to 0.5 us, which removed the event on the same grid. Of twenty runs of the
+  first 40 us with the step limit, the start or the length of the VCCD ramp shifted, only
+  the original one at 1 us met it.
+* **TRIP dips VDD.** TRIP charges its 5 pF through the 10 ohm supply source and pulls VDD
+  down 11 mV for about 20 ns, so a trip read on the pin reads that dip. Both trips of
+  ``testmode_key`` are read on BELOW, and the pin gives the pulse alone.
+
 Missed limits
 -------------
 
