@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and
 the plan. Each finding below was worked as a concrete failing case and the plan was changed.
 A second review added the cases S1 to S3. The last column names the run that covers each
-case now, or says that it comes later.
+case now.
 
 .. list-table::
    :header-rows: 1
@@ -45,13 +45,19 @@ case now, or says that it comes later.
      - The test trip sits 37.5 mV above a 3.0 V tester floor and can be missed.
      - medium
      - R2 and R4 fixes keep it above 3.0 V at 27 C; the datasheet screen goes to 2.95 V.
-     - ``testmode`` prints ``vtrip`` at every corner now. The datasheet comes later.
+     - ``testmode`` prints ``vtrip`` at every corner, and ``testmode_key`` reads the test
+       trip at 3.029 to 3.036 V at code 0. The datasheet's screen swings to 2.95 V.
    * - R6
      - With VCCD absent or late, the up-shifter and the controller power up in any state and
        can select TAP2.
      - high
      - VDD-domain VCCD-present detector that forces TM to 0 and clears the controller.
-     - Later, with the level shifters and the controller (pending ``baotrip_levelshift``).
+     - ``vccd_absent`` (VCCD at 0 V while VDD ramps, the controller's output tied to VCCD):
+       TM at most 0.142 V and the trip unmoved, rows ``vccd_absent_tm`` and
+       ``vccd_absent_trip``. ``vccd_late`` (VCCD 1 ms after VDD, the controller in
+       transistors): TM at most 0.025 V, TRIP low and the trip unmoved, rows
+       ``vccd_late_tm``, ``vccd_late_trip_pin`` and ``vccd_late_trip_shift``. Run in CI
+       now.
    * - R7
      - The open-drain NMOS sized at slow_cold is short of current at hot corners, where its
        mobility is lowest with 1.5 V on its gate.
@@ -97,8 +103,10 @@ case now, or says that it comes later.
      - The deglitched reset is exported as RST from ``baotrip_output`` and ``baotrip_analog``.
        A minimum TRIP pulse at every corner and edge capture in the datasheet come with the
        controller.
-     - Partly built. The pulse bench from the key through the level shifters comes later
-       (pending ``testmode_trip_pulse``).
+     - ``testmode_key`` on the top cell clocks the key in, swings VDD from 3.3 V and prints
+       the TRIP pulse at every corner (row ``testmode_trip_pulse``, at least 2 us, 2.47 us
+       at fast_hot). The datasheet's screen captures the edge and states the minimum. Run in
+       CI now.
    * - S3
      - A key whose first bit equals the shift register's reset value opens test mode after
        15 bits.

@@ -41,17 +41,23 @@ changes and Rth stays put.
 | comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis | 108.3 x 56.5 um, 6117 um2 |
 | output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN, TRIP driver, RST | no |
 | analog top | spice/baotrip_analog.spice | the five blocks, ports VDD VSS RESETN TRIP TRIM4..TRIM0 TM RST | no |
+| level shifters | spice/baotrip_levelshift.spice | VCCD-present detector, down-shifter of the controller's reset, up-shifter of TM forced low from the VDD side | no |
+| controller | rtl/baotrip_testctl.sv | 16-bit key on TEST and TCLK, runs on VCCD, 21 sky130_fd_sc_hd cells | routed by the stock flow |
+| top cell | spice/baotrip.spice | baotrip_analog, the level shifters and the controller's synthesised netlist | no |
 
-## Ports of baotrip_analog
+## Ports of baotrip
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.5 to 5.5 V, monitored rail |
+| VCCD | supply | 1.62 to 1.98 V, core rail of the test-mode controller only |
 | RESETN | output | open drain, low while VDD is below the trip; 10 kohm pull-up on the board |
-| TRIP | output | push-pull, the undeglitched comparator output while TM is high, low otherwise |
-| RST | output | deglitched reset, high while reset is asserted, for the test-mode controller |
 | TRIM4..TRIM0 | input | static trim code, two's complement, 0 is the centre, the trip rises with the code |
-| TM | input | test mode, selects TAP2 for a trip 12.5% higher |
+| TEST, TCLK | input | test-mode key, VCCD levels, shifted in on rising TCLK edges |
+| TRIP | output | push-pull, the undeglitched comparator output in test mode, low otherwise |
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the electrical table, the trim
+procedure and the test-mode screen.
 
 ## Results
 
@@ -73,22 +79,43 @@ the worst over the corners and temperatures that its row names.
 | power-up hold | 0.3 V | 0.156 V | fast_hot | extracted core |
 | power-up hold, ss at 125 C (project row) | 0.3 V | 0.196 V | slow_cold at 125 C | extracted core |
 | test-mode ratio error | -1 to 1% | -0.39% | fast_hot | extracted core |
-| test-mode ratio error, every mismatch sample | -1 to 1% | -0.43% (-0.43 to +0.16) | tt, 40 samples | extracted core |
+| test-mode ratio error, every mismatch sample | -1 to 1% | -0.20% (-0.20 to +0.11) | tt, 40 samples, code 0 | extracted core |
 | whole detector trip on RESETN | 2.538 to 2.862 V | 2.6952 V | tt | extracted core |
 | whole detector function | 1 | 1 | all corners | extracted core |
 | chatter, extra BELOW edges | 0 | 0 | all corners | extracted core |
 | bias start-up VDD | 2.3 V | 1.245 V | slow_cold | extracted core |
 | bias start after a 10 us ramp | 50 us | 0 us (half current before the ramp ends) | all corners | extracted core |
+| model against transistors | 10 mV | 1.88 mV (1.75 to 1.88) | fast_hot | model and extracted core |
+| model's centre-code trip (project row) | 2.538 to 2.862 V | 2.7002 V | tt | model |
+| trip noise, estimate from .noise (stretch) | 1 mV | 0.91 mV (0.85 to 0.91) | tt | estimate from .noise, extracted core |
 | trimmed drift, box method (stretch) | 60 ppm/C | 32.4 ppm/C | fast_hot | extracted core |
+| controller bench failures | 0 | 0 | Icarus | RTL |
+| unknown outputs after reset | 0 | 0 | Icarus | RTL |
+| flow violations | 0 | 0 | routed controller | stock flow |
+| setup / hold slack, 5% derate | 0 ns | 39.23 / 0.20 ns | slow / fast corner | stock flow |
+| level-shifter delay, up / down (project rows) | 100 ns | 41.3 / 3.9 ns | slow_cold, VDD 1.5 V | schematic |
+| level-shifter static states (project row) | 1 | 1 | every corner, VDD 1.5 and 5.5 V | schematic |
+| VCCD-present threshold (project row) | 1.54 V | 1.427 V (0.958 to 1.427) | slow_cold | schematic |
+| VCCD threshold above the flip-flop's lowest supply (project row) | 0.2 V | 0.415 V | slow_cold | schematic |
+| TM with VCCD absent (project row) | 0.33 V | 0.142 V | slow_cold | extracted core |
+| trip shift with VCCD absent (project row) | 2 mV | 0.007 mV | tt | extracted core |
+| level-shifter current from VDD (project row) | 600 nA | 76.6 nA | tt | schematic |
+| test-mode trip through the key, top cell (project row) | -1 to 1% | -0.23% | fast_hot | extracted core, controller in transistors |
+| TRIP pulse in test mode (project row) | 2 us | 2.47 us | fast_hot | extracted core, controller in transistors |
+| mode cleared by the trip / partial key keeps TRIP low (project rows) | 1 / 0 | 1 / 0 | every corner | extracted core, controller in transistors |
+| TM / TRIP with VCCD 1 ms late (project rows) | 0.33 / 0.3 V | 0.025 / 0.001 V | tt / slow_cold | extracted core, controller in transistors |
+| trip shift with VCCD 1 ms late (project row) | 3 mV | 0.0001 mV | tt | extracted core, controller in transistors |
 | drawn stage balance, divider at code 0 | 2.538 to 2.862 V | 2.6918 V (2.6918 to 2.7060) | fast_hot, -40 C | extracted stage |
 | drawn bias cell start-up VDD | 2.3 V | 1.243 V | slow_cold | extracted bias cell |
 | drawn comparator response | 20 us | 8.07 us | fast_hot | extracted comparator |
 
 "Extracted core" means the stage, the bias cell and the comparator extracted from their
-layout, with the divider and the output stage as schematics. The figures come from the
-clean-clone run of `bash .ci/run` at commit 7c96f5e, which ended SIGNOFF PASS on the three
-drawn blocks and SIGNOFF OPEN on signoff/baotrip.toml, where only the rows of parts not built
-yet are open.
+layout, with the divider, the output stage and the level shifters as schematics. The
+figures come from the clean-clone run of `bash .ci/run` at commit 5cd448e, which ended
+SIGNOFF PASS on all four configurations. The rows of the top cell were added after that
+run, and their figures come from `signoff sim signoff/baotrip.toml testmode_key vccd_late`
+at commit 22a0a68. The test-mode mismatch samples run the centre code only, and the design
+notes give the reason.
 
 The block benches were also run once outside CI at the crossings of the ranges
 (`make crossings`). The reset response misses its 20 us there with ff devices, high R and C,
@@ -99,10 +126,8 @@ is mended. The design notes give that run and the trimmed mismatch run in full.
 
 ![Falling trip against code](doc/trim_codes.png) ![Trimmed falling trip](doc/trimmed_trip.png)
 
-The plots are written by doc/plots.py from the raw files of the same run.
-
-The model with its noise estimate, the test-mode controller with its level shifters and its
-flow, and the datasheet are not built yet. They stand in signoff/pending, which CI prints.
+The plots are written by doc/plots.py from the raw files of the same run, and the model's
+curves in the datasheet by doc/model_report.py from `make model-report`.
 
 ## Drawn core
 
@@ -128,17 +153,28 @@ doc/layout_pictures.py writes the pictures from the built GDS.
 
 `signoff` is a tool this project needs. It is installed on the project's machines, not in
 this repository, and only a last line of `SIGNOFF PASS` is signed off. ngspice, Magic,
-netgen, KLayout with its Python module (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`
-are needed too.
+netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD
+with the stock flow in `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT` are needed too.
+The Python packages are listed in requirements.txt. On a fresh machine two commands set up
+and run everything:
 
-    make sim               # whole detector at typical, prints its falling trip (system vfall)
-    make test              # pytest, then the layout and signoff run on every configuration
+    make setup sim         # Python packages, then the whole detector at typical (system vfall)
+    bash .ci/run           # packages as in CI, then pytest and signoff on every configuration
+
+Other targets:
+
+    make test              # pytest, then the layout, the controller's netlist and signoff
     make layout            # the drawn core into build/gds
+    make testctl           # the controller through the flow's synthesis, as an ngspice netlist
+    make logic             # the controller's Icarus bench and reset test
+    make flow              # the controller through the whole stock flow into build/flow
+    make model-report      # model at twelve temperatures on each corner, the datasheet's curves
     make crossings         # block benches at the crossings of the ranges, outside CI
     make trimmed-mismatch  # 40 samples trimmed at 27 C and measured at -40 and 125 C, outside CI
 
-`make test` first prints signoff/pending, the list of open items. `.ci/run` installs what
-the tests use and runs `make test`.
+`make test` first prints signoff/pending, the list of open items. `.ci/run` installs
+make, patch and git and the packages of requirements.txt, checks the EDA tools, and runs
+`make test`.
 
 ## Layout of the repository
 
@@ -147,7 +183,9 @@ the tests use and runs `make test`.
 | spice/ | one hand-written subcircuit a block |
 | layout/ | the klayout.db script that draws the stage, the bias cell and the comparator |
 | benches/ | ngspice decks and the Python that reads their raw files |
-| baotrip/ | the threshold extractor, product code with its own tests |
+| baotrip/ | the threshold extractor, the model and the netlist converter, product code with their own tests |
+| rtl/ | the test-mode controller and its Icarus benches |
+| flow/ | the stock OpenROAD flow's configuration, constraints and its one script |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ written by tests/make_cases.py, tests/faults/ planted bugs |
 | doc/ | design notes, the design review, and the scripts of the plots and layout pictures |

@@ -1,0 +1,227 @@
+# baotrip datasheet
+
+baotrip is a brown-out and power-on-reset detector for SKY130. It watches a 3.3 V rail
+from -40 to 125 C and holds an open-drain reset low while the rail is below 2.70 V. A
+delta-VBE stage of two pnp_05v5 devices at 1:8 is its own reference, so there is no bandgap
+and no reference loop. One trim at 27 C holds the falling trip within 2% at every corner.
+The cell runs from 1.5 to 5.5 V on g5v0d10v5 devices, and a key on the core rail opens a
+test mode that raises the trip by 12.5%, so production can read it from a 3.3 to 2.95 V
+swing.
+
+## Block diagram
+
+```
+                 TRIM[4:0]            TM
+                     |                 |
+            +--------v-------+  TAP  +-v--------+  A, B  +------------+  BELOW  +-----------+
+   VDD -----+ divider        +------>+ stage    +------->+ comparator +----+--->+ output    +--> RESETN
+            | TAP1 / TAP2    |       | Q1 : 8xQ8|        +-----^------+    |    | deglitch, +--> TRIP
+            +-------^--------+       +----------+              | VBP, VBN  |    | open drain+--+
+                    |                                    +-----+-----+     |    +-----^-----+  | RST
+                    +------------- HYST (BELOW) ----------------------------+          |        |
+                                                         | bias      +-- BIASOK -------+        |
+                                                         +-----------+                          |
+            VDD domain                                                                          |
+   ---------------------------------------------------------------------------------------------|----
+            +----------------------------------+  TM (VDD)                                      |
+            | level shifters, VCCD detector    +<-----------------------------------------------+
+            +------^-----------------+---------+
+      test_mode    |                 | rst_n
+            +------+-----------------v---+
+   TEST --->+ test-mode controller       |   VCCD domain (1.8 V core rail)
+   TCLK --->+ 16-bit key, sky130_fd_sc_hd|
+            +----------------------------+
+```
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDD | supply | 1.5 to 5.5 V | supply and monitored rail |
+| VSS | supply | 0 V | ground and substrate |
+| VCCD | supply | 1.62 to 1.98 V | core rail, used by the test-mode controller only |
+| RESETN | output | open drain | low while VDD is below the trip; 10 kohm pull-up to VDD on the board |
+| TRIM4..TRIM0 | input | VDD | static trim code, two's complement, 0 is the centre and the trip rises with the code |
+| TEST | input | VCCD | test-mode key data |
+| TCLK | input | VCCD | tester clock of the key, rising edges |
+| TRIP | output | VDD | push-pull, the undeglitched comparator output in test mode, low otherwise |
+
+## Operation
+
+A res_xhigh_po string divides VDD. Its tap drives Q1 and eight Q8 units through equal
+resistors R1, with R2 over Q8, and the stage balances when
+
+    VDD_trip = (V_BE + K dV_BE + V_os + V_ramp) / k,   K = (R1 + 2 Rth) / R2,   dV_BE = (kT/q) ln 8
+
+K = 10.5 cancels the linear slope of V_BE, and k = 0.4565 at code 0. The comparator
+decides on the sign of A - B, which moves by about 35 mV per volt of VDD near the trip.
+Its output BELOW goes through an RC deglitch filter and a Schmitt trigger to the
+open-drain NMOS on RESETN. BELOW also switches a hysteresis segment pair in the divider,
+so the rising trip lies about 50 mV above the falling one.
+
+Reset is held while the bias cell has not started (BIASOK low), and the open-drain NMOS
+holds RESETN low from VDD = 1.5 V. The trim code and test mode move resistance between
+the two ends of the string, so k changes and Rth stays put, and the temperature
+coefficient does not move with the code.
+
+The test-mode controller runs on VCCD. A VDD-domain detector clears it, and forces TM low
+on the VDD side, while VCCD is absent. The detector's deglitched reset, shifted down to
+VCCD, clears it too.
+
+## Electrical characteristics
+
+VDD = 3.3 V, VCCD = 1.8 V, 27 C and typical devices, unless a row names its conditions.
+The corners are tt (3.3 V, 27 C), slow_cold (ss, high R and C, 3.0 V, -40 C) and fast_hot
+(ff, low R and C, 5.5 V, 125 C). Thresholds are the comparator's falling trip on a 1 V/ms
+ramp.
+
+Every figure comes from the clean-clone run of `bash .ci/run` at commit 5cd448e (run A),
+except the test-mode key and late-VCCD rows, which come from `signoff sim
+signoff/baotrip.toml testmode_key vccd_late` at commit 22a0a68 (run B), where the top cell
+with the controller's 21-cell netlist in transistors was added. "Extracted" means the stage, the bias cell and
+the comparator extracted from their layout (capacitance only), with the divider, the output
+stage and the level shifters as schematics with estimated wire loads.
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| falling trip after one trim at 27 C | every corner, -40 to 125 C | 2.6870 | 2.7000 | 2.7018 | V | extracted, run A |
+| hysteresis (rising minus falling trip) | every corner, -40 to 125 C | 45.0 | 56.2 | 57.5 | mV | extracted, run A |
+| untrimmed falling trip, mean -/+ 3 sigma from 2.70 V | 40 mismatch samples, code 0 | -106 | | +99 | mV | extracted, run A |
+| trim range below / above code 0 | codes -16 and +15 | 8.34 | | 9.36 | % | extracted, run A |
+| trim step | codes -16 to +15 | 0.48 | 0.57 | 0.64 | % | model, make model-report |
+| trimmed drift, box method | after one trim at 27 C, every corner | 26.9 | 29.0 | 32.4 | ppm/C | extracted, run A |
+| supply current, baotrip_analog | reset released, test mode off | | 8.21 | | uA | extracted, run A |
+| supply current, level shifters and VCCD detector, from VDD | | | 0.077 | | uA | schematic, run A |
+| reset response | VDD steps from the corner supply to 50 mV below the trip | 8.2 | | 12.6 | us | extracted, run A |
+| RESETN during a 1 ms power-up, 1.5 V to the rising trip | every corner, and ss at 125 C | | 0.136 | 0.196 | V | extracted, run A |
+| bias start-up, VDD at half current | 1 ms and 10 ms ramps, every corner | 1.02 | 1.13 | 1.24 | V | extracted, run A |
+| test-mode trip against 1.125 x normal trip | codes -8, 0 and +7, every corner | -0.39 | -0.05 | +0.08 | % | extracted, run A |
+| test-mode trip against 1.125 x normal trip | 40 mismatch samples, code 0 | -0.20 | | +0.11 | % | extracted, run A |
+| model against transistors, falling trip | codes -16, 0, +15 at -40, 27, 125 C | | 1.75 | 1.88 | mV | model and extracted, run A |
+| trip noise, rms referred to VDD | estimate from .noise, every corner | 0.85 | 0.91 | 0.91 | mV | estimate from .noise, extracted, run A |
+| VCCD-present threshold, rising | every corner | 0.96 | 1.23 | 1.43 | V | schematic, run A |
+| up-shifter delay (TM) | VDD 1.5 to 5.5 V, every corner | | | 41.3 | ns | schematic, run A |
+| down-shifter delay (controller reset) | VDD 1.5 to 5.5 V, every corner | | | 3.9 | ns | schematic, run A |
+| TM while VCCD is absent | VDD ramp 0 to 3.3 V, every corner | | | 0.142 | V | extracted, run A |
+| test-mode trip through the key, against 1.125 x normal trip | key on TEST and TCLK, VDD swung from 3.3 V, every corner | -0.23 | -0.05 | +0.07 | % | extracted, run B |
+| TRIP pulse width in test mode | every corner | 2.47 | 3.22 | 4.50 | us | extracted, run B |
+| TM while VCCD rises 1 ms after VDD | every corner | | | 0.025 | V | extracted, run B |
+| trip shift with VCCD rising 1 ms after VDD | every corner | | 0.000 | | mV | extracted, run B |
+
+The test-mode controller meets its timing in the stock OpenROAD flow of the kit's
+sky130hd library, routed with no violation, with 39.2 ns of setup slack and 0.20 ns of
+hold slack at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5%
+derate, at a TCLK period of 100 ns (run A).
+
+## Trim procedure
+
+The trip is trimmed once, at 27 C, through the test mode, so the rail never has to go below
+2.95 V on the tester.
+
+1. Hold TRIM4..TRIM0 at 00000 (code 0), power VDD at 3.3 V and VCCD at 1.8 V, and wait for
+   RESETN to rise.
+2. Enter the key and swing VDD from 3.3 V down to 2.95 V at 1 V/ms, as in the test-mode
+   screen below. Capture the VDD at which TRIP rises, V_T. The normal falling trip at code 0
+   is then V_0 = V_T / 1.125.
+3. Compute the code that brings V_0 nearest 2.70 V. Each code moves the trip by the ratio in
+   the table below, so the code is the one whose V_0 x r(code) lies nearest 2.70 V. Near the
+   centre one code is about 0.55% (15 mV), and the steps grow to about 0.62% (17 mV) at the
+   high end.
+4. Program the code on TRIM4..TRIM0 as a static two's-complement word in the VDD domain (for
+   example from the fuse register of the microcontroller).
+5. Repeat step 2 with the code applied. V_T / 1.125 must lie within 2.70 V plus or minus
+   9.5 mV, half of the largest step (18.9 mV, from +14 to +15).
+
+The ratio r(code) of the falling trip at each code to the trip at code 0 comes from the
+model at tt and 27 C (`make model-report`, parameters from block runs of the extracted
+core). TRIM4..TRIM0 is given in brackets.
+
+| code | r | code | r | code | r | code | r |
+|---|---|---|---|---|---|---|---|
+| -16 (10000) | 0.9164 | -8 (11000) | 0.9567 | +0 (00000) | 1.0000 | +8 (01000) | 1.0475 |
+| -15 (10001) | 0.9212 | -7 (11001) | 0.9620 | +1 (00001) | 1.0057 | +9 (01001) | 1.0539 |
+| -14 (10010) | 0.9262 | -6 (11010) | 0.9674 | +2 (00010) | 1.0117 | +10 (01010) | 1.0604 |
+| -13 (10011) | 0.9311 | -5 (11011) | 0.9728 | +3 (00011) | 1.0176 | +11 (01011) | 1.0669 |
+| -12 (10100) | 0.9361 | -4 (11100) | 0.9783 | +4 (00100) | 1.0234 | +12 (01100) | 1.0732 |
+| -11 (10101) | 0.9412 | -3 (11101) | 0.9838 | +5 (00101) | 1.0295 | +13 (01101) | 1.0800 |
+| -10 (10110) | 0.9464 | -2 (11110) | 0.9895 | +6 (00110) | 1.0357 | +14 (01110) | 1.0868 |
+| -9 (10111) | 0.9516 | -1 (11111) | 0.9952 | +7 (00111) | 1.0419 | +15 (01111) | 1.0938 |
+## Test-mode screen
+
+In test mode the divider selects its second tap, so the falling trip rises by 12.5%, to
+about 3.04 V, and TRIP carries the comparator's own output. A swing that stays above 2.95 V
+therefore reads the trip without resetting the microcontroller.
+
+1. Power VDD at 3.3 V and VCCD at 1.62 to 1.98 V. Wait for RESETN to rise, and hold TCLK
+   low.
+2. Shift the key B36D (1011 0011 0110 1101) into TEST, most significant bit first, one bit
+   on each rising edge of TCLK. TEST may change only from 10 ns to 60 ns after a rising
+   edge. The controller is timed with a TCLK period of 100 ns, and any longer period works.
+3. Swing VDD from 3.3 V down to 2.95 V at 1 V/ms. TRIP rises when VDD crosses the test
+   trip, V_T = 1.125 times the normal falling trip, within 1%.
+4. Capture the rising edge of TRIP, not its level. The trip also asserts the detector's
+   deglitched reset, which clears the test mode and sends TRIP low again. The pulse lasts
+   at least 2 us (2.47 us at fast_hot in run B), so a tester that strobes TRIP every
+   microsecond sees it. RESETN falls with it. Enter the key again for another reading.
+
+Any edge of TCLK that breaks the key clears the mode, and fewer than 16 bits after a reset
+never open it. While VCCD is absent or below its threshold, or while the detector holds
+its reset, TM is forced low from the VDD side and the controller is held cleared.
+
+A screen at -40 or 125 C accepts V_T / 1.125 between 2.646 and 2.754 V. The swing stops
+at 2.95 V, below the lowest test trip of a trimmed part (2.977 V).
+
+## Curves
+
+The model takes every term of the trip equation from block runs of the extracted core at
+each corner and temperature, and agrees with the whole detector within 1.9 mV at codes
+-16, 0 and +15 and at -40, 27 and 125 C (run A). `make model-report` runs the blocks at
+twelve temperatures and draws the trip at every code, and the trimmed trip at each corner.
+Code 0 is the trimmed code at every corner. The model's trimmed box is 30.2, 27.9 and
+33.8 ppm/C at tt, slow_cold and fast_hot, against 29.0, 26.9 and 32.4 ppm/C from the
+transistors in run A.
+
+![Model trip against temperature for every code](model_trip.png)
+
+![Model trip after one trim at 27 C](model_trimmed.png)
+
+![Trimmed falling trip of the extracted core, run A](trimmed_trip.png)
+
+![Whole detector at tt, run A](system_tt.png)
+
+The drawn core, from `make layout`:
+
+| block | size | area |
+|---|---|---|
+| delta-VBE stage | 177.3 x 34.7 um | 6151 um2 |
+| bias cell | 91.0 x 37.7 um | 3429 um2 |
+| comparator | 108.3 x 56.5 um | 6117 um2 |
+
+![Stage layout](baotrip_stage_layout.png)
+
+## Noise
+
+The trip noise is an estimate from .noise, 0.91 mV rms at tt and 0.85 to 0.91 mV over
+the corners (run A). It is the noise at the comparator's first stage, referred to VDD and
+integrated from 1 Hz to 1/(2 x ramp delay), about 80 kHz. The kit's xhigh_po body makes no
+noise in ngspice, so the estimate adds each resistor's thermal noise back, and it feeds
+the stage from a switch-free resistor divider of the same ratio, because a fully-on
+g5v0d10v5 switch gives negative noise. The 1/f noise of the resistors is not in the kit's
+model and is not included. The stage's pnp devices give about half of the total.
+
+## Not covered
+
+* The divider, the output stage and the level shifters are not drawn, and they are
+  simulated as schematics with estimated wire loads. The controller is simulated as its
+  synthesised netlist of kit cells, not its routed one.
+* The extraction is capacitance only.
+* The rows are judged without mismatch, except the untrimmed spread and the test-mode
+  ratio, which run 40 samples at tt. A trimmed mismatch run at -40 and 125 C is recorded
+  in the design notes (`make trimmed-mismatch`).
+* With ff devices, high R and C and -40 C, a step from 5.5 V to 50 mV below the trip takes
+  29.25 us to reset, against 20 us (`make crossings`). The comparator's recovery from a
+  large supply step is the cause, and it is listed as an open item.
+* The supply current row measures baotrip_analog. The level shifters add 0.077 uA from VDD,
+  and 0.16 to 0.35 uA from VCCD. The controller's leakage on VCCD is not measured.
+* Noise is an estimate from .noise. ngspice has no noise in transient runs.
+* A rising-threshold power-on delay and a second threshold for a 5 V rail are not built.
