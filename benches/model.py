@@ -31,9 +31,7 @@ Etrim0 trim0 0 vdd 0 {bit0}
 # Stage, bias cell and comparator as in baotrip_analog, with the output stage as the comparator's
 # load. The divider is replaced by its Thevenin source, which follows VDD. A second stage on its
 # own source gives the balance, because the comparator's kick as it decides moves A and B.
-FRONT_END = """Eopen open 0 vdd 0 {kratio}
-Rth open tap {rth}
-Xstage tap 0 a b baotrip_stage
+SENSING = """Xstage tap 0 a b baotrip_stage
 Xbias vdd 0 vbp vbn biasok baotrip_bias
 Xcomparator vdd 0 a b vbp vbn below baotrip_comparator
 Xoutput vdd 0 below biasok 0 resetn trip rst baotrip_output
@@ -45,7 +43,10 @@ Cw_below below 0 20f
 Cw_vbp vbp 0 15f
 Cw_vbn vbn 0 15f
 Cw_biasok biasok 0 10f
-Vreference open reference_thevenin 0
+"""
+FRONT_END = """Eopen open 0 vdd 0 {kratio}
+Rth open tap {rth}
+""" + SENSING + """Vreference open reference_thevenin 0
 Rreference reference_thevenin reference_tap {rth}
 Xreference reference_tap 0 reference_a reference_b baotrip_stage
 """

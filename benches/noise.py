@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from bench import FOLDER, TARGET, TEMP, VDD, fail, report, run_deck
-from model import BALANCE, LOAD, comparator_and_stage, divider
+from model import BALANCE, LOAD, SENSING, comparator_and_stage, divider
 from baotrip.model import BOLTZMANN, KELVIN
 from baotrip.raw import RawError, read_raw
 
@@ -31,19 +31,7 @@ XHIGH_PO = re.compile(r"(?i)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res
 FRONT_END = """.options noopiter
 XRtop vdd tap 0 {top}
 XRbottom tap 0 0 {bottom}
-Xstage tap 0 a b baotrip_stage
-Xbias vdd 0 vbp vbn biasok baotrip_bias
-Xcomparator vdd 0 a b vbp vbn below baotrip_comparator
-Xoutput vdd 0 below biasok 0 resetn trip rst baotrip_output
-Rpullup vdd resetn 10k
-Cw_tap tap 0 30f
-Cw_a a 0 20f
-Cw_b b 0 20f
-Cw_below below 0 20f
-Cw_vbp vbp 0 15f
-Cw_vbn vbn 0 15f
-Cw_biasok biasok 0 10f
-"""
+""" + SENSING
 
 
 def read(path, plot=0):
