@@ -81,6 +81,11 @@ The open-drain NMOS (W = 6 um) sinks 176 uA at VGS = 1.5 V and VDS = 0.3 V at ss
 47% over the 120 uA that the pull-up draws, and the RC deglitch passes a BELOW pulse of
 3.7 us and rejects one of 3.5 us at tt. These are block-bench figures.
 
+The deglitch resistors were drawn in the schematic at W = 1 um, which is no kit width of
+xhigh_po, as the bias cell's had been. They are now W = 1.41 um and L = 215.14 um, which
+an operating point at tt puts at 317.8 kohm each, as before. Their area doubles, and with
+it their capacitance to the substrate, which is small against the 31 x 31 um MIM capacitor.
+
 Level shifters
 --------------
 

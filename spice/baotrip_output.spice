@@ -7,11 +7,11 @@ XMinn BELOWB BELOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 
 * DEGLITCH FILTER
 * The capacitor is referenced to VSS so that DG powers up at 0 V, which is the reset state.
 * After a large supply drop DG can sit above VDD for a few microseconds, which lengthens the next assertion.
-XRdg1 BELOWB DG1 VSS sky130_fd_pr__res_xhigh_po W=1 L=150   $ sets filter time constant
-XRdg2 DG1 DG2 VSS sky130_fd_pr__res_xhigh_po W=1 L=150      $ sets filter time constant
-XRdg3 DG2 DG3 VSS sky130_fd_pr__res_xhigh_po W=1 L=150      $ sets filter time constant
-XRdg4 DG3 DG4 VSS sky130_fd_pr__res_xhigh_po W=1 L=150      $ sets filter time constant
-XRdg5 DG4 DG VSS sky130_fd_pr__res_xhigh_po W=1 L=150       $ sets filter time constant
+XRdg1 BELOWB DG1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=215.14   $ sets filter time constant
+XRdg2 DG1 DG2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=215.14      $ sets filter time constant
+XRdg3 DG2 DG3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=215.14      $ sets filter time constant
+XRdg4 DG3 DG4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=215.14      $ sets filter time constant
+XRdg5 DG4 DG VSS sky130_fd_pr__res_xhigh_po W=1.41 L=215.14       $ sets filter time constant
 XCdg DG VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31            $ sets filter time constant
 
 * SCHMITT TRIGGER
