@@ -554,10 +554,10 @@ We met three failures while building it:
   moved A - B, so the balance read on the same stage came out 1.2 mV of VDD low. The balance
   is now read on the second, unloaded stage.
 
-The first CI-length runs (``signoff sim signoff/baotrip.toml model``, extracted core, before
-the reference stage was added at ss and ff) gave a worst difference of 1.81 mV at
-slow_cold and 1.90 mV at fast_hot, and 1.0 mV at tt with the reference stage, against
-the 10 mV limit. At tt and 27 C the terms are V_BE = 0.6618 V, K = 10.525,
+The first runs of the bench (``signoff sim signoff/baotrip.toml model``, extracted core,
+before the reference stage was added) gave a worst difference of 1.81 mV at slow_cold and
+1.90 mV at fast_hot. The clean-clone CI run at commit 76e8522 gave 1.75, 1.77 and 1.88 mV
+at tt, slow_cold and fast_hot, against the 10 mV limit. At tt and 27 C the terms are V_BE = 0.6618 V, K = 10.525,
 dV_BE = 54.44 mV (1.2% above (kT/q) ln 8), V_os = +0.66 mV and V_ramp = -2.72 mV at the
 tap, and k = 0.45653.
 

@@ -55,7 +55,7 @@ case now.
      - ``vccd_absent`` (VCCD at 0 V while VDD ramps, the controller's output tied to VCCD):
        TM at most 0.142 V and the trip unmoved, rows ``vccd_absent_tm`` and
        ``vccd_absent_trip``. ``vccd_late`` (VCCD 1 ms after VDD, the controller in
-       transistors): TM at most 0.025 V, TRIP low and the trip unmoved, rows
+       transistors): TM at most 0.015 V, TRIP low and the trip unmoved, rows
        ``vccd_late_tm``, ``vccd_late_trip_pin`` and ``vccd_late_trip_shift``. Run in CI
        now.
    * - R7
@@ -104,7 +104,7 @@ case now.
        A minimum TRIP pulse at every corner and edge capture in the datasheet come with the
        controller.
      - ``testmode_key`` on the top cell clocks the key in, swings VDD from 3.3 V and prints
-       the TRIP pulse at every corner (row ``testmode_trip_pulse``, at least 2 us, 2.47 us
+       the TRIP pulse at every corner (row ``testmode_trip_pulse``, at least 2 us, 2.46 us
        at fast_hot). The datasheet's screen captures the edge and states the minimum. Run in
        CI now.
    * - S3

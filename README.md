@@ -75,15 +75,15 @@ the worst over the corners and temperatures that its row names.
 | untrimmed spread, mean -/+ 3 sigma from 2.70 V | 0.162 V | -0.106 / +0.099 V | tt, 40 samples | extracted core |
 | trim range down / up | 8% | 8.34% / 9.36% | tt | extracted core |
 | supply current | 12 uA | 8.21 uA | tt | extracted core |
-| reset response | 20 us | 12.57 us | fast_hot | extracted core |
+| reset response | 20 us | 12.64 us | fast_hot | extracted core |
 | power-up hold | 0.3 V | 0.156 V | fast_hot | extracted core |
 | power-up hold, ss at 125 C (project row) | 0.3 V | 0.196 V | slow_cold at 125 C | extracted core |
 | test-mode ratio error | -1 to 1% | -0.39% | fast_hot | extracted core |
 | test-mode ratio error, every mismatch sample | -1 to 1% | -0.20% (-0.20 to +0.11) | tt, 40 samples, code 0 | extracted core |
-| whole detector trip on RESETN | 2.538 to 2.862 V | 2.6952 V | tt | extracted core |
+| whole detector trip on RESETN | 2.538 to 2.862 V | 2.6953 V | tt | extracted core |
 | whole detector function | 1 | 1 | all corners | extracted core |
 | chatter, extra BELOW edges | 0 | 0 | all corners | extracted core |
-| bias start-up VDD | 2.3 V | 1.245 V | slow_cold | extracted core |
+| bias start-up VDD | 2.3 V | 1.246 V | slow_cold | extracted core |
 | bias start after a 10 us ramp | 50 us | 0 us (half current before the ramp ends) | all corners | extracted core |
 | model against transistors | 10 mV | 1.88 mV (1.75 to 1.88) | fast_hot | model and extracted core |
 | model's centre-code trip (project row) | 2.538 to 2.862 V | 2.7002 V | tt | model |
@@ -98,24 +98,22 @@ the worst over the corners and temperatures that its row names.
 | VCCD-present threshold (project row) | 1.54 V | 1.427 V (0.958 to 1.427) | slow_cold | schematic |
 | VCCD threshold above the flip-flop's lowest supply (project row) | 0.2 V | 0.415 V | slow_cold | schematic |
 | TM with VCCD absent (project row) | 0.33 V | 0.142 V | slow_cold | extracted core |
-| trip shift with VCCD absent (project row) | 2 mV | 0.007 mV | tt | extracted core |
+| trip shift with VCCD absent (project row) | 2 mV | 0.003 mV | slow_cold | extracted core |
 | level-shifter current from VDD (project row) | 600 nA | 76.6 nA | tt | schematic |
 | test-mode trip through the key, top cell (project row) | -1 to 1% | -0.23% | fast_hot | extracted core, controller in transistors |
-| TRIP pulse in test mode (project row) | 2 us | 2.47 us | fast_hot | extracted core, controller in transistors |
+| TRIP pulse in test mode (project row) | 2 us | 2.46 us | fast_hot | extracted core, controller in transistors |
 | mode cleared by the trip / partial key keeps TRIP low (project rows) | 1 / 0 | 1 / 0 | every corner | extracted core, controller in transistors |
-| TM / TRIP with VCCD 1 ms late (project rows) | 0.33 / 0.3 V | 0.025 / 0.001 V | tt / slow_cold | extracted core, controller in transistors |
-| trip shift with VCCD 1 ms late (project row) | 3 mV | 0.0001 mV | tt | extracted core, controller in transistors |
+| TM / TRIP with VCCD 1 ms late (project rows) | 0.33 / 0.3 V | 0.015 / 0.001 V | slow_cold | extracted core, controller in transistors |
+| trip shift with VCCD 1 ms late (project row) | 3 mV | 0.00001 mV | tt | extracted core, controller in transistors |
 | drawn stage balance, divider at code 0 | 2.538 to 2.862 V | 2.6918 V (2.6918 to 2.7060) | fast_hot, -40 C | extracted stage |
 | drawn bias cell start-up VDD | 2.3 V | 1.243 V | slow_cold | extracted bias cell |
 | drawn comparator response | 20 us | 8.07 us | fast_hot | extracted comparator |
 
 "Extracted core" means the stage, the bias cell and the comparator extracted from their
 layout, with the divider, the output stage and the level shifters as schematics. The
-figures come from the clean-clone run of `bash .ci/run` at commit 5cd448e, which ended
-SIGNOFF PASS on all four configurations. The rows of the top cell were added after that
-run, and their figures come from `signoff sim signoff/baotrip.toml testmode_key vccd_late`
-at commit 22a0a68. The test-mode mismatch samples run the centre code only, and the design
-notes give the reason.
+figures come from the clean-clone run of `bash .ci/run` at commit 76e8522 (23 min on 8
+cores), which ended SIGNOFF PASS on all four configurations. The test-mode mismatch samples
+run the centre code only, and the design notes give the reason.
 
 The block benches were also run once outside CI at the crossings of the ranges
 (`make crossings`). The reset response misses its 20 us there with ff devices, high R and C,

@@ -75,12 +75,12 @@ The corners are tt (3.3 V, 27 C), slow_cold (ss, high R and C, 3.0 V, -40 C) and
 (ff, low R and C, 5.5 V, 125 C). Thresholds are the comparator's falling trip on a 1 V/ms
 ramp.
 
-Every figure comes from the clean-clone run of `bash .ci/run` at commit 5cd448e (run A),
-except the test-mode key and late-VCCD rows, which come from `signoff sim
-signoff/baotrip.toml testmode_key vccd_late` at commit 22a0a68 (run B), where the top cell
-with the controller's 21-cell netlist in transistors was added. "Extracted" means the stage, the bias cell and
-the comparator extracted from their layout (capacitance only), with the divider, the output
-stage and the level shifters as schematics with estimated wire loads.
+Every figure comes from the clean-clone run of `bash .ci/run` at commit 76e8522 (run A),
+which ended SIGNOFF PASS on all four configurations, unless a row names `make
+model-report`. "Extracted" means the stage, the bias cell and the comparator extracted from
+their layout (capacitance only), with the divider, the output stage and the level shifters
+as schematics with estimated wire loads. The rows of the top cell run the controller as its
+21-cell netlist in transistors.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -92,9 +92,9 @@ stage and the level shifters as schematics with estimated wire loads.
 | trimmed drift, box method | after one trim at 27 C, every corner | 26.9 | 29.0 | 32.4 | ppm/C | extracted, run A |
 | supply current, baotrip_analog | reset released, test mode off | | 8.21 | | uA | extracted, run A |
 | supply current, level shifters and VCCD detector, from VDD | | | 0.077 | | uA | schematic, run A |
-| reset response | VDD steps from the corner supply to 50 mV below the trip | 8.2 | | 12.6 | us | extracted, run A |
+| reset response | VDD steps from the corner supply to 50 mV below the trip | 8.3 | | 12.6 | us | extracted, run A |
 | RESETN during a 1 ms power-up, 1.5 V to the rising trip | every corner, and ss at 125 C | | 0.136 | 0.196 | V | extracted, run A |
-| bias start-up, VDD at half current | 1 ms and 10 ms ramps, every corner | 1.02 | 1.13 | 1.24 | V | extracted, run A |
+| bias start-up, VDD at half current | 1 ms and 10 ms ramps, every corner | 1.02 | 1.13 | 1.25 | V | extracted, run A |
 | test-mode trip against 1.125 x normal trip | codes -8, 0 and +7, every corner | -0.39 | -0.05 | +0.08 | % | extracted, run A |
 | test-mode trip against 1.125 x normal trip | 40 mismatch samples, code 0 | -0.20 | | +0.11 | % | extracted, run A |
 | model against transistors, falling trip | codes -16, 0, +15 at -40, 27, 125 C | | 1.75 | 1.88 | mV | model and extracted, run A |
@@ -103,10 +103,10 @@ stage and the level shifters as schematics with estimated wire loads.
 | up-shifter delay (TM) | VDD 1.5 to 5.5 V, every corner | | | 41.3 | ns | schematic, run A |
 | down-shifter delay (controller reset) | VDD 1.5 to 5.5 V, every corner | | | 3.9 | ns | schematic, run A |
 | TM while VCCD is absent | VDD ramp 0 to 3.3 V, every corner | | | 0.142 | V | extracted, run A |
-| test-mode trip through the key, against 1.125 x normal trip | key on TEST and TCLK, VDD swung from 3.3 V, every corner | -0.23 | -0.05 | +0.07 | % | extracted, run B |
-| TRIP pulse width in test mode | every corner | 2.47 | 3.22 | 4.50 | us | extracted, run B |
-| TM while VCCD rises 1 ms after VDD | every corner | | | 0.025 | V | extracted, run B |
-| trip shift with VCCD rising 1 ms after VDD | every corner | | 0.000 | | mV | extracted, run B |
+| test-mode trip through the key, against 1.125 x normal trip | key on TEST and TCLK, VDD swung from 3.3 V, every corner | -0.23 | -0.05 | +0.07 | % | extracted, run A |
+| TRIP pulse width in test mode | every corner | 2.46 | 3.57 | 4.75 | us | extracted, run A |
+| TM while VCCD rises 1 ms after VDD | every corner | | | 0.015 | V | extracted, run A |
+| trip shift with VCCD rising 1 ms after VDD | every corner | | 0.000 | | mV | extracted, run A |
 
 The test-mode controller meets its timing in the stock OpenROAD flow of the kit's
 sky130hd library, routed with no violation, with 39.2 ns of setup slack and 0.20 ns of
@@ -161,7 +161,7 @@ therefore reads the trip without resetting the microcontroller.
    trip, V_T = 1.125 times the normal falling trip, within 1%.
 4. Capture the rising edge of TRIP, not its level. The trip also asserts the detector's
    deglitched reset, which clears the test mode and sends TRIP low again. The pulse lasts
-   at least 2 us (2.47 us at fast_hot in run B), so a tester that strobes TRIP every
+   at least 2 us (2.46 us at fast_hot in run A), so a tester that strobes TRIP every
    microsecond sees it. RESETN falls with it. Enter the key again for another reading.
 
 Any edge of TCLK that breaks the key clears the mode, and fewer than 16 bits after a reset
