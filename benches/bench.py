@@ -63,29 +63,37 @@ def run_deck(name, body, header=None):
     return raw
 
 
-def load(path, plot=0):
-    """Read a raw file, refusing a run in which any saved node left the supply range."""
+def read(path, plot=0):
+    """One plot of a raw file, or a failed run."""
     try:
-        raw = read_raw(path, plot)
+        return read_raw(path, plot)
     except RawError as error:
         fail(str(error))
 
+
+def load(path, plot=0, rails=("v(vdd)",)):
+    """Read a raw file, refusing a run in which any saved node left the supply range.
+
+    The range is set by the highest of the rails at each moment, since a VCCD node may stand
+    above a low VDD."""
+    raw = read(path, plot)
+    supply = np.max([raw[rail] for rail in rails], axis=0)
+
     # res_xhigh_po's body has a false solution hundreds of volts high, which ngspice can
     # reach in one transient step. A run that went there has no figure.
-    vdd = raw["v(vdd)"]
-    ceiling = vdd.max() + 0.5
+    ceiling = supply.max() + 0.5
     for name in raw.variables:
         if name.startswith("v(") and np.abs(raw[name]).max() > ceiling:
             fail(f"{name} reaches {np.abs(raw[name]).max():.4g} V in {path}, a false solution")
 
     # A milder false solution holds TAP a few hundred millivolts above a falling VDD and
-    # drives current back into the supply, so each node is also held to the highest VDD
+    # drives current back into the supply, so each node is also held to the highest supply
     # of the last RECENT seconds. The window covers capacitive lag after a supply step.
-    recent = recent_peak(raw["time"], vdd, RECENT) + 0.5
+    recent = recent_peak(raw["time"], supply, RECENT) + 0.5
     for name in raw.variables:
         if name.startswith("v(") and (raw[name] > recent).any():
             when = int(np.argmax(raw[name] - recent))
-            fail(f"{name} is {raw[name][when] - recent[when] + 0.5:.3g} V above VDD at "
+            fail(f"{name} is {raw[name][when] - recent[when] + 0.5:.3g} V above the supply at "
                  f"{raw['time'][when] * 1e6:.1f} us in {path}, a false solution")
     return raw
 
@@ -116,10 +124,10 @@ def measured(function, *args, **options):
         return float("nan")
 
 
-def below_trip(raw, direction="falling", **options):
+def below_trip(raw, direction="falling", node="v(xdut.below)", **options):
     """The comparator's trip: BELOW crosses half of VDD while VDD moves in the given direction."""
     edge = "rise" if direction == "falling" else "fall"
-    return measured(trip, raw, "v(xdut.below)", 0.5, direction=direction, edge=edge, relative=True, **options)
+    return measured(trip, raw, node, 0.5, direction=direction, edge=edge, relative=True, **options)
 
 
 def report(**figures):

@@ -4,10 +4,9 @@ import sys
 
 import numpy as np
 
-from bench import FOLDER, TARGET, below_trip, fail, load, report, run_deck, simulate
+from bench import FOLDER, ROOT, TARGET, VDD, below_trip, fail, load, read, report, run_deck, simulate
 from trim import header_at
 from baotrip.model import SLOPE, Model, ModelError
-from baotrip.raw import RawError, read_raw
 from baotrip.threshold import crossings
 
 CODES = (-16, 0, 15)
@@ -17,11 +16,7 @@ BALANCE = 1.232        # V, design balance at the tap, for the sweep windows onl
 LOAD = 1.2e6           # ohm, tap load of the Thevenin measurement, near the stage's own current
 GRID = np.round(np.arange(2.2, 3.4001, 0.01), 3)   # V, VDD of the divider tables
 
-TRIM_BITS = """.param word={ternary_fcn(code<0, code+32, code)}
-.param bit0={floor(word/1)-2*floor(word/2)} bit1={floor(word/2)-2*floor(word/4)}
-.param bit2={floor(word/4)-2*floor(word/8)} bit3={floor(word/8)-2*floor(word/16)}
-.param bit4={floor(word/16)-2*floor(word/32)}
-Etrim4 trim4 0 vdd 0 {bit4}
+TRIM_BITS = f".include {ROOT / 'benches' / 'code.inc'}\n" + """Etrim4 trim4 0 vdd 0 {bit4}
 Etrim3 trim3 0 vdd 0 {bit3}
 Etrim2 trim2 0 vdd 0 {bit2}
 Etrim1 trim1 0 vdd 0 {bit1}
@@ -57,13 +52,6 @@ Vsense e1 e1q 0
 XQ1 0 0 e1q sky130_fd_pr__pnp_05v5_W3p40L3p40
 F8 0 e8 Vsense 1
 """ + "".join(f"XQ8{unit} 0 0 e8 sky130_fd_pr__pnp_05v5_W3p40L3p40\n" for unit in "ABCDEFGH")
-
-
-def plots(path, count):
-    try:
-        return [read_raw(path, plot) for plot in range(count)]
-    except RawError as error:
-        fail(str(error))
 
 
 # DIVIDER
@@ -109,7 +97,7 @@ def pair(temp, header):
     """dV_BE of Q1 and the eight Q8 units against the unit current."""
     body = (f"{PAIR}.control\nset num_threads=1\ndc Iunit 0.1u 3u 0.01u\n"
             f"write pair_{temp:g}.raw v(e1) v(e8)\n.endc\n")
-    raw = plots(run_deck(f"pair_{temp:g}", body, header), 1)[0]
+    raw = read(run_deck(f"pair_{temp:g}", body, header))
     return raw[raw.scale], raw["v(e1)"] - raw["v(e8)"]
 
 
@@ -122,17 +110,17 @@ def supply_ramp(high, top, turn, low, slow):
             f"{bend:.6e} {turn:.4f} {end:.6e} {low:.4f})\n"), fast, end
 
 
-def front_end(temp, header, row, expected, slow):
+def front_end(temp, header, ratio, rth, expected, slow):
     """Stage balance and comparator decision on a falling ramp whose last part runs at slow V/s.
 
-    Returns VDD where A - B crosses zero, VDD where BELOW rises through half of VDD, and the
-    stage's node voltages and current at the balance."""
-    high = max(float(os.environ.get("SIGNOFF_VDD", "3.3")), expected + 0.3)
+    Returns VDD, A, the tap and the branch current where the reference stage's A - B rises
+    through zero, and VDD where BELOW rises through half of VDD."""
+    high = max(VDD, expected + 0.3)
     turn = expected + (0.04 if slow < SLOPE else -0.06)
     source, fast, end = supply_ramp(high, expected + 0.3, turn, expected - 0.08, slow)
     name = f"front_end_{temp:g}_{'slow' if slow < SLOPE else 'fast'}"
     body = (f"Rsupply vsrc vdd 10\n{source}"
-            f".param kratio={np.interp(2.7, row['vdd'], row['ratio']):.6f} rth={row['rth']:.1f}\n{FRONT_END}"
+            f".param kratio={ratio:.6f} rth={rth:.1f}\n{FRONT_END}"
             ".save v(vdd) v(below) v(reference_a) v(reference_b) v(reference_tap) i(vreference)\n"
             f".tran 0.2u {end:.6e} 0 1u uic\n"
             f".control\nset num_threads=1\nrun\nwrite {name}.raw\n.endc\n")
@@ -157,8 +145,8 @@ def comparator_and_stage(temp, header, row):
     The overdrive at which BELOW rises is V_os plus a ramp term that grows as the square root
     of the input slope, so runs at 1 V/ms and a quarter of it give both."""
     ratio = float(np.interp(2.7, row["vdd"], row["ratio"]))
-    nodes, fast_trip = front_end(temp, header, row, BALANCE / ratio, SLOPE)
-    slow_nodes, slow_trip = front_end(temp, header, row, fast_trip, SLOPE / 4)
+    nodes, fast_trip = front_end(temp, header, ratio, row["rth"], BALANCE / ratio, SLOPE)
+    slow_nodes, slow_trip = front_end(temp, header, ratio, row["rth"], fast_trip, SLOPE / 4)
     overdrive = ratio * (fast_trip - nodes["vdd"])
     slow_overdrive = ratio * (slow_trip - slow_nodes["vdd"])
     offset = 2 * slow_overdrive - overdrive
@@ -174,14 +162,14 @@ def comparator_and_stage(temp, header, row):
           f"and {slow_trip:.5f} V (0.25 V/ms), balance on the slow ramp {slow_nodes['vdd']:.5f} V")
     stage_row = {"temp": temp, "vbe": vbe, "delta_vbe": delta_vbe, "current": current,
                  "r1": (nodes["tap"] - vbe) / current, "r2": delta_vbe / current}
-    return stage_row, {"temp": temp, "code": 0, "offset": offset}, {"temp": temp, "delay": delay, "ratio": ratio}
+    return stage_row, {"temp": temp, "offset": offset}, {"temp": temp, "delay": delay, "ratio": ratio}
 
 
 # WHOLE DETECTOR
 
 def detector_trip(temp, header, code, expected):
     """Falling trip of the whole detector on its own ramp, 300 mV of 1 V/ms above the expected trip."""
-    high = max(float(os.environ.get("SIGNOFF_VDD", "3.3")), expected + 0.3)
+    high = max(VDD, expected + 0.3)
     source, _, end = supply_ramp(high, expected + 0.3, expected - 0.08, expected - 0.1, SLOPE)
     body = (f".param code={code}\n{source}.tran 0.2u {end:.6e} 0 1u uic\n"
             ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n")

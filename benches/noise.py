@@ -3,10 +3,9 @@ import re
 
 import numpy as np
 
-from bench import FOLDER, TARGET, TEMP, VDD, fail, report, run_deck
+from bench import FOLDER, TARGET, TEMP, VDD, fail, read, report, run_deck
 from model import BALANCE, LOAD, SENSING, comparator_and_stage, divider
 from baotrip.model import BOLTZMANN, KELVIN
-from baotrip.raw import RawError, read_raw
 
 PROBE_CURRENT = 1e-6       # A, through every lone resistor and switch
 SEGMENT = "sky130_fd_pr__res_xhigh_po W=1.41 L=14.51"   # one segment of the stage
@@ -32,13 +31,6 @@ FRONT_END = """.options noopiter
 XRtop vdd tap 0 {top}
 XRbottom tap 0 0 {bottom}
 """ + SENSING
-
-
-def read(path, plot=0):
-    try:
-        return read_raw(path, plot)
-    except RawError as error:
-        fail(str(error))
 
 
 def value(raw, name):

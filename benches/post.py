@@ -4,8 +4,7 @@ import sys
 
 import numpy as np
 
-from bench import FOLDER, RECENT, TARGET, VDD, below_trip, fail, load, measured, recent_peak, report
-from baotrip.raw import RawError, read_raw
+from bench import FOLDER, TARGET, VDD, below_trip, fail, load, measured, report
 from baotrip.threshold import crossings, edge_count, largest_step, peak, trip
 
 
@@ -32,11 +31,17 @@ def trim_range():
            max_step_mv=largest_step(falls) * 1e3, centre=centre)
 
 
+def mean_current(raw, window):
+    """Mean VDD pin current over a window of the run."""
+    time = raw["time"][window]
+    return np.trapezoid(raw["i(vidd)"][window], time) / np.ptp(time)
+
+
 def settled_current(raw):
     """Mean VDD pin current over the last 0.5 ms of a run, and the window it covers."""
     time = raw["time"]
     window = time >= time[-1] - 0.5e-3
-    return np.trapezoid(raw["i(vidd)"][window], time[window]) / np.ptp(time[window]), window
+    return mean_current(raw, window), window
 
 
 def supply():
@@ -141,31 +146,11 @@ def vccd_late():
     late = load(FOLDER / "vccd_late.raw")
     powered = np.argmax(late["v(vdd)"] >= 1.5)
     core_up = np.argmax(late["v(vccd)"] >= 0.9 * late["v(vccd)"][-1])
-    reference = measured(trip, normal, "v(xdut.xanalog.below)", 0.5, direction="falling", edge="rise", relative=True)
-    vfall = measured(trip, late, "v(xdut.xanalog.below)", 0.5, direction="falling", edge="rise", relative=True)
+    reference = below_trip(normal, node="v(xdut.xanalog.below)")
+    vfall = below_trip(late, node="v(xdut.xanalog.below)")
     report(tm_max_v=late["v(xdut.tm)"][powered:].max(), trip_max_v=late["v(trip)"].max(),
            trip_shift_mv=(vfall - reference) * 1e3, vfall=vfall, vfall_normal=reference,
            test_mode_max_v=late["v(xdut.tm_core)"][core_up:].max())
-
-
-def load_supplies(path, rails, plot=0):
-    """Read a raw file of a deck with more than one supply, refusing a false solution.
-
-    The checks are those of load(), held to the highest of the given supplies, since a
-    VCCD node may stand above a low VDD.
-    """
-    try:
-        raw = read_raw(path, plot)
-    except RawError as error:
-        fail(str(error))
-    highest = np.max([raw[rail] for rail in rails], axis=0)
-    recent = recent_peak(raw["time"], highest, RECENT) + 0.5
-    for name in raw.variables:
-        if name.startswith("v(") and (raw[name] > recent).any():
-            when = int(np.argmax(raw[name] - recent))
-            fail(f"{name} is {raw[name][when] - recent[when] + 0.5:.3g} V above the supplies at "
-                 f"{raw['time'][when] * 1e6:.1f} us in {path}, a false solution")
-    return raw
 
 
 def edges(raw, name, level, sense, start=None, stop=None):
@@ -207,7 +192,7 @@ def lowest_logic_supply(raw):
 
 
 def levelshift():
-    raw = load_supplies(FOLDER / "levelshift.raw", ["v(vdd)", "v(vccd)", "v(vlogic)"])
+    raw = load(FOLDER / "levelshift.raw", rails=("v(vdd)", "v(vccd)", "v(vlogic)"))
     time, vccd, tm, rst_n, absent = raw["time"], raw["v(vccd)"], raw["v(tm)"], raw["v(rst_n)"], raw["v(xshift.x)"]
     vdd, core = raw["v(vdd)"][-1], vccd.max()
 
@@ -265,7 +250,7 @@ def levelshift():
     # SUPPLY CURRENT
     # The mean over the 30 us before the first driven edge, with VCCD present and TM high.
     window = (time >= tm_core_down - 35e-6) & (time <= tm_core_down - 5e-6)
-    current = np.trapezoid(raw["i(vidd)"][window], time[window]) / np.ptp(time[window])
+    current = mean_current(raw, window)
 
     # np.maximum keeps a nan, where max() could drop it.
     report(up_delay_ns=float(np.maximum(up_fall, up_rise)), down_delay_ns=float(np.maximum(down_fall, down_rise)),
@@ -276,7 +261,7 @@ def levelshift():
 
 
 def vccd_absent():
-    raw = load_supplies(FOLDER / "vccd_absent.raw", ["v(vdd)", "v(vccd)"])
+    raw = load(FOLDER / "vccd_absent.raw", rails=("v(vdd)", "v(vccd)"))
     time, vccd = raw["time"], raw["v(vccd)"]
 
     # PHASES FROM VCCD
@@ -288,7 +273,7 @@ def vccd_absent():
 
     # The shifters' current on the second 3.3 V plateau, reset released, VCCD present.
     window = (time >= present + 50e-6) & (time <= present + 300e-6)
-    current = np.trapezoid(raw["i(vidd)"][window], time[window]) / np.ptp(time[window])
+    current = mean_current(raw, window)
     if raw["v(resetn)"][window].min() < 0.9 * raw["v(vdd)"][window].min():
         print("# not measured: RESETN is not released on the plateau")
         current = float("nan")
@@ -297,8 +282,8 @@ def vccd_absent():
            vfall_absent=trip_absent, vfall_present=trip_present, shift_idd_na=current * 1e9)
 
 if __name__ == "__main__":
-    benches = {function.__name__: function for function in (untrimmed, stage, trim_range, supply, powerup, testmode, system, hold, startup, vccd_late,
-                                                            levelshift, vccd_absent)}
+    benches = {function.__name__: function for function in (untrimmed, stage, trim_range, supply, powerup, testmode,
+                                                            system, hold, startup, vccd_late, levelshift, vccd_absent)}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         fail(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

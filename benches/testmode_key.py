@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from bench import ROOT, load, measured, report, run_deck
-from baotrip.threshold import crossings, trip
+from bench import ROOT, below_trip, load, report, run_deck
+from baotrip.threshold import crossings
 
 KEY = 0xB36D
 BITS = 16
@@ -98,11 +98,6 @@ def pin_crossings(raw, name, start):
     return [(when, sense) for when, sense in crossings(raw["time"], signal, 0.0) if when >= start]
 
 
-def falling_below(raw, start):
-    return measured(trip, raw, "v(xdut.xanalog.below)", 0.5, direction="falling", edge="rise",
-                    relative=True, start=start)
-
-
 def at(raw, name, when):
     return float(np.interp(when, raw["time"], raw[name]))
 
@@ -131,8 +126,8 @@ if ready < 0.9 * vccd:
 decisions = pin_crossings(keyed, "v(xdut.xanalog.below)", SWING_AT)
 decided = next((when for when, sense in decisions if sense > 0), None)
 released = next((when for when, sense in decisions if sense < 0 and decided and when > decided), None)
-vtest = falling_below(keyed, SWING_AT)
-vnormal = falling_below(keyed, released + 1e-6) if released else float("nan")
+vtest = below_trip(keyed, node="v(xdut.xanalog.below)", start=SWING_AT)
+vnormal = below_trip(keyed, node="v(xdut.xanalog.below)", start=released + 1e-6) if released else float("nan")
 
 edges = pin_crossings(keyed, "v(trip)", SWING_AT)
 rises = [when for when, sense in edges if sense > 0]
