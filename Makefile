@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 3
 
-.PHONY: all setup sim test pytest layout signoff crossings trimmed-mismatch model-report cases clean
+.PHONY: all setup sim test pytest logic layout signoff testctl flow crossings trimmed-mismatch model-report cases clean
 
 all: test
 
@@ -20,7 +20,6 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Test-mode controller bench and reset test in Icarus, run in build/logic
-.PHONY: logic
 logic:
 	PYTHONPATH=. $(PYTHON) benches/logic.py
 
@@ -47,7 +46,6 @@ test: pytest signoff
 # TEST-MODE CONTROLLER
 # The flow's own synthesis step, its netlist as kit cells in one ngspice subcircuit. The flow
 # runs in a clean environment, so that this make's variables and flags do not reach it.
-.PHONY: testctl flow
 testctl:
 	rm -rf build/testctl
 	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp make -f $(FLOW_HOME)/Makefile \
