@@ -37,16 +37,16 @@ def ramp(rise=False):
             ".tran 0.2u {trise} 0 1u uic\n")
 
 
-def simulate(name, body, header=None, fixture="detector.inc"):
+def simulate(name, body, header=None, fixture="detector.inc", netlist=None):
     """Run one deck in the run folder with the corner's models and the cells' netlist; return its raw file."""
     control = f".control\nset num_threads=1\nrun\nwrite {name}.raw\n.endc\n"
-    return load(run_deck(name, f".include {ROOT / 'benches' / fixture}\n{body}\n{control}", header))
+    return load(run_deck(name, f".include {ROOT / 'benches' / fixture}\n{body}\n{control}", header, netlist))
 
 
-def run_deck(name, body, header=None):
+def run_deck(name, body, header=None, netlist=None):
     """Run a deck of the corner's models, the cells' netlist and body; return the path of its raw file."""
     header = header or os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     deck = FOLDER / f"{name}.sp"

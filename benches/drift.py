@@ -1,13 +1,28 @@
-"""Trim at 27 C, then the falling trip at thirteen temperatures; drift by the box method."""
+"""Trim at 27 C, then the falling trip at thirteen temperatures; drift by the box method.
+
+With the argument card, the thirteen trips are measured with the xhigh_po body's temperature
+coefficient restored from the kit's model card.
+"""
+
+import sys
 
 from bench import report
+from card import restored
 from trim import header_at, measure_fall, search
 
 TEMPERATURES = (-40, -25, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115, 125)
 NOMINAL = 27
+CARD = "card" in sys.argv[1:]
+
+
+def trip_at(code, temp):
+    header = header_at(temp)
+    netlist = restored(header, f"card_cells_{temp:g}") if CARD else None
+    return measure_fall(code, header, f"drift_{temp:g}", netlist)
+
 
 code, falls = search()
-trips = {temp: measure_fall(code, header_at(temp), f"drift_{temp:g}") for temp in TEMPERATURES}
+trips = {temp: trip_at(code, temp) for temp in TEMPERATURES}
 span = max(trips.values()) - min(trips.values())
 ppm = span / trips[NOMINAL] / (max(TEMPERATURES) - min(TEMPERATURES)) * 1e6
 

@@ -1,12 +1,18 @@
-"""Trim at 27 C by a search of the code, then falling and rising trip at the run's temperature."""
+"""Trim at 27 C by a search of the code, then falling and rising trip at the run's temperature.
+
+With the argument card, the trips after the search are measured with the xhigh_po body's
+temperature coefficient restored from the kit's model card.
+"""
 
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
 from bench import FOLDER, TARGET, TEMP, below_trip, fail, ramp, report, simulate
+from card import restored
 from baotrip.threshold import crossings
 
 TRIM_TEMP = 27.0
@@ -86,14 +92,14 @@ def ramp_delay(raw, top):
     return float("nan") if np.isnan(delays).any() else max(delays)
 
 
-def measure_fall(code, header=None, name="measure"):
+def measure_fall(code, header=None, name="measure", netlist=None):
     """Falling trip alone at the header's temperature."""
-    return below_trip(simulate(name, ramp_deck(code, False), header))
+    return below_trip(simulate(name, ramp_deck(code, False), header, netlist=netlist))
 
 
-def measure(code, header=None, name="measure"):
+def measure(code, header=None, name="measure", netlist=None):
     """Falling and rising trip at the header's temperature, with the ramp delay."""
-    raw = simulate(name, ramp_deck(code, True), header)
+    raw = simulate(name, ramp_deck(code, True), header, netlist=netlist)
     top = int(np.argmax(raw["v(vdd)"]))
     bottom = raw["time"][top + np.argmin(raw["v(vdd)"][top:])]
     return below_trip(raw, "falling"), below_trip(raw, "rising", start=bottom), ramp_delay(raw, top)
@@ -101,6 +107,7 @@ def measure(code, header=None, name="measure"):
 
 if __name__ == "__main__":
     code, falls = search()
-    vfall, vrise, delay = measure(code)
+    netlist = restored(os.environ["SIGNOFF_HEADER"], "card_cells") if "card" in sys.argv[1:] else None
+    vfall, vrise, delay = measure(code, netlist=netlist)
     report(vfall=vfall, hysteresis_mv=(vrise - vfall) * 1e3, code=code, ramp_delay_us=delay * 1e6,
            vfall_27c=falls[code], temp_c=TEMP)
