@@ -911,6 +911,8 @@ RES_SEGMENT = 19.59                # 12 segments make the 235.08 um of each resi
 RES_PITCH = BIAS_RES_WIDTH + RES_SPACE
 RES_TRACK = 0.5
 RES_RISER = 0.5
+VBP_CAP = (29.0, 35.8)             # XC4, W along x and L along y
+VBP_CAP_GAP = 1.2                  # resistor poly to capm
 
 
 def bias_sequence():
@@ -1213,11 +1215,27 @@ def draw_bias(layout):
     bus(cell, sense_y, sense_island[0], sense_gate_x)
     bus(cell, start_y, finger[0], start_gate_end)
 
-    # OUTER RING, TRUNKS AND PORTS
-    width = res_right + 1.0 + ring
+    # VBP CAPACITOR
+    # XC4 stands on bare field beside the resistor row and takes the cell's whole height. Its
+    # bottom plate reaches the end of the VDD bar on met3, and its top plate runs on met4 to
+    # the VBP trunk.
     height = well_top + PTAP_TO_WELL + ring
+    xc4_width, xc4_length = VBP_CAP
+    xc4_x = res_right + VBP_CAP_GAP
+    xc4_y = (height - xc4_length) / 2
+    if xc4_y < ring + 0.5:
+        raise ValueError(f"XC4 is {xc4_length} um long, more than the bias cell's height allows")
+    xc4_plate, xc4_top = mim(cell, xc4_x, xc4_y, xc4_width, xc4_length)
+    vdd_end = nring[2] - 0.7
+    via_stack(cell, vdd_end, vdd_bar[0], vdd_end + 0.6, vdd_bar[1], MET1, MET3)
+    box(cell, MET3, vdd_end, vdd_bar[0], xc4_plate[0] + 1.0, vdd_bar[1])
+    vbp_cap_y = (jog_y + height) / 2
+    via(cell, vbp_x, vbp_cap_y, MET3, MET4)
+    box(cell, MET4, vbp_x - 0.3, vbp_cap_y - 0.3, xc4_top[0] + 1.0, vbp_cap_y + 0.3)
+
+    # OUTER RING, TRUNKS AND PORTS
+    width = xc4_x + xc4_width + 0.5 + ring
     guard_ring(cell, "p", 0, 0, width, height)
-    box(cell, PSDM, res_right + 0.2, poly_bottom - 0.2, width - ring + SELECT, poly_top + 0.2)
     via(cell, vbn_x, n_top + 0.45, MET1, MET3)
     column(cell, vbn_x, n_top, n_top + 0.45)
     trunk(cell, vbn_x, n_top + 0.25, height)

@@ -83,4 +83,10 @@ XC1 sense VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ sense lags the replica node
 XC2 VDD start sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ start follows a VDD ramp
 XC3 BIASOK VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ holds BIASOK low below threshold
 
+* VBP TO VDD
+* On a fast fall of VDD, VBP follows only through the PMOS gate capacitance, so the comparator
+* tail and this cell's mirror starve until the loop recovers. XC4 holds VBP to VDD. Its top
+* plate is on VBP, so the bottom plate's capacitance to the substrate lands on VDD.
+XC4 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=29 L=35.8 $ 2.1 pF, twice the gate load on VBP; L fills the cell's height
+
 .ends baotrip_bias
