@@ -1,6 +1,14 @@
-"""Falling trip, then a VDD step from the corner supply to 50 mV below it; time until RESETN is below 0.3 V."""
+"""Falling trip, then a VDD step from the corner supply to 50 mV below it; time until RESETN is below 0.3 V.
 
-from bench import VDD, below_trip, ramp, report, simulate
+With the argument rchigh the corner's resistors and capacitors are moved to their high corner.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from bench import FOLDER, VDD, below_trip, fail, ramp, report, simulate
 from baotrip.threshold import crossings
 
 OVERDRIVE = 0.05
@@ -8,12 +16,46 @@ STEP_AT = 0.6e-3
 EDGE = 1e-6
 WINDOW = 200e-6
 
-vtrip = below_trip(simulate("trip", ramp() + ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n"))
+# HIGH R AND C
+# The kit sets the R and C corner in two places, the device values (parameters_res and
+# parameters_cap) and the wiring values (rescap). All four includes move together, or the
+# xhigh_po and MIM devices would stay at the corner's own values.
+HIGH_RC = [
+    (re.compile(r"/parameters_res_[a-z]+\.spice$"), "/parameters_res_high.spice"),
+    (re.compile(r"/parameters_cap_[a-z]+\.spice$"), "/parameters_cap_high.spice"),
+    (re.compile(r"/rescap/res_[a-z]+__cap_[a-z]+\.spice$"), "/rescap/res_high__cap_high.spice"),
+    (re.compile(r"/rescap/res_[a-z]+__cap_[a-z]+__lin\.spice$"), "/rescap/res_high__cap_high__lin.spice"),
+]
+
+
+def high_rc_header():
+    """The corner's header with its resistors and capacitors at their high corner."""
+    source = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    if not source.is_file():
+        fail(f"no corner header at {source}")
+    lines = source.read_text().splitlines()
+    for pattern, name in HIGH_RC:
+        found = [index for index, line in enumerate(lines)
+                 if line.lower().startswith(".include") and pattern.search(line)]
+        if len(found) != 1:
+            fail(f"{source} has {len(found)} includes matching {pattern.pattern}, where exactly one was expected")
+        lines[found[0]] = pattern.sub(name, lines[found[0]])
+    header = FOLDER / "header_rchigh.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return header
+
+
+modes = sys.argv[1:]
+if modes not in ([], ["rchigh"]):
+    fail(f"unknown arguments {' '.join(modes)}; the only mode is rchigh")
+header = high_rc_header() if modes else None
+
+vtrip = below_trip(simulate("trip", ramp() + ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n", header))
 
 target = vtrip - OVERDRIVE
 body = (f"Vsupply vsrc 0 PWL(0 0 0.2m {{vdd}} {STEP_AT:.6g} {{vdd}} {STEP_AT + EDGE:.6g} {target:.6g})\n"
         f".save v(vdd) v(resetn) v(xdut.a) v(xdut.b) v(xdut.tap)\n.tran 0.1u {STEP_AT + WINDOW:.6g} 0 0.5u uic\n")
-raw = simulate("step", body)
+raw = simulate("step", body, header)
 time, resetn, vdd = raw["time"], raw["v(resetn)"], raw["v(vdd)"]
 
 released = resetn[(time > STEP_AT - 20e-6) & (time < STEP_AT)]
