@@ -252,11 +252,12 @@ fast_hot, against 4.17, 3.99 and 1.51 us on the schematic.
 Drawn bias cell
 ---------------
 
-The bias cell is drawn by ``draw_bias`` in 91.0 x 37.7 um inside a VSS substrate ring. The
+The bias cell is drawn by ``draw_bias`` in 120.7 x 37.7 um inside a VSS substrate ring. The
 NMOS pair sits at the bottom left with the resistor row beside it, a band above the pair
-holds the three MIM capacitors and the small NMOS devices below a substrate tap bar, and the
-PMOS devices share one n-well along the top. Met2 runs across the cell and met3 carries VBN,
-VBP and BIASOK up to the top edge.
+holds the three small MIM capacitors and the small NMOS devices below a substrate tap bar, and
+the PMOS devices share one n-well along the top. The VBP capacitor XC4 fills the cell's
+height at the right. Met2 runs across the cell and met3 carries VBN, VBP and BIASOK up to
+the top edge.
 
 ======  ======  =========================================
 port    metal   place (cell origin at the ring's corner)
@@ -515,8 +516,109 @@ step, and the deglitch filter and driver add 4.5 us. The same crossing gives 10.
 3.3 V and 16.1 us from 4.4 V, and the comparator bench alone gives 15.7 us from 5.5 V and
 5.1 us from 3.3 V. The delay is the comparator's recovery from a large supply step, which
 grows with high R and at low temperature (10.4 us for the comparator at 125 C). The
-comparator and bias cell are drawn blocks, so the case is listed as an open item rather
-than mended in the output stage, which adds only its 4.5 us.
+comparator and bias cell are drawn blocks, so the case was listed as an open item rather
+than mended in the output stage, which adds only its 4.5 us. It is now mended in the bias
+cell (see "Recovery from a large supply step").
+
+Recovery from a large supply step
+---------------------------------
+
+With ff devices, high R and C and -40 C, a VDD step from 5.5 V to 50 mV below the trip in
+1 us pulled RESETN below 0.3 V only after 29 to 30 us, against 20 us. The crossing is now
+the project row ``reset_response_ff_cold_rchigh``. Its bench is ``response`` with the
+argument ``rchigh``, which takes the fast_hot header at -40 C and moves both of the kit's
+R and C settings (the device parameters and the rescap files) to high. The rewritten header
+equals that of the crossing ``ff_rchigh_cold`` line for line.
+
+We saved the bias nodes of that step on the extracted core. VBP reaches VDD only through the
+gate capacitance of the PMOS devices on it, about 1 pF, and about a tenth of its load goes to
+VSS. On the step VBP therefore fell by 2.52 V while VDD fell by 2.86 V, and the source-gate
+voltage of the comparator tail and second-stage load dropped from 1.19 to 0.85 V. The
+bias cell's own PMOS mirror starved too, and the fall of VBP, coupled through the
+drain-gate capacitance of XMN2, pulled VBN down by 170 mV, which cut off the sink that
+should pull VBP back. VBP then recovered at about 10 mV/us, and BELOW rose 25.4 us after
+the step.
+
+We sized the fix with an ideal capacitor from VBP to VDD on the same step (to 2.64 V, in a
+deck outside the project):
+
+=========  ===============  ===========  =================
+added C    lowest VSG of    BELOW rises  RESETN below
+           the tail                      0.3 V
+=========  ===============  ===========  =================
+none       0.847 V          25.4 us      30.0 us
+0.5 pF     0.972 V          19.8 us      24.2 us
+1 pF       1.025 V          15.5 us      20.2 us
+2 pF       1.076 V          9.9 us       14.7 us
+4 pF       1.117 V          6.1 us       11.7 us
+8 pF       1.144 V          4.6 us       10.3 us
+=========  ===============  ===========  =================
+
+Beyond about 2 pF the comparator's own slewing and the 5 us or so of the deglitch filter
+and driver take over. A further 2 pF from VBN to VSS halved the fall of VBN but moved RESETN by
+only 0.04 us, so VBN is left as it was.
+
+The bias cell now holds XC4, a cap_mim_m3_1 of 29 x 35.8 um (2.1 pF, 1.84 to 2.35 pF over
+the C corners) from VBP to VDD. Its top plate is on VBP, so the bottom plate's capacitance to
+the substrate sits on VDD. It stands on bare field beside the resistor row and fills the
+cell's height, which takes the cell from 91.0 x 37.7 um (3429 um2) to 120.7 x 37.7 um
+(4548 um2). Its bottom plate joins the end of the VDD bar on met3, and its top plate runs on
+met4 to the VBP trunk. With the MIM at its low corner and everything else as in the row,
+the step deck gives 14.1 us.
+
+A first check of start-up showed the cost. XC4 drags VBP up with VDD on a fast ramp, which
+the start-up NMOS XMN5 must pull back down, so on the 10 us ramp the bias reaches half its
+current 0.9 to 1.4 us later than before (at tt, at VDD = 1.94 V instead of 1.51 V), still
+before the ramp ends. We tried XMN5 at L = 2 um in place of 10 um. It brought the half-current
+point ahead of the old cell at every corner, but on the 10 ms ramp its kick overshot the
+current the loop can hold at about 1.0 V, and BIASOK then toggled 3 to 11 times before it
+settled (once before the change). XMN5 stays at L = 10 um. With it, BIASOK on the 10 ms ramp
+at fast_hot rises at 1.021 V, falls at 1.026 V and rises for good at 1.029 V, all well below
+the 1.5 V from which the power-up row judges RESETN. It rises once at every other corner and
+ramp. ``bias_startup_fast`` stays at 0 us at every corner, and ``bias_startup`` moves by at
+most 8 mV (table below).
+
+Figures before and after, extracted core. ``response`` and ``startup`` are from ``signoff sim
+signoff/baotrip.toml BENCH --corner C``, the drawn cell's start-up from ``signoff run
+signoff/baotrip_bias.toml``, and the crossing from ``signoff sim
+benches/crossings/baotrip_crossings.toml response --corner ff_rchigh_cold``.
+
+==================================  ===============  =================  =================
+run                                 corner           before             after
+==================================  ===============  =================  =================
+``response_rchigh``                 fast_hot, -40 C  29.00 us (1)       13.63 us
+``response`` (crossing)             ff_rchigh_cold   no value (2)       13.63 us
+``response``                        tt               8.28 us            7.19 us
+``response``                        slow_cold        9.06 us            8.69 us
+``response``                        fast_hot         12.64 us           7.28 us
+``supply``                          tt               8.21 uA            8.21 uA
+``powerup``                         fast_hot         0.1564 V           0.1564 V
+``startup``, 1 ms / 10 ms ramp      tt               1.1299 / 1.1509 V  1.1327 / 1.1392 V
+``startup``, 1 ms / 10 ms ramp      slow_cold        1.2456 / 1.2324 V  1.2496 / 1.2320 V
+``startup``, 1 ms / 10 ms ramp      fast_hot         1.0211 / 1.0627 V  1.0244 / 1.0275 V
+``startup``, after the 10 us ramp   every corner     0 us               0 us
+half current in the 10 us ramp      tt               4.58 us            5.87 us
+half current in the 10 us ramp      slow_cold        5.27 us            6.67 us
+half current in the 10 us ramp      fast_hot         2.81 us            3.72 us
+drawn cell, 1 ms / 10 ms ramp       tt               1.1341 / 1.1499 V  1.1343 / 1.1388 V
+drawn cell, 1 ms / 10 ms ramp       slow_cold        1.2426 / 1.2309 V  1.2507 / 1.2325 V
+drawn cell, 1 ms / 10 ms ramp       fast_hot         1.0204 / 1.0673 V  1.0265 / 1.0271 V
+==================================  ===============  =================  =================
+
+(1) Before the change the bench gave no value, because ngspice stopped on its trip ramp
+with "Timestep too small" at 1.288 ms in the comparator's input pair. The figure is the
+bench's own step deck on the old cells, stepped to the level that the bench found after the
+change (2.6357 V).
+
+(2) The same stop on the trip ramp. The earlier crossings run in "Corner crossings" gave
+29.25 us.
+
+On the 1 ms ramp the start-up VDD rises by 0.2 to 8 mV, which is the displacement current of
+XC4 (7 nA at 3.3 V/ms) against the loop's tens of nanoamperes, and about one time step of the
+run (2 us, 6 to 11 mV of VDD). On the 10 ms ramp the figures at tt and fast_hot fall because
+a start-up kick now touches half current a little earlier. The point where the current last
+rises through half its value moves by under 2 mV (1.1645 to 1.1653 V at tt, 1.0627 to
+1.0646 V at fast_hot).
 
 Model
 -----

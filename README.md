@@ -37,7 +37,7 @@ changes and Rth stays put.
 |---|---|---|---|
 | divider | spice/baotrip_divider.spice | 800 kohm string, five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select | no |
 | stage | spice/baotrip_stage.spice | Q1, eight Q8 units and 16 dummies, R1, R1 and R2 as 34, 34 and 5 segments of 14.51 um at W = 1.41 um | 177.3 x 34.7 um, 6151 um2 |
-| bias | spice/baotrip_bias.spice | weak-inversion beta multiplier with a 1:9 pair, start-up, BIASOK | 91.0 x 37.7 um, 3429 um2 |
+| bias | spice/baotrip_bias.spice | weak-inversion beta multiplier with a 1:9 pair, start-up, BIASOK | 120.7 x 37.7 um, 4548 um2 |
 | comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis | 108.3 x 56.5 um, 6117 um2 |
 | output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN, TRIP driver, RST | no |
 | analog top | spice/baotrip_analog.spice | the five blocks, ports VDD VSS RESETN TRIP TRIM4..TRIM0 TM RST | no |
@@ -116,9 +116,11 @@ cores), which ended SIGNOFF PASS on all four configurations. The test-mode misma
 run the centre code only, and the design notes give the reason.
 
 The block benches were also run once outside CI at the crossings of the ranges
-(`make crossings`). The reset response misses its 20 us there with ff devices, high R and C,
--40 C and a step from 5.5 V (29.25 us), and stands in signoff/pending until the comparator
-is mended. The design notes give that run and the trimmed mismatch run in full.
+(`make crossings`). The reset response missed its 20 us there with ff devices, high R and C,
+-40 C and a step from 5.5 V (29.25 us). A MIM capacitor from VBP to VDD, added to the bias
+cell after the run above, brings it to 13.6 us, and the project row
+reset_response_ff_cold_rchigh now holds that crossing. The design notes give these runs and
+the trimmed mismatch run in full.
 
 ![Whole detector at tt](doc/system_tt.png)
 
@@ -138,7 +140,7 @@ match, and its row on the extracted block at every corner.
 | block | size | area | matching |
 |---|---|---|---|
 | stage | 177.3 x 34.7 um | 6151 um2 | Q1 in the centre of a 3 x 3 core of pnp units, 16 dummies around it; R1, R1 and R2 interleaved in one row of 75 segments, symmetric about the middle, dummy at each end |
-| bias | 91.0 x 37.7 um | 3429 um2 | 1:9 pair as twenty half units in two mirrored rows with a common centroid; PMOS units side by side with dummies; R1 and R2 as ABBA segments |
+| bias | 120.7 x 37.7 um | 4548 um2 | 1:9 pair as twenty half units in two mirrored rows with a common centroid; PMOS units side by side with dummies; R1 and R2 as ABBA segments |
 | comparator | 108.3 x 56.5 um | 6117 um2 | input pair AABB over BBAA in its own n-well on TAIL; NMOS mirror crossed; VBP units in three rows with a common centroid |
 
 ![Stage](doc/baotrip_stage_layout.png)

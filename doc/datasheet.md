@@ -194,7 +194,7 @@ The drawn core, from `make layout`:
 | block | size | area |
 |---|---|---|
 | delta-VBE stage | 177.3 x 34.7 um | 6151 um2 |
-| bias cell | 91.0 x 37.7 um | 3429 um2 |
+| bias cell | 120.7 x 37.7 um | 4548 um2 |
 | comparator | 108.3 x 56.5 um | 6117 um2 |
 
 ![Stage layout](baotrip_stage_layout.png)
@@ -218,9 +218,10 @@ model and is not included. The stage's pnp devices give about half of the total.
 * The rows are judged without mismatch, except the untrimmed spread and the test-mode
   ratio, which run 40 samples at tt. A trimmed mismatch run at -40 and 125 C is recorded
   in the design notes (`make trimmed-mismatch`).
-* With ff devices, high R and C and -40 C, a step from 5.5 V to 50 mV below the trip takes
-  29.25 us to reset, against 20 us (`make crossings`). The comparator's recovery from a
-  large supply step is the cause, and it is listed as an open item.
+* With ff devices, high R and C and -40 C, a step from 5.5 V to 50 mV below the trip took
+  29.25 us to reset in run A, against 20 us (`make crossings`). A MIM capacitor from VBP to
+  VDD in the bias cell, drawn after run A, brings it to 13.6 us, and a project row now
+  holds that crossing. The design notes give the figures.
 * The supply current row measures baotrip_analog. The level shifters add 0.077 uA from VDD,
   and 0.16 to 0.35 uA from VCCD. The controller's leakage on VCCD is not measured.
 * Noise is an estimate from .noise. ngspice has no noise in transient runs.
