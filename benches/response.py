@@ -1,6 +1,8 @@
 """Falling trip, then a VDD step from the corner supply to 50 mV below it; time until RESETN is below 0.3 V.
 
 With the argument rchigh the corner's resistors and capacitors are moved to their high corner.
+With card, the xhigh_po body's temperature coefficient is restored from the kit's model card,
+which moves the deglitch time and the bias current with temperature.
 """
 
 import os
@@ -9,6 +11,7 @@ import sys
 from pathlib import Path
 
 from bench import FOLDER, VDD, below_trip, fail, ramp, report, simulate
+from card import restored
 from baotrip.threshold import crossings
 
 OVERDRIVE = 0.05
@@ -46,16 +49,18 @@ def high_rc_header():
 
 
 modes = sys.argv[1:]
-if modes not in ([], ["rchigh"]):
-    fail(f"unknown arguments {' '.join(modes)}; the only mode is rchigh")
-header = high_rc_header() if modes else None
+if modes not in ([], ["rchigh"], ["card"]):
+    fail(f"unknown arguments {' '.join(modes)}; the modes are rchigh and card")
+header = high_rc_header() if modes == ["rchigh"] else None
+netlist = restored(os.environ["SIGNOFF_HEADER"], "card_cells") if modes == ["card"] else None
 
-vtrip = below_trip(simulate("trip", ramp() + ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n", header))
+vtrip = below_trip(simulate("trip", ramp() + ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n", header,
+                            netlist=netlist))
 
 target = vtrip - OVERDRIVE
 body = (f"Vsupply vsrc 0 PWL(0 0 0.2m {{vdd}} {STEP_AT:.6g} {{vdd}} {STEP_AT + EDGE:.6g} {target:.6g})\n"
         f".save v(vdd) v(resetn) v(xdut.a) v(xdut.b) v(xdut.tap)\n.tran 0.1u {STEP_AT + WINDOW:.6g} 0 0.5u uic\n")
-raw = simulate("step", body, header)
+raw = simulate("step", body, header, netlist=netlist)
 time, resetn, vdd = raw["time"], raw["v(resetn)"], raw["v(vdd)"]
 
 released = resetn[(time > STEP_AT - 20e-6) & (time < STEP_AT)]

@@ -66,7 +66,35 @@ def trimmed():
     figure.savefig(OUT / "trimmed_trip.png")
 
 
+def printed(path):
+    """The name = number lines of a command bench's log."""
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def drift_curves():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for colour, corner in zip(("C0", "C1", "C2"), ("tt", "slow_cold", "fast_hot")):
+        for bench, style, label in (("drift", "-", "simulated"), ("drift_card", "--", "card coefficient restored")):
+            figures = printed(RUN / bench / corner / "command.log")
+            points = sorted((-float(name[7:-1]) if name.startswith("vfall_m") else float(name[6:-1]), volts)
+                            for name, volts in figures.items() if name.startswith("vfall_"))
+            axis.plot([temp for temp, _ in points], [volts for _, volts in points], style, color=colour,
+                      marker=".", label=f"{corner}, {label}")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("falling trip (V)")
+    axis.set_title("Trip after trim at 27 C, simulated and card-restored (extracted core)", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "drift_card.png")
+
+
 if __name__ == "__main__":
     system()
     trim_codes()
     trimmed()
+    drift_curves()
