@@ -12,7 +12,7 @@ from baotrip.threshold import crossings
 CODES = (-16, 0, 15)
 TEMPS = (-40.0, 27.0, 125.0)
 REPORT_TEMPS = (-40.0, -25.0, -10.0, 5.0, 27.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0)
-BALANCE = 1.232        # V, design balance at the tap, for the sweep windows only
+BALANCE = 1.202        # V, design balance at the tap, for the sweep windows only
 LOAD = 1.2e6           # ohm, tap load of the Thevenin measurement, near the stage's own current
 GRID = np.round(np.arange(2.2, 3.4001, 0.01), 3)   # V, VDD of the divider tables
 

@@ -9,7 +9,7 @@ from baotrip.model import BOLTZMANN, KELVIN
 
 PROBE_CURRENT = 1e-6       # A, through every lone resistor and switch
 SEGMENT = "sky130_fd_pr__res_xhigh_po W=1.41 L=14.51"   # one segment of the stage
-SWITCH = "sky130_fd_pr__nfet_g5v0d10v5 W=1.45 L=0.5 ad=0.42 as=0.42 pd=3.48 ps=3.48"   # XML0 of the divider
+SWITCH = "sky130_fd_pr__nfet_g5v0d10v5 W=0.99 L=0.5 ad=0.287 as=0.287 pd=2.56 ps=2.56"   # XML0 of the divider
 WIDTH = 1.41               # um, body width of the stand-in divider
 CALIBRATION = (100.0, 400.0)   # um, body lengths that fit resistance against length
 BRACKET = 0.15             # V, each side of the first guess of the trip

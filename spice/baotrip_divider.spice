@@ -6,55 +6,57 @@
 * there in one Newton step. No segment is under 3 kohm (small shares get a weaker switch),
 * and those under 6 um at W = 1.41 are drawn at W = 5.73, so none turns negative below 59 V.
 * The string total is the same for every code and hysteresis state.
+* The total (about 685 kohm) sets Rth and so the trip's temperature slope. It is centred on
+* the trip with the kit card's xhigh_po coefficient restored, which ngspice drops.
 
 * VDD-END SEGMENTS
-XRT4 VDD NT4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=22.955   $ sign bit, 16 steps
-XRT3 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=11.535    $ 8 steps
-XRT2 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=24.73      $ 4 steps
-XRT1 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=13.35    $ 2 steps
-XRT0 NT1 NT0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43    $ one step, 2.12 kohm
-XRTH NT0 NTH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=19.47     $ hysteresis, 5.2 kohm
-XMT4 NT4 G4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=128 L=0.5 ad=37.1 as=37.1 pd=257 ps=257  $ width scaled with weight
-XMT3 NT3 G3 NT4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=64 L=0.5 ad=18.6 as=18.6 pd=129 ps=129  $ width scaled with weight
-XMT2 NT2 G2 NT3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ width scaled with weight
-XMT1 NT1 G1 NT2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ width scaled with weight
-XMT0 NT0 G0 NT1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=7.15 L=0.5 ad=2.07 as=2.07 pd=14.9 ps=14.9  $ 1.2 kohm on
-XMTH NTH GH NT0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small gate, small kick
+XRT4 VDD NT4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=19.505   $ sign bit, 16 steps
+XRT3 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=9.8    $ 8 steps
+XRT2 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=21.005      $ 4 steps
+XRT1 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=11.335    $ 2 steps
+XRT0 NT1 NT0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43    $ one step, 1.80 kohm
+XRTH NT0 NTH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=18.365     $ hysteresis, 4.9 kohm
+XMT4 NT4 G4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=150.59 L=0.5 ad=43.7 as=43.7 pd=302 ps=302  $ width scaled with weight
+XMT3 NT3 G3 NT4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=75.295 L=0.5 ad=21.8 as=21.8 pd=151 ps=151  $ width scaled with weight
+XMT2 NT2 G2 NT3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=37.645 L=0.5 ad=10.9 as=10.9 pd=75.9 ps=75.9  $ width scaled with weight
+XMT1 NT1 G1 NT2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=18.825 L=0.5 ad=5.46 as=5.46 pd=38.2 ps=38.2  $ width scaled with weight
+XMT0 NT0 G0 NT1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.54 L=0.5 ad=1.32 as=1.32 pd=9.66 ps=9.66  $ 2.0 kohm on
+XMTH NTH GH NT0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.24 L=0.5 ad=1.23 as=1.23 pd=9.06 ps=9.06  $ small gate, small kick
 
 * FIXED STRING
-XRTF NTH TAP1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=269.12  $ sets k near 0.456
-XRUF TAP1 NU4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.34   $ lower leg above TAP2
-XRLF TAP2 NL4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=194.905  $ lower leg below TAP2
+XRTF NTH TAP1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=233.54  $ sets k near 0.445
+XRUF TAP1 NU4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=13.46   $ lower leg above TAP2
+XRLF TAP2 NL4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=160.425  $ lower leg below TAP2
 
 * VSS-END SEGMENTS ABOVE TAP2
 * Each VSS-end segment is split 0.115 : 0.885 around TAP2, both halves switched by one gate net,
 * so TAP2 divides the lower leg at one ratio for every code.
-XRU4 NU4 NU3 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=11.195   $ sign bit upper share
+XRU4 NU4 NU3 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=9.5   $ sign bit upper share
 XRU3 NU3 NU2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ upper share
 XRU2 NU2 NU1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43   $ upper share
 XRU1 NU1 NU0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ upper share
 XRU0 NU0 NUH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ upper share
 XRUH NUH TAP2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ hysteresis upper share
-XMU4 NU4 G4 NU3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=128 L=0.5 ad=37.1 as=37.1 pd=257 ps=257  $ source near 1.1 V
-XMU3 NU3 G3 NU2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.3 L=0.5 ad=1.25 as=1.25 pd=9.18 ps=9.18  $ 1.6 kohm on
-XMU2 NU2 G2 NU1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.1 L=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ 6.1 kohm on
-XMU1 NU1 G1 NU0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.445 L=0.5 ad=0.129 as=0.129 pd=1.47 ps=1.47  $ 15 kohm on
-XMU0 NU0 G0 NUH VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1.03 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 33 kohm on
-XMUH NUH GH TAP2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73  $ 12 kohm on, small kick
+XMU4 NU4 G4 NU3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=150.59 L=0.5 ad=43.7 as=43.7 pd=302 ps=302  $ source near 1.1 V
+XMU3 NU3 G3 NU2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.825 L=0.5 ad=0.819 as=0.819 pd=6.23 ps=6.23  $ 1.9 kohm on
+XMU2 NU2 G2 NU1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.9 L=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ 6.1 kohm on
+XMU1 NU1 G1 NU0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.54 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 14 kohm on
+XMU0 NU0 G0 NUH VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1.155 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 36 kohm on
+XMUH NUH GH TAP2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.54 L=0.5 ad=0.157 as=0.157 pd=1.66 ps=1.66  $ 9.3 kohm on, small kick
 
 * VSS-END SEGMENTS BELOW TAP2
-XRLH NL4 NLH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=14.67   $ hysteresis lower share
-XRL4 NLH NL3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=20.29  $ sign bit lower share
-XRL3 NL3 NL2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=10.175  $ lower share
-XRL2 NL2 NL1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=21.65  $ lower share
-XRL1 NL1 NL0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=11.425  $ lower share
+XRLH NL4 NLH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=13.835   $ hysteresis lower share
+XRL4 NLH NL3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=17.24  $ sign bit lower share
+XRL3 NL3 NL2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=8.645  $ lower share
+XRL2 NL2 NL1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=18.39  $ lower share
+XRL1 NL1 NL0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=9.7  $ lower share
 XRL0 NL0 VSS VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43   $ lower share
-XMLH NL4 GH NLH VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small gate, small kick
-XML4 NLH G4 NL3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=64 L=0.5 ad=18.6 as=18.6 pd=129 ps=129  $ width scaled with weight
-XML3 NL3 G3 NL2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ width scaled with weight
-XML2 NL2 G2 NL1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ width scaled with weight
-XML1 NL1 G1 NL0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ width scaled with weight
-XML0 NL0 G0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.45 L=0.5 ad=0.42 as=0.42 pd=3.48 ps=3.48  $ 1.8 kohm on
+XMLH NL4 GH NLH VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.24 L=0.5 ad=1.23 as=1.23 pd=9.06 ps=9.06  $ small gate, small kick
+XML4 NLH G4 NL3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=75.295 L=0.5 ad=21.8 as=21.8 pd=151 ps=151  $ width scaled with weight
+XML3 NL3 G3 NL2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=37.645 L=0.5 ad=10.9 as=10.9 pd=75.9 ps=75.9  $ width scaled with weight
+XML2 NL2 G2 NL1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=18.825 L=0.5 ad=5.46 as=5.46 pd=38.2 ps=38.2  $ width scaled with weight
+XML1 NL1 G1 NL0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=9.41 L=0.5 ad=2.73 as=2.73 pd=19.4 ps=19.4  $ width scaled with weight
+XML0 NL0 G0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.99 L=0.5 ad=0.287 as=0.287 pd=2.56 ps=2.56  $ 2.6 kohm on
 
 * TAP SELECT
 * Equal gates on both taps, so the select resistance appears in both modes.

@@ -13,7 +13,8 @@ resistors R1, with R2 over Q8, and the stage balances when
 
     VDD_trip = (VBE + K * dVBE) / k,   K = (R1 + 2 Rth) / R2,   dVBE = (kT/q) ln 8
 
-K = 10.5 cancels the linear slope of VBE, so the balance sits at 1.232 V and k = 0.4563.
+K = 9.96 cancels the linear slope of VBE with the kit card's xhigh_po temperature
+coefficient, so the balance sits at 1.202 V and k = 0.4452.
 Trim, hysteresis and test mode move resistance between the two ends of the string, so k
 changes and Rth stays put.
 
@@ -35,7 +36,7 @@ changes and Rth stays put.
 
 | block | file | content | drawn |
 |---|---|---|---|
-| divider | spice/baotrip_divider.spice | 800 kohm string, five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select | no |
+| divider | spice/baotrip_divider.spice | 685 kohm string, five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select | no |
 | stage | spice/baotrip_stage.spice | Q1, eight Q8 units and 16 dummies, R1, R1 and R2 as 34, 34 and 5 segments of 14.51 um at W = 1.41 um | 177.3 x 34.7 um, 6151 um2 |
 | bias | spice/baotrip_bias.spice | weak-inversion beta multiplier with a 1:9 pair, start-up, BIASOK | 91.0 x 37.7 um, 3429 um2 |
 | comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis | 108.3 x 56.5 um, 6117 um2 |

@@ -53,11 +53,11 @@ resistors R1, with R2 over Q8, and the stage balances when
 
     VDD_trip = (V_BE + K dV_BE + V_os + V_ramp) / k,   K = (R1 + 2 Rth) / R2,   dV_BE = (kT/q) ln 8
 
-K = 10.5 cancels the linear slope of V_BE, and k = 0.4565 at code 0. The comparator
-decides on the sign of A - B, which moves by about 35 mV per volt of VDD near the trip.
-Its output BELOW goes through an RC deglitch filter and a Schmitt trigger to the
-open-drain NMOS on RESETN. BELOW also switches a hysteresis segment pair in the divider,
-so the rising trip lies about 50 mV above the falling one.
+K = 9.96 cancels the linear slope of V_BE with the kit card's xhigh_po temperature
+coefficient, and k = 0.4452 at code 0. The comparator decides on the sign of A - B, which
+moves by about 35 mV per volt of VDD near the trip. Its output BELOW goes through an RC
+deglitch filter and a Schmitt trigger to the open-drain NMOS on RESETN. BELOW also switches a hysteresis segment pair in the divider,
+so the rising trip lies about 55 mV above the falling one.
 
 Reset is held while the bias cell has not started (BIASOK low), and the open-drain NMOS
 holds RESETN low from VDD = 1.5 V. The trim code and test mode move resistance between
