@@ -50,6 +50,168 @@ Divider
   42.8 mV at fast_hot and 125 C against the 40 mV limit. The divider step was raised to
   1.45%, which gives 45.8 to 56.3 mV over all corners and temperatures.
 
+Re-centring K on the card coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice gives the xhigh_po body no temperature coefficient, while the kit's model card gives
+it -0.247%/K. The stage current dV_BE/R2 therefore rises faster with temperature on silicon
+than in simulation, and V_BE's slope is over-compensated. With every xhigh_po length scaled
+by the card's factor (``drift_card``), the trimmed trip at tt climbed 42.6 mV from -40 to
+125 C, 95.6 ppm/C, against 29 ppm/C simulated. We lowered K through Rth, which is the only
+part of K that the divider holds.
+
+Every xhigh_po body of the divider was scaled by one factor s and every switch width by 1/s,
+so each segment keeps its share R - R || Ron of a string that is s times as long, and k, the
+trim steps and the test tap keep their ratios. We swept s at tt:
+
+=====  ==================  ===========  ==========  ===========
+s      Rth at code 0       card box     card drift  code at tt
+=====  ==================  ===========  ==========  ===========
+1.00   200.0 kohm          42.6 mV      95.6 ppm/C  0
+0.85   170.3 kohm          3.1 mV       7.1 ppm/C   +4
+0.80   160.4 kohm          14.7 mV      33.0 ppm/C  +6
+=====  ==================  ===========  ==========  ===========
+
+The runs are ``signoff sim signoff/baotrip.toml drift_card --corner tt`` on the extracted
+core, and Rth comes from an operating point of the divider alone at 2.7 V. A quadratic
+through the three points puts the smallest box at s = 0.845. At s = 0.85 the same bench
+gave 8.0 ppm/C at slow_cold and 16.6 ppm/C at fast_hot, where the trip at 125 C lies
+5.7 mV below the one at 115 C, a bend that no tilt removes. We took s = 0.85.
+
+Lowering Rth also lowers the balance voltage V_BE + K dV_BE, from 1.2326 to 1.2021 V, and the
+code 0 trip fell to 2.634 V. k was brought back to 0.4452 by moving resistance from XRTF to
+the fixed lower leg, keeping the total, so code 0 again trips at 2.70 V at tt. The string is
+now about 685 kohm and Rth 169.5 kohm at code 0 (tt, 27 C). K fell from 10.53 to 9.96
+(``model_centre`` at tt). The lower leg is 2.5% shorter against the string, so every trim step
+is 2.5% larger relative to the trip.
+
+The test tap's ratio was worked out again from the full trip equation. Test mode moves Rth
+from 169.49 to 163.58 kohm at code 0, which with R2 = 107.4 kohm and dV_BE = 54.44 mV gives
+k1/k2 = 1.125 x 1.2021 / 1.1961 = 1.1306. The smaller Rth is offset by a larger fall in test
+mode at the lower k, so the ratio is unchanged within 0.002% and the 0.115 : 0.885 split
+stays as it was. The divider alone gives 1.13085, 1.13062 and 1.13014 at codes -8, 0 and +7.
+
+Simulated (``trim`` bench) and with the card coefficient restored (``trim_card``), each
+``signoff sim signoff/baotrip.toml BENCH --corner CORNER`` on the extracted core, the falling
+trip after one trim at 27 C before and after the change:
+
+==========  =====  ==============  ==============  ==================  ==================
+corner      temp   simulated       simulated       card restored       card restored
+                   before          after           before              after
+==========  =====  ==============  ==============  ==================  ==================
+tt          -40 C  2.6888 V        2.7029 V        2.6807 V            2.6944 V
+            27 C   2.7000 V        2.6991 V        2.7000 V            2.6991 V
+            125 C  2.7015 V        2.6780 V        2.7233 V            2.7005 V
+slow_cold   -40 C  2.6908 V        2.7048 V        2.6824 V            2.6960 V
+            27 C   2.7015 V        2.7006 V        2.7015 V            2.7006 V
+            125 C  2.7018 V        2.6783 V        2.7259 V            2.7032 V
+fast_hot    -40 C  2.6870 V        2.7012 V        2.6791 V            2.6930 V
+            27 C   2.6986 V        2.6979 V        2.6986 V            2.6979 V
+            125 C  2.7005 V        2.6770 V        2.7153 V            2.6927 V
+==========  =====  ==============  ==============  ==================  ==================
+
+Drift by the box method over 13 temperatures after a trim at 27 C (``drift`` and
+``drift_card``, extracted core):
+
+==========  ==============  ==============  ==================  ==================
+corner      simulated       simulated       card restored       card restored
+            before          after           before              after
+==========  ==============  ==============  ==================  ==================
+tt          29.0 ppm/C      56.5 ppm/C      95.6 ppm/C          13.6 ppm/C
+slow_cold   26.9 ppm/C      59.9 ppm/C      97.8 ppm/C          16.1 ppm/C
+fast_hot    32.4 ppm/C      55.0 ppm/C      88.7 ppm/C          13.5 ppm/C
+==========  ==============  ==============  ==================  ==================
+
+The sweep ran at codes +4 and +6, where the trim landed while k was kept, and the
+re-centred divider at code 0 reads 13.6 ppm/C at tt against 7.1 ppm/C at s = 0.85 and code
++4. The difference lies in the divider. The shares that a switch's on-resistance sets follow
+the MOS model, while the card moves only the bodies, so the tap ratio moves with temperature
+by an amount that depends on which switches are on. An operating point of the divider alone
+at tt with the card restored puts this at -2.7 and +5.3 mV of trip at -40 and 125 C for
+code 0, -1.0 and +2.9 mV for code +4 and +0.1 and +1.3 mV for code -4 (-2.4 and +4.8 mV at
+code 0 before the change). The card-restored drift of a part therefore moves with its code by
+a few ppm/C. At code 0 an s near 0.84 would suit tt and slow_cold and a larger one fast_hot,
+so we kept 0.85.
+
+The simulated drift grows, as expected, because the simulator's flat body now sees a K that
+is too small. It stays within the 60 ppm/C of its stretch row, by 0.1 ppm/C at slow_cold.
+The other rows that the string touches, on the extracted core at tt unless named:
+
+=====================================  ======================  ======================
+figure                                 before                  after
+=====================================  ======================  ======================
+trim range down / up                   8.34 / 9.36%            8.49 / 9.66%
+largest trim step                      18.8 mV                 19.7 mV
+supply current                         8.21 uA                 8.93 uA
+model's centre trip                    2.7002 V                2.6993 V
+K in the model                         10.525                  9.956
+whole detector trip, ``system``        2.6953 V                2.6944 V
+test-mode ratio error, tt              +0.02 / -0.05 / -0.28%  0.00 / -0.04 / -0.28%
+test-mode ratio error, slow_cold       +0.08 / +0.07 / -0.23%  +0.05 / +0.07 / -0.24%
+test-mode ratio error, fast_hot        -0.08 / -0.23 / -0.39%  -0.10 / -0.23 / -0.38%
+=====================================  ======================  ======================
+
+The test-mode errors are at codes -8, 0 and +7 (``testmode`` at each corner). The centre trip
+and K come from the model (``model_centre``). The "before" figures of the trim range, supply
+current, model and whole-detector trip are those of the clean-clone CI run at commit 76e8522,
+and every other figure comes from runs of this change.
+
+* **Short segments under the floor.** Scaling by 0.85 put XRT0, XRU0 to XRU3, XRUH and XRL0
+  at 7.2 um and 2.5 kohm, under the 8.43 um that keeps the body positive below 59 V. These
+  keep 8.43 um at W = 5.73 and take a weaker switch, sized from their on-resistance in place.
+  XRL3 stays at W = 1.41 with 8.645 um.
+* **Narrow switches off their L/W.** The weaker switches were first sized by scaling W/L with
+  the on-resistance, which left the shares above TAP2 4 to 12% short, because devices of
+  W = 0.42 to 0.9 um do not follow L/W. One correction from an operating point of the divider
+  at 2.7 V and tt brought every share within 0.5% of s times its old value.
+* **Centre trip fell with Rth.** The first runs kept k and tripped at 2.634 V at code 0 and tt.
+  The trim met 2.70 V at code +4, which leaves four codes fewer for a part that trips low, so
+  k was re-centred as above.
+* **Model sweep window.** The model bench aims its stage sweep at the design balance of
+  1.232 V, 30 mV above the new one, which would have put the 1 V/ms part of its ramp only a few
+  millivolts past the trip. ``BALANCE`` is now 1.202 V.
+
+Hysteresis centring
+~~~~~~~~~~~~~~~~~~~
+
+The hysteresis ran from 45.0 to 57.5 mV in the simulated runs, and the card-restored runs
+read lower at 125 C, down to 40.4 mV at fast_hot, so the range sat low in its 40 to 70 mV
+window. With the string re-centred and the hysteresis shares only scaled with it, ``trim``
+and ``trim_card`` at each corner (extracted core) gave 45.3 to 58.7 mV simulated and 40.7 to
+60.5 mV card restored. The divider's step was then 1.49% of k, and the comparator added 0.4
+to 20 mV above it. It adds least at fast_hot and 125 C with the card, where the card lowers
+the bias resistor and the comparator runs faster (ramp delay 6.1 us against 8.8 us
+simulated).
+
+To put the middle of the range near 55 mV, the step was raised by a factor 1.11, to 1.66% of
+k. XRTH, XRUH and XRLH now move 4.88, 0.73 and 4.37 kohm (tt, 2.7 V), and their switches
+were sized as the trim segments' were. XMTH and XMLH grow from W = 4 to 4.24 um, and the
+``system`` bench still shows two BELOW edges at every corner.
+
+==========  =====  ==============  ==============  ==================  ==================
+corner      temp   simulated       simulated       card restored       card restored
+                   before          after           before              after
+==========  =====  ==============  ==============  ==================  ==================
+tt          -40 C  57.11 mV        62.99 mV        58.73 mV            64.79 mV
+            27 C   56.23 mV        61.41 mV        56.23 mV            61.41 mV
+            125 C  48.72 mV        53.09 mV        43.69 mV            47.88 mV
+slow_cold   -40 C  57.47 mV        63.41 mV        59.27 mV            65.37 mV
+            27 C   56.67 mV        61.90 mV        56.67 mV            61.90 mV
+            125 C  51.17 mV        55.54 mV        46.55 mV            50.73 mV
+fast_hot    -40 C  56.64 mV        62.42 mV        58.10 mV            64.05 mV
+            27 C   55.64 mV        60.72 mV        55.64 mV            60.72 mV
+            125 C  45.04 mV        49.38 mV        40.37 mV            44.48 mV
+==========  =====  ==============  ==============  ==================  ==================
+
+"Before" is the divider as it was, and "after" the re-centred string with the new step, all
+from ``trim`` and ``trim_card`` on the extracted core. The range is now 49.4 to 63.4 mV
+simulated and 44.5 to 65.4 mV card restored, with its middle at 54.9 mV.
+
+* **Card-restored hysteresis at its floor.** ``trim_card`` at fast_hot and 125 C gave 40.4 mV
+  before this change and 40.7 mV with the re-centred string alone, against the 40 mV limit,
+  because the faster comparator adds almost nothing to the divider's step there. The larger
+  step gives 44.5 mV.
+
 Comparator and bias
 -------------------
 

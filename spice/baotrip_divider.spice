@@ -6,8 +6,8 @@
 * there in one Newton step. No segment is under 3 kohm (small shares get a weaker switch),
 * and those under 6 um at W = 1.41 are drawn at W = 5.73, so none turns negative below 59 V.
 * The string total is the same for every code and hysteresis state.
-* The total (about 685 kohm) sets Rth and so the trip's temperature slope. It is centred on
-* the trip with the kit card's xhigh_po coefficient restored, which ngspice drops.
+* The total (about 685 kohm) sets Rth and so the trip's temperature slope. It is chosen for
+* the flattest trip with the kit card's xhigh_po coefficient restored, which ngspice drops.
 
 * VDD-END SEGMENTS
 XRT4 VDD NT4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=19.505   $ sign bit, 16 steps
