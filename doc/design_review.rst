@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and
 the plan. Each finding below was worked as a concrete failing case and the plan was changed.
-A second review added the cases S1 to S3. The last column names the run that covers each
-case now.
+A second review added the cases S1 to S3, a review of the first cut V1 to V4, and a review
+of the drawn core, the model and the controller W1 to W3. The last column names the run that
+covers each case now.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +163,33 @@ They were fixed while the core was drawn.
      - See the design notes on the mismatch sample's false solution. The guard that refuses
        such a run is kept.
      - ``testmode_trip_samples`` gives a value for all 40 samples, in CI.
+   * - W1
+     - With ff devices, high R and C and -40 C, a VDD step from 5.5 V to 50 mV below the trip
+       starved the comparator. VBP followed the step only in part, so the tail carried almost
+       nothing until the bias recovered, and RESETN fell only after about 30 us.
+     - high
+     - A 2.1 pF MIM capacitor from VBP to VDD in the bias cell, twice the gate load on VBP,
+       so VBP follows the step. The crossing now resets in 13.6 us. The bias cell grew to
+       120.7 x 37.7 um.
+     - ``reset_response_ff_cold_rchigh`` (``response_rchigh`` bench, fast_hot devices with R
+       and C moved to high, -40 C) and ``bias_startup``, ``bias_startup_fast`` in CI.
+   * - W2
+     - The hysteresis sat low in its window, 45.0 to 57.5 mV on the extracted core, so its
+       margin at fast_hot and 125 C was 5 mV while 12.5 mV went unused at the top.
+     - low
+     - The divider's hysteresis step raised from 1.49% to 1.66% of k, so the range on the
+       extracted core sits near 55 mV on both the simulated and the card-restored runs.
+     - ``hysteresis`` (``trim`` bench) and ``hysteresis_card`` (``trim_card`` bench) at every
+       corner and -40, 27 and 125 C, in CI.
+   * - W3
+     - The trip's temperature slope was tuned against an xhigh_po body that does not drift in
+       ngspice, while the kit's model card gives it -0.247%/K. With the card's coefficient
+       restored the trimmed trip at tt read 2.6807, 2.7000 and 2.7233 V at -40, 27 and 125 C.
+     - high
+     - A ``trim_card`` bench scales every xhigh_po body length by the card's factor at the run's
+       temperature. K was lowered from 10.5 to 10.0 through Rth, by scaling the divider's
+       string to 0.85 of its total with k kept at the 2.70 V trip, so the card-restored
+       drift is smallest. The simulated drift grows to about 56 to 60 ppm/C, and the
+       datasheet gives both.
+     - ``trimmed_threshold_card`` (``trim_card`` bench) at every corner and -40, 27 and 125 C,
+       and ``trimmed_drift_card`` (``drift_card``, stretch), in CI.
