@@ -1,13 +1,12 @@
 """Trim at 27 C by a search of the code, then falling and rising trip at the run's temperature.
 
-With the argument card, the trips after the search are measured with the xhigh_po body's
-temperature coefficient restored from the kit's model card.
+The trips at the trimmed code are measured twice, as simulated and with the xhigh_po body's
+temperature coefficient restored from the kit's model card (figures ending in card).
 """
 
 import math
 import os
 import re
-import sys
 
 import numpy as np
 
@@ -107,7 +106,15 @@ def measure(code, header=None, name="measure", netlist=None):
 
 if __name__ == "__main__":
     code, falls = search()
-    netlist = restored(os.environ["SIGNOFF_HEADER"], "card_cells") if "card" in sys.argv[1:] else None
-    vfall, vrise, delay = measure(code, netlist=netlist)
+    vfall, vrise, delay = measure(code)
+
+    # The card's factor is exactly 1 at the trim temperature, so there the card figures are
+    # the simulated ones and the second ramp is not run.
+    card_fall, card_rise, card_delay = vfall, vrise, delay
+    if TEMP != TRIM_TEMP:
+        netlist = restored(os.environ["SIGNOFF_HEADER"], "card_cells")
+        card_fall, card_rise, card_delay = measure(code, name="measure_card", netlist=netlist)
+
     report(vfall=vfall, hysteresis_mv=(vrise - vfall) * 1e3, code=code, ramp_delay_us=delay * 1e6,
-           vfall_27c=falls[code], temp_c=TEMP)
+           vfall_27c=falls[code], temp_c=TEMP, vfall_card=card_fall,
+           hysteresis_card_mv=(card_rise - card_fall) * 1e3, ramp_delay_card_us=card_delay * 1e6)

@@ -179,17 +179,17 @@ They were fixed while the core was drawn.
      - low
      - The divider's hysteresis step raised from 1.49% to 1.66% of k, so the range on the
        extracted core sits near 55 mV on both the simulated and the card-restored runs.
-     - ``hysteresis`` (``trim`` bench) and ``hysteresis_card`` (``trim_card`` bench) at every
-       corner and -40, 27 and 125 C, in CI.
+     - ``hysteresis`` and ``hysteresis_card`` (both from the ``trim`` bench) at every corner
+       and -40, 27 and 125 C, in CI.
    * - W3
      - The trip's temperature slope was tuned against an xhigh_po body that does not drift in
        ngspice, while the kit's model card gives it -0.247%/K. With the card's coefficient
        restored the trimmed trip at tt read 2.6807, 2.7000 and 2.7233 V at -40, 27 and 125 C.
      - high
-     - A ``trim_card`` bench scales every xhigh_po body length by the card's factor at the run's
-       temperature. K was lowered from 10.5 to 10.0 through Rth, by scaling the divider's
-       string to 0.85 of its total with k kept at the 2.70 V trip, so the card-restored
-       drift is smallest. The simulated drift grows to about 56 to 60 ppm/C, and the
+     - The ``trim`` bench also measures with every xhigh_po body length scaled by the card's
+       factor at the run's temperature. K was lowered from 10.5 to 10.0 through Rth, by
+       scaling the divider's string to 0.85 of its total with k kept at the 2.70 V trip, so
+       the card-restored drift is smallest. The simulated drift grows to about 56 to 60 ppm/C, and the
        datasheet gives both.
-     - ``trimmed_threshold_card`` (``trim_card`` bench) at every corner and -40, 27 and 125 C,
-       and ``trimmed_drift_card`` (``drift_card``, stretch), in CI.
+     - ``trimmed_threshold_card`` (``trim`` bench) at every corner and -40, 27 and 125 C, and
+       ``trimmed_drift_card`` (``drift_card`` bench, stretch), in CI.
