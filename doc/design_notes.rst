@@ -943,6 +943,28 @@ each of the 40 samples). We changed three things:
   code 0, 2.6999 V and 56.2 mV, in 59 s against about 4 min).
 * ``make test`` runs the four configurations side by side.
 
+The card-restored rows, the large-step crossing and the card-restored reset response added
+benches to the models configuration. The first clean-clone run with them, at commit
+21dd961, took 30.7 min against the 30 min aim, with 218 min of CPU time on 8 cores. The
+card-restored trimmed trips then ran as their own bench, which searched the trim code
+again at every corner and temperature, and the long project benches (the top cell's key
+and late-VCCD runs, ``vccd_absent`` at fast_hot, ``drift_card``) started only after the
+locked rows' benches, so they finished last. We changed two things, neither of which drops
+a row, a corner or a temperature:
+
+* The ``trim`` bench measures the card-restored trips at the code of its own search, so the
+  nine searches of the card bench are gone. At 27 C the card's factor is exactly 1, so the
+  simulated figures serve as the card figures there and no second ramp is run.
+* The project rows of the longest benches come first in signoff/baotrip.toml, so those
+  benches start as soon as the locked rows' benches leave a core free.
+
+Simulations at 125 C take most of the time. The same ramp deck at tt needs 8,800 Newton
+iterations at 27 C and 104,000 at 125 C (14 s against 100 s), with the extracted core. It
+does so with and without the new capacitor of the bias cell and with the old divider too,
+and neither gmin = 1e-10 nor trapezoidal integration brought it much below 70 s, so the
+simulator options are left as they are. The ``model`` bench at slow_cold, with its 125 C
+block runs, is the longest single bench at about 18 min.
+
 Top cell and test-mode key
 --------------------------
 

@@ -75,7 +75,7 @@ The corners are tt (3.3 V, 27 C), slow_cold (ss, high R and C, 3.0 V, -40 C) and
 (ff, low R and C, 5.5 V, 125 C). Thresholds are the comparator's falling trip on a 1 V/ms
 ramp.
 
-Every figure comes from the clean-clone run of `bash .ci/run` at commit 76e8522 (run A),
+Every figure comes from the clean-clone run of `bash .ci/run` at commit 21dd961 (run B),
 which ended SIGNOFF PASS on all four configurations, unless a row names `make
 model-report`. "Extracted" means the stage, the bias cell and the comparator extracted from
 their layout (capacitance only), with the divider, the output stage and the level shifters
@@ -84,34 +84,39 @@ as schematics with estimated wire loads. The rows of the top cell run the contro
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| falling trip after one trim at 27 C | every corner, -40 to 125 C | 2.6870 | 2.7000 | 2.7018 | V | extracted, run A |
-| hysteresis (rising minus falling trip) | every corner, -40 to 125 C | 45.0 | 56.2 | 57.5 | mV | extracted, run A |
-| untrimmed falling trip, mean -/+ 3 sigma from 2.70 V | 40 mismatch samples, code 0 | -106 | | +99 | mV | extracted, run A |
-| trim range below / above code 0 | codes -16 and +15 | 8.34 | | 9.36 | % | extracted, run A |
-| trim step | codes -16 to +15 | 0.48 | 0.57 | 0.64 | % | model, make model-report |
-| trimmed drift, box method | after one trim at 27 C, every corner | 26.9 | 29.0 | 32.4 | ppm/C | extracted, run A |
-| supply current, baotrip_analog | reset released, test mode off | | 8.21 | | uA | extracted, run A |
-| supply current, level shifters and VCCD detector, from VDD | | | 0.077 | | uA | schematic, run A |
-| reset response | VDD steps from the corner supply to 50 mV below the trip | 8.3 | | 12.6 | us | extracted, run A |
-| RESETN during a 1 ms power-up, 1.5 V to the rising trip | every corner, and ss at 125 C | | 0.136 | 0.196 | V | extracted, run A |
-| bias start-up, VDD at half current | 1 ms and 10 ms ramps, every corner | 1.02 | 1.13 | 1.25 | V | extracted, run A |
-| test-mode trip against 1.125 x normal trip | codes -8, 0 and +7, every corner | -0.39 | -0.05 | +0.08 | % | extracted, run A |
-| test-mode trip against 1.125 x normal trip | 40 mismatch samples, code 0 | -0.20 | | +0.11 | % | extracted, run A |
-| model against transistors, falling trip | codes -16, 0, +15 at -40, 27, 125 C | | 1.75 | 1.88 | mV | model and extracted, run A |
-| trip noise, rms referred to VDD | estimate from .noise, every corner | 0.85 | 0.91 | 0.91 | mV | estimate from .noise, extracted, run A |
-| VCCD-present threshold, rising | every corner | 0.96 | 1.23 | 1.43 | V | schematic, run A |
-| up-shifter delay (TM) | VDD 1.5 to 5.5 V, every corner | | | 41.3 | ns | schematic, run A |
-| down-shifter delay (controller reset) | VDD 1.5 to 5.5 V, every corner | | | 3.9 | ns | schematic, run A |
-| TM while VCCD is absent | VDD ramp 0 to 3.3 V, every corner | | | 0.142 | V | extracted, run A |
-| test-mode trip through the key, against 1.125 x normal trip | key on TEST and TCLK, VDD swung from 3.3 V, every corner | -0.23 | -0.05 | +0.07 | % | extracted, run A |
-| TRIP pulse width in test mode | every corner | 2.46 | 3.57 | 4.75 | us | extracted, run A |
-| TM while VCCD rises 1 ms after VDD | every corner | | | 0.015 | V | extracted, run A |
-| trip shift with VCCD rising 1 ms after VDD | every corner | | 0.000 | | mV | extracted, run A |
+| falling trip after one trim at 27 C | every corner, -40 to 125 C | 2.6766 | 2.6988 | 2.7044 | V | extracted, run B |
+| falling trip after one trim at 27 C, card coefficient restored | every corner, -40 to 125 C | 2.6925 | 2.6988 | 2.7028 | V | extracted, card coefficient restored, run B |
+| hysteresis (rising minus falling trip) | every corner, -40 to 125 C | 49.9 | 61.9 | 64.0 | mV | extracted, run B |
+| hysteresis, card coefficient restored | every corner, -40 to 125 C | 44.8 | 61.9 | 66.1 | mV | extracted, card coefficient restored, run B |
+| untrimmed falling trip, mean -/+ 3 sigma from 2.70 V | 40 mismatch samples, code 0 | -82 | | +98 | mV | extracted, run B |
+| trim range below / above code 0 | codes -16 and +15 | 8.49 | | 9.66 | % | extracted, run B |
+| trim step | codes -16 to +15 | 0.48 | 0.59 | 0.67 | % | model, make model-report |
+| trimmed drift, box method, card coefficient restored | after one trim at 27 C, every corner | 13.4 | 13.6 | 16.3 | ppm/C | extracted, card coefficient restored, run B |
+| trimmed drift, box method, as simulated | after one trim at 27 C, every corner | 55.3 | 56.7 | 59.9 | ppm/C | extracted, run B |
+| supply current, baotrip_analog | reset released, test mode off | | 8.93 | | uA | extracted, run B |
+| supply current, level shifters and VCCD detector, from VDD | | | 0.077 | | uA | schematic, run B |
+| reset response | VDD steps from the corner supply to 50 mV below the trip | 6.8 | | 8.6 | us | extracted, run B |
+| reset response, ff devices, high R and C, -40 C | VDD steps from 5.5 V to 50 mV below the trip | | | 13.1 | us | extracted, run B |
+| reset response at -40 C, card coefficient restored | VDD steps from the corner supply to 50 mV below the trip | 8.9 | | 11.8 | us | extracted, card coefficient restored, run B |
+| RESETN during a 1 ms power-up, 1.5 V to the rising trip | every corner, and ss at 125 C | | 0.136 | 0.196 | V | extracted, run B |
+| bias start-up, VDD at half current | 1 ms and 10 ms ramps, every corner | 1.02 | 1.13 | 1.25 | V | extracted, run B |
+| test-mode trip against 1.125 x normal trip | codes -8, 0 and +7, every corner | -0.37 | -0.04 | +0.07 | % | extracted, run B |
+| test-mode trip against 1.125 x normal trip | 40 mismatch samples, code 0 | -0.17 | | +0.12 | % | extracted, run B |
+| model against transistors, falling trip | codes -16, 0, +15 at -40, 27, 125 C | | 1.62 | 1.71 | mV | model and extracted, run B |
+| trip noise, rms referred to VDD | estimate from .noise, every corner | 0.78 | 0.86 | 0.86 | mV | estimate from .noise, extracted, run B |
+| VCCD-present threshold, rising | every corner | 0.96 | 1.23 | 1.43 | V | schematic, run B |
+| up-shifter delay (TM) | VDD 1.5 to 5.5 V, every corner | | | 41.3 | ns | schematic, run B |
+| down-shifter delay (controller reset) | VDD 1.5 to 5.5 V, every corner | | | 3.9 | ns | schematic, run B |
+| TM while VCCD is absent | VDD ramp 0 to 3.3 V, every corner | | | 0.143 | V | extracted, run B |
+| test-mode trip through the key, against 1.125 x normal trip | key on TEST and TCLK, VDD swung from 3.3 V, every corner | -0.30 | -0.04 | +0.07 | % | extracted, run B |
+| TRIP pulse width in test mode | every corner | 2.47 | 3.48 | 4.71 | us | extracted, run B |
+| TM while VCCD rises 1 ms after VDD | every corner | | | 0.023 | V | extracted, run B |
+| trip shift with VCCD rising 1 ms after VDD | every corner | | 0.000 | | mV | extracted, run B |
 
 The test-mode controller meets its timing in the stock OpenROAD flow of the kit's
 sky130hd library, routed with no violation, with 39.2 ns of setup slack and 0.20 ns of
 hold slack at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5%
-derate, at a TCLK period of 100 ns (run A).
+derate, at a TCLK period of 100 ns (run B).
 
 ## Trim procedure
 
@@ -125,12 +130,12 @@ The trip is trimmed once, at 27 C, through the test mode, so the rail never has 
    is then V_0 = V_T / 1.125.
 3. Compute the code that brings V_0 nearest 2.70 V. Each code moves the trip by the ratio in
    the table below, so the code is the one whose V_0 x r(code) lies nearest 2.70 V. Near the
-   centre one code is about 0.55% (15 mV), and the steps grow to about 0.62% (17 mV) at the
+   centre one code is about 0.59% (16 mV), and the steps grow to about 0.67% (20 mV) at the
    high end.
 4. Program the code on TRIM4..TRIM0 as a static two's-complement word in the VDD domain (for
    example from the fuse register of the microcontroller).
 5. Repeat step 2 with the code applied. V_T / 1.125 must lie within 2.70 V plus or minus
-   9.5 mV, half of the largest step (18.9 mV, from +14 to +15).
+   9.9 mV, half of the largest step (19.7 mV, from +14 to +15).
 
 The ratio r(code) of the falling trip at each code to the trip at code 0 comes from the
 model at tt and 27 C (`make model-report`, parameters from block runs of the extracted
@@ -138,14 +143,15 @@ core). TRIM4..TRIM0 is given in brackets.
 
 | code | r | code | r | code | r | code | r |
 |---|---|---|---|---|---|---|---|
-| -16 (10000) | 0.9164 | -8 (11000) | 0.9567 | +0 (00000) | 1.0000 | +8 (01000) | 1.0475 |
-| -15 (10001) | 0.9212 | -7 (11001) | 0.9620 | +1 (00001) | 1.0057 | +9 (01001) | 1.0539 |
-| -14 (10010) | 0.9262 | -6 (11010) | 0.9674 | +2 (00010) | 1.0117 | +10 (01010) | 1.0604 |
-| -13 (10011) | 0.9311 | -5 (11011) | 0.9728 | +3 (00011) | 1.0176 | +11 (01011) | 1.0669 |
-| -12 (10100) | 0.9361 | -4 (11100) | 0.9783 | +4 (00100) | 1.0234 | +12 (01100) | 1.0732 |
-| -11 (10101) | 0.9412 | -3 (11101) | 0.9838 | +5 (00101) | 1.0295 | +13 (01101) | 1.0800 |
-| -10 (10110) | 0.9464 | -2 (11110) | 0.9895 | +6 (00110) | 1.0357 | +14 (01110) | 1.0868 |
-| -9 (10111) | 0.9516 | -1 (11111) | 0.9952 | +7 (00111) | 1.0419 | +15 (01111) | 1.0938 |
+| -16 (10000) | 0.9148 | -8 (11000) | 0.9558 | +0 (00000) | 1.0000 | +8 (01000) | 1.0488 |
+| -15 (10001) | 0.9196 | -7 (11001) | 0.9612 | +1 (00001) | 1.0059 | +9 (01001) | 1.0555 |
+| -14 (10010) | 0.9248 | -6 (11010) | 0.9668 | +2 (00010) | 1.0120 | +10 (01010) | 1.0621 |
+| -13 (10011) | 0.9297 | -5 (11011) | 0.9723 | +3 (00011) | 1.0181 | +11 (01011) | 1.0690 |
+| -12 (10100) | 0.9349 | -4 (11100) | 0.9779 | +4 (00100) | 1.0240 | +12 (01100) | 1.0755 |
+| -11 (10101) | 0.9400 | -3 (11101) | 0.9835 | +5 (00101) | 1.0303 | +13 (01101) | 1.0825 |
+| -10 (10110) | 0.9453 | -2 (11110) | 0.9894 | +6 (00110) | 1.0367 | +14 (01110) | 1.0896 |
+| -9 (10111) | 0.9506 | -1 (11111) | 0.9952 | +7 (00111) | 1.0431 | +15 (01111) | 1.0969 |
+
 ## Test-mode screen
 
 In test mode the divider selects its second tap, so the falling trip rises by 12.5%, to
@@ -161,7 +167,7 @@ therefore reads the trip without resetting the microcontroller.
    trip, V_T = 1.125 times the normal falling trip, within 1%.
 4. Capture the rising edge of TRIP, not its level. The trip also asserts the detector's
    deglitched reset, which clears the test mode and sends TRIP low again. The pulse lasts
-   at least 2 us (2.46 us at fast_hot in run A), so a tester that strobes TRIP every
+   at least 2 us (2.47 us at fast_hot in run B), so a tester that strobes TRIP every
    microsecond sees it. RESETN falls with it. Enter the key again for another reading.
 
 Any edge of TCLK that breaks the key clears the mode, and fewer than 16 bits after a reset
@@ -171,23 +177,67 @@ its reset, TM is forced low from the VDD side and the controller is held cleared
 A screen at -40 or 125 C accepts V_T / 1.125 between 2.646 and 2.754 V. The swing stops
 at 2.95 V, below the lowest test trip of a trimmed part (2.977 V).
 
+## Resistor temperature coefficient
+
+The stage current dV_BE/R2 rests on the absolute value of the xhigh_po resistors, and so
+does the trip's temperature slope. ngspice simulates the xhigh_po body as a behavioural
+resistor and drops its temperature coefficient, so a body reads the same from -40 to
+125 C. The kit's model card gives it tc1 = -1.47e-3 - 5e-7 x R_sheet (-2.47e-3 /K at
+2000 ohm/sq) and tc2 = 2.7e-6 /K2 about 25 C, which puts it at 1.178 times its 27 C value
+at -40 C and 0.784 times at 125 C. On silicon the stage current therefore rises faster with
+temperature than in simulation, and K must be smaller than the simulator alone suggests.
+
+We design to the card, because it describes the resistor, and the simulator's flat body
+is a gap in the model. The card-restored rows scale every xhigh_po body length of the
+detector (the body goes as (l - 0.0592 um) / w) by the card's factor at the run's
+temperature against 27 C, with the sheet resistance of the run's corner. K is set through
+the divider's Thevenin resistance so that the trimmed trip with the card restored is
+flattest. The rows of the specification are judged as ngspice runs them, and they are met
+both ways.
+
+| corner | temperature | trimmed trip, as simulated | trimmed trip, card coefficient restored |
+|---|---|---|---|
+| tt | -40 / 27 / 125 C | 2.7025 / 2.6988 / 2.6776 V | 2.6941 / 2.6988 / 2.7001 V |
+| slow_cold | -40 / 27 / 125 C | 2.7044 / 2.7002 / 2.6779 V | 2.6955 / 2.7002 / 2.7028 V |
+| fast_hot | -40 / 27 / 125 C | 2.7009 / 2.6976 / 2.6766 V | 2.6927 / 2.6976 / 2.6925 V |
+| box drift, tt / slow_cold / fast_hot | -40 to 125 C, 13 points | 56.7 / 59.9 / 55.3 ppm/C | 13.6 / 16.3 / 13.4 ppm/C |
+
+All figures are from run B on the extracted core. The simulated drift stays within the
+60 ppm/C of the stretch row, with 0.1 ppm/C to spare at slow_cold.
+
+![Trimmed trip, simulated and with the card coefficient restored, run B](drift_card.png)
+
+Other figures rest on absolute xhigh_po values too, and the simulated rows see them at
+their 27 C value at every temperature:
+
+* the bias current (R1 of the beta multiplier), and with it the comparator's speed, its
+  ramp delay and the part of the hysteresis that the ramp delay adds,
+* the deglitch time of the output stage, and with it the reset response.
+
+At -40 C, where the card puts the bodies 18% high, the bias current is lowest and the
+deglitch filter slowest. The reset response there with the card restored is 8.9, 10.1 and
+11.8 us at tt, slow_cold and fast_hot (run B), against the 20 us limit. At 125 C the
+faster comparator adds less to the divider's step, and the hysteresis with the card restored
+falls to 48.4, 51.3 and 44.8 mV at tt, slow_cold and fast_hot (run B).
+
 ## Curves
 
 The model takes every term of the trip equation from block runs of the extracted core at
-each corner and temperature, and agrees with the whole detector within 1.9 mV at codes
--16, 0 and +15 and at -40, 27 and 125 C (run A). `make model-report` runs the blocks at
+each corner and temperature, and agrees with the whole detector within 1.71 mV at codes
+-16, 0 and +15 and at -40, 27 and 125 C (run B). `make model-report` runs the blocks at
 twelve temperatures and draws the trip at every code, and the trimmed trip at each corner.
-Code 0 is the trimmed code at every corner. The model's trimmed box is 30.2, 27.9 and
-33.8 ppm/C at tt, slow_cold and fast_hot, against 29.0, 26.9 and 32.4 ppm/C from the
-transistors in run A.
+Code 0 is the trimmed code at every corner. The model, like the simulator, holds the
+xhigh_po body flat, so its trimmed box is 55.5, 58.7 and 54.4 ppm/C at tt, slow_cold and
+fast_hot, against 56.7, 59.9 and 55.3 ppm/C from the transistors in run B. The
+card-restored curves of the section above are the ones the design is centred on.
 
 ![Model trip against temperature for every code](model_trip.png)
 
 ![Model trip after one trim at 27 C](model_trimmed.png)
 
-![Trimmed falling trip of the extracted core, run A](trimmed_trip.png)
+![Trimmed falling trip of the extracted core, run B](trimmed_trip.png)
 
-![Whole detector at tt, run A](system_tt.png)
+![Whole detector at tt, run B](system_tt.png)
 
 The drawn core, from `make layout`:
 
@@ -201,8 +251,8 @@ The drawn core, from `make layout`:
 
 ## Noise
 
-The trip noise is an estimate from .noise, 0.91 mV rms at tt and 0.85 to 0.91 mV over
-the corners (run A). It is the noise at the comparator's first stage, referred to VDD and
+The trip noise is an estimate from .noise, 0.86 mV rms at tt and 0.78 to 0.86 mV over
+the corners (run B). It is the noise at the comparator's first stage, referred to VDD and
 integrated from 1 Hz to 1/(2 x ramp delay), about 80 kHz. The kit's xhigh_po body makes no
 noise in ngspice, so the estimate adds each resistor's thermal noise back, and it feeds
 the stage from a switch-free resistor divider of the same ratio, because a fully-on
@@ -218,10 +268,10 @@ model and is not included. The stage's pnp devices give about half of the total.
 * The rows are judged without mismatch, except the untrimmed spread and the test-mode
   ratio, which run 40 samples at tt. A trimmed mismatch run at -40 and 125 C is recorded
   in the design notes (`make trimmed-mismatch`).
-* With ff devices, high R and C and -40 C, a step from 5.5 V to 50 mV below the trip took
-  29.25 us to reset in run A, against 20 us (`make crossings`). A MIM capacitor from VBP to
-  VDD in the bias cell, drawn after run A, brings it to 13.6 us, and a project row now
-  holds that crossing. The design notes give the figures.
+* ngspice drops the xhigh_po body's temperature coefficient. The card-restored rows put
+  it back by scaling body lengths, which leaves the voltage coefficient and the parasitic
+  capacitance of each body at their simulated values. Rows without "card coefficient
+  restored" are as ngspice simulates them.
 * The supply current row measures baotrip_analog. The level shifters add 0.077 uA from VDD,
   and 0.16 to 0.35 uA from VCCD. The controller's leakage on VCCD is not measured.
 * Noise is an estimate from .noise. ngspice has no noise in transient runs.
