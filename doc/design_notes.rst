@@ -60,6 +60,15 @@ by the card's factor (``drift_card``), the trimmed trip at tt climbed 42.6 mV fr
 125 C, 95.6 ppm/C, against 29 ppm/C simulated. We lowered K through Rth, which is the only
 part of K that the divider holds.
 
+The card-restored benches (benches/card.py) copy the run's netlist and scale each xhigh_po
+body, l - 0.0592 um, by the card's factor at the run's temperature against 27 C. The factor
+takes tc1 from the sheet resistance of the corner's parameter file (2000, 2300 and 1700
+ohm/sq at tt, slow_cold and fast_hot), and a bench fails where the header or a netlist line
+cannot be read. On the old divider at tt the trimmed trip read 2.6807, 2.7000 and 2.7233 V
+at -40, 27 and 125 C, against 2.6803, 2.7000 and 2.7242 V from the review's own scaling
+with the nominal coefficient at every corner. The scaling leaves each body's voltage
+coefficient and parasitic capacitance at their simulated values.
+
 Every xhigh_po body of the divider was scaled by one factor s and every switch width by 1/s,
 so each segment keeps its share R - R || Ron of a string that is s times as long, and k, the
 trim steps and the test tap keep their ratios. We swept s at tt:
@@ -91,7 +100,8 @@ k1/k2 = 1.125 x 1.2021 / 1.1961 = 1.1306. The smaller Rth is offset by a larger 
 mode at the lower k, so the ratio is unchanged within 0.002% and the 0.115 : 0.885 split
 stays as it was. The divider alone gives 1.13085, 1.13062 and 1.13014 at codes -8, 0 and +7.
 
-Simulated (``trim`` bench) and with the card coefficient restored (``trim_card``), each
+Simulated (``trim`` bench) and with the card coefficient restored (``trim_card``, a bench of
+its own then, whose figures the ``trim`` bench now gives as ``vfall_card``), each
 ``signoff sim signoff/baotrip.toml BENCH --corner CORNER`` on the extracted core, the falling
 trip after one trim at 27 C before and after the change:
 
