@@ -975,6 +975,10 @@ and neither gmin = 1e-10 nor trapezoidal integration brought it much below 70 s,
 simulator options are left as they are. The ``model`` bench at slow_cold, with its 125 C
 block runs, is the longest single bench at about 18 min.
 
+The clean-clone run at commit 471d3cb, with both changes, took 25 min 56 s with 186 min of
+CPU time, and its values.csv files equal those of the run at 21dd961 in every row of the
+four configurations.
+
 Top cell and test-mode key
 --------------------------
 
