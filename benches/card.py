@@ -83,10 +83,12 @@ def scaled_netlist(text, scale):
     return "\n".join(lines) + "\n", count
 
 
-def restored(header_path, name):
-    """Write the run's netlist with the card's coefficient restored for the header's corner and temperature."""
+def restored(name, header_path=None):
+    """Write the run's netlist with the card's coefficient restored for the header's corner and temperature.
+
+    The header is the run's own unless another is given, as in run_deck."""
     try:
-        header = Path(header_path).read_text()
+        header = Path(header_path or os.environ["SIGNOFF_HEADER"]).read_text()
         scale = factor(temperature(header), sheet_resistance(header))
         text, count = scaled_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), scale)
     except (KeyError, OSError, ValueError) as error:

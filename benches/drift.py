@@ -17,7 +17,7 @@ CARD = "card" in sys.argv[1:]
 
 def trip_at(code, temp):
     header = header_at(temp)
-    netlist = restored(header, f"card_cells_{temp:g}") if CARD else None
+    netlist = restored(f"card_cells_{temp:g}", header) if CARD else None
     return measure_fall(code, header, f"drift_{temp:g}", netlist)
 
 

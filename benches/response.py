@@ -52,7 +52,7 @@ modes = sys.argv[1:]
 if modes not in ([], ["rchigh"], ["card"]):
     fail(f"unknown arguments {' '.join(modes)}; the modes are rchigh and card")
 header = high_rc_header() if modes == ["rchigh"] else None
-netlist = restored(os.environ["SIGNOFF_HEADER"], "card_cells") if modes == ["card"] else None
+netlist = restored("card_cells") if modes == ["card"] else None
 
 vtrip = below_trip(simulate("trip", ramp() + ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n", header,
                             netlist=netlist))

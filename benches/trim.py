@@ -112,7 +112,7 @@ if __name__ == "__main__":
     # the simulated ones and the second ramp is not run.
     card_fall, card_rise, card_delay = vfall, vrise, delay
     if TEMP != TRIM_TEMP:
-        netlist = restored(os.environ["SIGNOFF_HEADER"], "card_cells")
+        netlist = restored("card_cells")
         card_fall, card_rise, card_delay = measure(code, name="measure_card", netlist=netlist)
 
     report(vfall=vfall, hysteresis_mv=(vrise - vfall) * 1e3, code=code, ramp_delay_us=delay * 1e6,
