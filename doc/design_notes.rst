@@ -977,7 +977,13 @@ block runs, is the longest single bench at about 18 min.
 
 The clean-clone run at commit 471d3cb, with both changes, took 25 min 56 s with 186 min of
 CPU time, and its values.csv files equal those of the run at 21dd961 in every row of the
-four configurations.
+four configurations. Two later clean-clone runs of the same benches, at c8b37d2 and at
+02266ed (where the card-restored drift and the slow, hot power-up rows also moved to the
+front), took 32 min 37 s and 33 min 23 s with 230 and 226 min of CPU time, and gave the
+same values.csv again. The machine ran the same work about a fifth slower then, and the
+runs are bound by CPU time, so the order of the benches gains little. CI therefore sits at
+the 30 min aim on this machine, not safely under it. The ``model`` bench at slow_cold
+(18 min alone) and the 125 C runs are where a further cut would have to come from.
 
 Top cell and test-mode key
 --------------------------

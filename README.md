@@ -122,7 +122,8 @@ the kit's model-card factor at the run's temperature, because ngspice drops that
 resistor's temperature coefficient (see the datasheet). The figures come from the
 clean-clone run of `bash .ci/run` at commit 21dd961, which ended SIGNOFF PASS on all four
 configurations. A later clean-clone run at 471d3cb, after the card-restored trips moved
-into the trim bench, gave the same figures in every row and took 26 min on 8 cores. The test-mode mismatch samples run the centre code
+into the trim bench, gave the same figures in every row and took 26 min on 8 cores. Two
+later runs of the same benches took 33 min, and the design notes give the reason. The test-mode mismatch samples run the centre code
 only, and the design notes give the reason.
 
 The divider is centred on the card: with the card's coefficient restored the trimmed drift
