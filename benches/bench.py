@@ -33,7 +33,7 @@ def ramp(rise=False):
     if not rise:
         return f".include {ROOT / 'benches' / 'falling.inc'}\n"
     return (f".include {ROOT / 'benches' / 'ramp.inc'}\n"
-            "Vsupply vsrc 0 PWL(0 0 {tpower} {high} {tsettle} {high} {tfast} {top} {tlow} {low} {trise} {top})\n"
+            "Vsupply vsrc 0 PWL(0 0 1n {vfloor} {tpower} {high} {tsettle} {high} {tfast} {top} {tlow} {low} {trise} {top})\n"
             ".tran 0.2u {trise} 0 1u uic\n")
 
 

@@ -29,7 +29,7 @@ Etrim0 trim0 0 vdd 0 {bit0}
 SENSING = """Xstage tap 0 a b baotrip_stage
 Xbias vdd 0 vbp vbn biasok baotrip_bias
 Xcomparator vdd 0 a b vbp vbn below baotrip_comparator
-Xoutput vdd 0 below biasok 0 resetn trip rst baotrip_output
+Xoutput vdd 0 below biasok 0 resetn trip rst 0 baotrip_output
 Rpullup vdd resetn 10k
 Cw_tap tap 0 30f
 Cw_a a 0 20f
@@ -102,11 +102,11 @@ def pair(temp, header):
 
 
 def supply_ramp(high, top, turn, low, slow):
-    """Power-up, a fast fall to top, 1 V/ms to turn, then slow V/s to low; returns source and end."""
+    """Power-up from a 50 mV step, a fast fall to top, 1 V/ms to turn, then slow V/s to low; returns source and end."""
     fast = 0.5e-3 + (high - top) / 1e4 + 1e-9
     bend = fast + (top - turn) / SLOPE
     end = bend + (turn - low) / slow
-    return (f"Vsupply vsrc 0 PWL(0 0 0.2m {high:.4f} 0.5m {high:.4f} {fast:.6e} {top:.4f} "
+    return (f"Vsupply vsrc 0 PWL(0 0 1n 0.05 0.2m {high:.4f} 0.5m {high:.4f} {fast:.6e} {top:.4f} "
             f"{bend:.6e} {turn:.4f} {end:.6e} {low:.4f})\n"), fast, end
 
 

@@ -1,7 +1,9 @@
 * THRESHOLD RAMP
-* Every run starts from 0 V with uic, as a real power-up does, so no operating point is solved.
+* Every run powers up with uic, as a real power-up does, so no operating point is solved. The
+* source first steps to vfloor in 1 ns, because below 40 mV a 125 C run crawls through
+* thousands of steps and nothing is judged there.
 * Power-up to the higher of VDD and top, a fast fall to top, then 1 V/ms down to low.
 * The comparator has seen 1 V/ms for at least 300 mV before any trimmed trip.
-.param top=3.25 low=2.35 high={max(vdd,top)}
+.param vfloor=0.05 top=3.25 low=2.35 high={max(vdd,top)}
 .param tpower=0.2m tsettle=0.5m tfast={tsettle+(high-top)/1e4+1n} tlow={tfast+(top-low)/1e3}
 .param trise={tlow+(top-low)/1e3}

@@ -6,16 +6,17 @@ baotrip test mode held off with VCCD absent, against the normal falling trip
 * SUPPLIES
 * VDD rises to 3.3 V in 1 ms at every corner, above the test-mode trip, and falls at 1 V/ms
 * to 2.3 V with VCCD absent. It comes back to 3.3 V, VCCD rises, and VDD falls again at
-* 1 V/ms for the normal trip. One run starts from 0 V, because the detector's start-up is
-* the slow part of the run. The shifters have their own ammeter on VDD.
+* 1 V/ms for the normal trip. Both trips come from one run, because the detector's start-up
+* is the slow part of the run, and the source steps to 50 mV first, since below 40 mV a 125 C
+* run crawls and nothing is judged there. The shifters have their own ammeter on VDD.
 Rsupply vsrc vdd 10
-Vsupply vsrc 0 PWL(0 0 1m 3.3 1.3m 3.3 2.3m 2.3 3.3m 3.3 3.8m 3.3 4.8m 2.3)
+Vsupply vsrc 0 PWL(0 0 1n 0.05 1m 3.3 1.3m 3.3 2.3m 2.3 3.3m 3.3 3.8m 3.3 4.8m 2.3)
 Vidd vdd vdd_shift 0
 Rvccd vccds vccd 1
 Vvccd vccds 0 PWL(0 0 3.4m 0 3.5m {vccd})
 
 * DETECTOR AND SHIFTERS
-Xdut vdd 0 resetn trip trim4 trim3 trim2 trim1 trim0 tm rst baotrip_analog
+Xdut vdd 0 resetn trip trim4 trim3 trim2 trim1 trim0 tm rst 0 baotrip_analog
 Xshift vdd_shift 0 vccd rst tm_core rst_n tm baotrip_levelshift
 Cw_rst rst 0 20f
 Cw_tm tm 0 20f
