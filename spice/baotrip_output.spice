@@ -1,4 +1,4 @@
-.subckt baotrip_output VDD VSS BELOW BIASOK TM RESETN TRIP RST
+.subckt baotrip_output VDD VSS BELOW BIASOK TM RESETN TRIP RST RSTD
 
 * INPUT BUFFER
 XMinp BELOWB BELOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small load on comparator
@@ -31,7 +31,10 @@ XMgn1 RST REL GNM VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=
 XMgn2 GNM BIASOK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ offsets series stacking
 
 * OPEN-DRAIN DRIVER
+* RST and the timer's RSTD each hold RESETN through a device of their own, so an assertion
+* never waits for the timer.
 XModn RESETN RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 120 uA at ss 125 C
+XModd RESETN RSTD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 550 uA at 5.5 V, 125 C, alone during the delay
 
 * TEST OUTPUT
 XMbp BELOWD BELOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum logic
