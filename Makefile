@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 3
 
-.PHONY: all setup sim test pytest logic layout signoff testctl flow crossings trimmed-mismatch model-report cases clean
+.PHONY: all setup sim test pytest logic layout signoff testctl flow crossings trimmed-mismatch model-report dly-change cases clean
 
 all: test
 
@@ -80,6 +80,13 @@ model-report: layout
 	  > build/model_report.txt 2>&1 || status=1; \
 	$(PYTHON) doc/model_report.py build/model_report/spec/report >> build/model_report.txt 2>&1 || status=1; \
 	cat build/model_report.txt; exit $$status
+
+# DLY raised while the detector runs, lowered during a delay and raised again, at typical,
+# recorded in build/dly_change.txt
+dly-change: layout
+	@mkdir -p build
+	@status=0; signoff sim benches/delay/baotrip_dly_change.toml change --out build/dly_change \
+	  > build/dly_change.txt 2>&1 || status=1; cat build/dly_change.txt; exit $$status
 
 cases:
 	$(PYTHON) tests/make_cases.py

@@ -161,6 +161,52 @@ class Model:
                 "rth": rth, "trip": vdd}
 
 
+class Timer:
+    """Power-on delay from block runs of the timer.
+
+        t_POD = M * R_T * C_T + t_cmp
+        M = I_R / I_C,   I_R = V_R / R_T,   I_C = C_T * dV_C/dt
+    """
+
+    KEYS = ("r_threshold", "c_timing", "v_threshold", "slope", "comparator_delay")
+
+    def __init__(self, parameters):
+        if not isinstance(parameters, dict):
+            raise ModelError("the timer parameters are not a table")
+        values = {}
+        for key in self.KEYS:
+            if key not in parameters:
+                raise ModelError(f"the timer parameters have no {key}")
+            try:
+                values[key] = float(parameters[key])
+            except (TypeError, ValueError):
+                raise ModelError(f"the timer's {key} is not a number") from None
+            if not math.isfinite(values[key]):
+                raise ModelError(f"the timer's {key} is not a finite number")
+            if key != "comparator_delay" and values[key] <= 0:
+                raise ModelError(f"the timer's {key} is not positive")
+        self.r_threshold = values["r_threshold"]           # R_T, ohm
+        self.c_timing = values["c_timing"]                 # C_T, F
+        self.v_threshold = values["v_threshold"]           # V_R, V
+        self.slope = values["slope"]                       # dV_C/dt, V/s
+        self.comparator_delay = values["comparator_delay"]  # t_cmp, s
+
+    @property
+    def i_threshold(self):
+        return self.v_threshold / self.r_threshold
+
+    @property
+    def i_charge(self):
+        return self.c_timing * self.slope
+
+    @property
+    def ratio(self):
+        return self.i_threshold / self.i_charge
+
+    def delay(self):
+        return self.ratio * self.r_threshold * self.c_timing + self.comparator_delay
+
+
 def load(path):
     path = Path(path)
     try:

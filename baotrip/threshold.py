@@ -120,6 +120,31 @@ def edge_count(raw, output, level, start=None, stop=None, supply="v(vdd)", relat
                for when, _ in found)
 
 
+def edge_time(raw, output, level, edge, start=None, stop=None, supply="v(vdd)", relative=False):
+    """Time of the output's first edge of one sense through the level within a window."""
+    sense = _choice(edge, EDGES, "edge")
+    axis = _vector(raw, raw.scale)
+    for when, polarity in crossings(axis, _signal(raw, output, level, supply, relative), 0.0):
+        if polarity == sense and (start is None or when >= start) and (stop is None or when <= stop):
+            return when
+    raise ThresholdError(f"{output} has no {edge} through {level:g} in {raw.path}"
+                         + (f" between {start} and {stop}" if start is not None or stop is not None else ""))
+
+
+def hold_time(raw, output, level, start, stop):
+    """How long the output stays below the level from start, and whether it still does at stop."""
+    axis = _vector(raw, raw.scale)
+    if not axis[0] <= start < stop <= axis[-1]:
+        raise ThresholdError(f"the window {start} to {stop} lies outside {raw.path}")
+    values = _vector(raw, output)
+    if np.interp(start, axis, values) >= level:
+        return 0.0, False
+    try:
+        return edge_time(raw, output, level, "rise", start=start, stop=stop) - start, False
+    except ThresholdError:
+        return stop - start, True
+
+
 def peak(raw, signal, supply="v(vdd)", low=None, high=None, start=None, stop=None):
     values = _vector(raw, signal)
     keep = np.ones(len(values), dtype=bool)

@@ -281,9 +281,28 @@ def vccd_absent():
     report(tm_max_v=raw["v(tm)"][time < rises].max(), trip_shift_mv=abs(trip_absent - trip_present) * 1e3,
            vfall_absent=trip_absent, vfall_present=trip_present, shift_idd_na=current * 1e9)
 
+def dly_change():
+    # DLY follows VDD through the brown-out, so its edges are read against VDD. The release
+    # is timed from the start of DLY's fall, and each window of RESETN starts 20 us after a
+    # rising edge of DLY and ends as VDD starts to fall.
+    raw = load(FOLDER / "change.raw")
+    time, resetn, vdd = raw["time"], raw["v(resetn)"], raw["v(vdd)"]
+    raised = edges(raw, "v(dly)", 0.5 * vdd, 1)
+    lowered = edges(raw, "v(dly)", 0.9 * vdd, -1)
+    if len(raised) != 2 or len(lowered) != 1:
+        fail(f"change.raw has {len(raised)} rising and {len(lowered)} falling DLY edges where 2 and 1 were driven")
+    brown = time[np.argmax((time > raised[0]) & (vdd < VDD - 0.01))]
+    first = (time > raised[0] + 20e-6) & (time < brown)
+    again = time > raised[1] + 20e-6
+    released = [when for when in edges(raw, "v(resetn)", 0.5 * vdd, 1) if when > lowered[0]]
+    report(raise_min_v=resetn[first].min(), raise_again_min_v=resetn[again].min(),
+           lower_release_us=(released[0] - lowered[0]) * 1e6 if released else float("nan"))
+
+
 if __name__ == "__main__":
     benches = {function.__name__: function for function in (untrimmed, stage, trim_range, supply, powerup, testmode,
-                                                            system, hold, startup, vccd_late, levelshift, vccd_absent)}
+                                                            system, hold, startup, vccd_late, levelshift, vccd_absent,
+                                                            dly_change)}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         fail(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

@@ -2,7 +2,8 @@
 
 With the argument rchigh the corner's resistors and capacitors are moved to their high corner.
 With card, the xhigh_po body's temperature coefficient is restored from the kit's model card,
-which moves the deglitch time and the bias current with temperature.
+which moves the deglitch time and the bias current with temperature. With delay, DLY is high
+and the step waits until the power-on delay has ended.
 """
 
 import os
@@ -16,6 +17,7 @@ from baotrip.threshold import crossings
 
 OVERDRIVE = 0.05
 STEP_AT = 0.6e-3
+DELAYED_STEP_AT = 2.2e-3   # s, after the power-on delay has ended at every corner
 EDGE = 1e-6
 WINDOW = 200e-6
 
@@ -49,23 +51,27 @@ def high_rc_header():
 
 
 modes = sys.argv[1:]
-if modes not in ([], ["rchigh"], ["card"]):
-    fail(f"unknown arguments {' '.join(modes)}; the modes are rchigh and card")
+if modes not in ([], ["rchigh"], ["card"], ["delay"]):
+    fail(f"unknown arguments {' '.join(modes)}; the modes are rchigh, card and delay")
 header = high_rc_header() if modes == ["rchigh"] else None
 netlist = restored("card_cells") if modes == ["card"] else None
+delayed = modes == ["delay"]
+params = ".param delay=1\n" if delayed else ""
+step_at = DELAYED_STEP_AT if delayed else STEP_AT
 
-vtrip = below_trip(simulate("trip", ramp() + ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n", header,
-                            netlist=netlist))
+saved = ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n"
+vtrip = below_trip(simulate("trip", params + ramp() + saved, header, netlist=netlist))
 
+# The step run steps to 50 mV first, where nothing is judged, as the ramp does.
 target = vtrip - OVERDRIVE
-body = (f"Vsupply vsrc 0 PWL(0 0 0.2m {{vdd}} {STEP_AT:.6g} {{vdd}} {STEP_AT + EDGE:.6g} {target:.6g})\n"
-        f".save v(vdd) v(resetn) v(xdut.a) v(xdut.b) v(xdut.tap)\n.tran 0.1u {STEP_AT + WINDOW:.6g} 0 0.5u uic\n")
+body = (f"{params}Vsupply vsrc 0 PWL(0 0 1n 0.05 0.2m {{vdd}} {step_at:.6g} {{vdd}} {step_at + EDGE:.6g} {target:.6g})\n"
+        f".save v(vdd) v(resetn) v(xdut.a) v(xdut.b) v(xdut.tap)\n.tran 0.1u {step_at + WINDOW:.6g} 0 0.5u uic\n")
 raw = simulate("step", body, header, netlist=netlist)
 time, resetn, vdd = raw["time"], raw["v(resetn)"], raw["v(vdd)"]
 
-released = resetn[(time > STEP_AT - 20e-6) & (time < STEP_AT)]
-fallen = [when for when, sense in crossings(time, resetn, 0.3) if sense < 0 and when > STEP_AT]
-delay = (fallen[0] - STEP_AT) * 1e6 if fallen else float("nan")
+released = resetn[(time > step_at - 20e-6) & (time < step_at)]
+fallen = [when for when, sense in crossings(time, resetn, 0.3) if sense < 0 and when > step_at]
+delay = (fallen[0] - step_at) * 1e6 if fallen else float("nan")
 if released.size == 0 or released.min() < 0.9 * VDD:
     print("# not measured: RESETN was not released before the step")
     delay = float("nan")

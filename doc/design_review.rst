@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and
 the plan. Each finding below was worked as a concrete failing case and the plan was changed.
 A second review added the cases S1 to S3, a review of the first cut V1 to V4, and a review
-of the drawn core, the model and the controller W1 to W3. The last column names the run that
-covers each case now.
+of the drawn core, the model and the controller W1 to W3. The review of the added modes gave
+P1 for the power-on delay, and P2 to P5 for the 5 V threshold, which is not built yet and is
+listed in signoff/pending. The last column names the run that covers each case now.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +194,16 @@ They were fixed while the core was drawn.
        datasheet gives both.
      - ``trimmed_threshold_card`` (``trim`` bench) at every corner and -40, 27 and 125 C, and
        ``trimmed_drift_card`` (``drift_card`` bench, stretch), in CI.
+   * - P1
+     - A timer whose threshold is a device's, or a fraction of VDD, cannot fit 0.5 to 2.0 ms:
+       the bias unit current spans 0.69 to 1.69 times typical over the corners, the MIM
+       capacitance 11% each way and an NMOS threshold -131 to +90 mV, so C V_th / I spans 0.44
+       to 1.82 times nominal.
+     - high
+     - The threshold is the drop of one VBP unit current in a res_high_po R_T, and a stack of
+       sixteen units (about a nineteenth of the current) charges C_T, so t = M R_T C_T and the
+       bias current cancels. C_T is 20 pF of stacked MIM. The delay spans 0.77 to 1.33 ms over
+       the corners and -40 to 125 C, and the unit current 96 to 165 nA under it.
+     - ``delay_time`` (``delay`` bench) at every corner and -40, 27 and 125 C, and
+       ``delay_model_agreement``, whose model takes V_R, the charging slope, R_T and C_T from
+       block runs of the timer at the same corner, in CI.

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from baotrip.model import SLOPE, Model, ModelError, delta_vbe_ideal, load  # noqa: E402
+from baotrip.model import SLOPE, Model, ModelError, Timer, delta_vbe_ideal, load  # noqa: E402
 
 # A stage with round numbers: K = (500k + 2 * 200k) / 90k = 10, so the balance at the tap is
 # V_BE + 10 dV_BE. The divider ratio is flat in VDD, so the trip is the tap voltage over 0.45.
@@ -97,3 +97,49 @@ def test_parameter_file(tmp_path):
     path.write_text(json.dumps(parameters())[:-40])
     with pytest.raises(ModelError, match="not a parameter file"):
         load(path)
+
+
+# TIMER
+# Round numbers: 0.3 V on 2.5 Mohm is 120 nA, and 300 V/s on 20 pF is 6 nA, so M = 20 and
+# M R_T C_T = 20 * 2.5 Mohm * 20 pF = 1 ms, plus 10 us for the comparator.
+
+def timer(**changes):
+    values = {"r_threshold": 2.5e6, "c_timing": 20e-12, "v_threshold": 0.3, "slope": 300.0,
+              "comparator_delay": 10e-6}
+    values.update(changes)
+    return values
+
+
+def test_timer_known_answer():
+    model = Timer(timer())
+    assert model.i_threshold == pytest.approx(120e-9)
+    assert model.i_charge == pytest.approx(6e-9)
+    assert model.ratio == pytest.approx(20.0)
+    assert model.delay() == pytest.approx(1.01e-3)
+
+
+@pytest.mark.parametrize("key, value, expected", [("v_threshold", 0.6, 2.01e-3), ("slope", 600.0, 0.51e-3),
+                                                  ("comparator_delay", 20e-6, 1.02e-3)])
+def test_timer_catches_a_factor_of_two(key, value, expected):
+    assert Timer(timer(**{key: value})).delay() == pytest.approx(expected)
+
+
+def test_timer_delay_is_independent_of_r_and_c_split():
+    # R_T and C_T enter M too, so only V_R over the slope counts: t = V_R / (dV_C/dt) + t_cmp.
+    assert Timer(timer(r_threshold=5e6, c_timing=10e-12)).delay() == pytest.approx(1.01e-3)
+
+
+@pytest.mark.parametrize("key, value, message", [("slope", "fast", "not a number"), ("r_threshold", math.nan, "finite"),
+                                                 ("c_timing", 0.0, "not positive"), ("v_threshold", -0.3, "not positive")])
+def test_timer_garbled_parameter_fails(key, value, message):
+    with pytest.raises(ModelError, match=message):
+        Timer(timer(**{key: value}))
+
+
+def test_timer_missing_parameter_fails():
+    broken = timer()
+    del broken["comparator_delay"]
+    with pytest.raises(ModelError, match="comparator_delay"):
+        Timer(broken)
+    with pytest.raises(ModelError, match="not a table"):
+        Timer([0.3, 300.0])

@@ -11,8 +11,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from baotrip.raw import Raw, RawError, read_raw  # noqa: E402
-from baotrip.threshold import (ThresholdError, crossings, edge_count, largest_step,  # noqa: E402
-                               peak, trip, worst)
+from baotrip.threshold import (ThresholdError, crossings, edge_count, edge_time, hold_time,  # noqa: E402
+                               largest_step, peak, trip, worst)
 
 FALL_TRIP = 2.7000
 RISE_TRIP = 2.7500
@@ -361,3 +361,35 @@ def test_synthetic_cases_regenerate_identically(tmp_path):
     assert len(written) == 11
     for name in written:
         assert (tmp_path / "first" / name).read_bytes() == (tmp_path / "second" / name).read_bytes(), name
+
+
+# EDGE TIMES AND HOLD
+
+def pulse():
+    # Low until 1 ms, high until 3 ms, low again, with 20 us edges centred on 1 and 3 ms.
+    time = np.linspace(0, 4e-3, 4001)
+    out = np.interp(time, [0, 0.99e-3, 1.01e-3, 2.99e-3, 3.01e-3, 4e-3], [0, 0, 3.3, 3.3, 0, 0])
+    return made(time, **{"v(vdd)": np.full_like(time, 3.3), "v(out)": out})
+
+
+def test_edge_time_known_answer_and_sense():
+    raw = pulse()
+    assert edge_time(raw, "v(out)", 1.65, "rise") == pytest.approx(1e-3, abs=1e-9)
+    assert edge_time(raw, "v(out)", 1.65, "fall") == pytest.approx(3e-3, abs=1e-9)
+    assert edge_time(raw, "v(out)", 0.5, "rise", relative=True) == pytest.approx(1e-3, abs=1e-9)
+    with pytest.raises(ThresholdError, match="no rise"):
+        edge_time(raw, "v(out)", 1.65, "rise", start=2e-3)
+    with pytest.raises(ThresholdError, match="edge must be"):
+        edge_time(raw, "v(out)", 1.65, "up")
+
+
+def test_hold_time_reads_the_release_and_its_window():
+    raw = pulse()
+    # 0.3 V is reached 0.3 / 3.3 of the way up the edge.
+    assert hold_time(raw, "v(out)", 0.3, 0.5e-3, 4e-3) == (pytest.approx(0.49e-3 + 0.02e-3 * 0.3 / 3.3, abs=1e-9), False)
+    assert hold_time(raw, "v(out)", 0.3, 3.5e-3, 4e-3) == (pytest.approx(0.5e-3, abs=1e-8), True)
+    assert hold_time(raw, "v(out)", 0.3, 2e-3, 4e-3) == (0.0, False)
+    with pytest.raises(ThresholdError, match="outside"):
+        hold_time(raw, "v(out)", 0.3, 3.5e-3, 5e-3)
+    with pytest.raises(ThresholdError, match="not in"):
+        hold_time(raw, "v(missing)", 0.3, 0.5e-3, 4e-3)
