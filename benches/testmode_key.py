@@ -85,10 +85,13 @@ def key_sources(count):
 def simulate(name, count, low):
     # The key's edges set the time step while it is clocked in. The step is held to 0.5 us
     # elsewhere, because the stage's xhigh_po segments reached a false solution on a longer step
-    # while VCCD ramped.
+    # while VCCD ramped. A flip-flop's storage node holds about 2 fC at 1.62 V, under the
+    # default charge tolerance of 10 fC, so the step control would not see its error and a step
+    # could flip every latch at once. The tolerance is 1 fC here.
     supply = f"Vsupply vsrc 0 PWL(0 0 {POWER:.6g} {HIGH} {SWING_AT:.6g} {HIGH} {swing_end(low):.6g} {low})\n"
     control = f".control\nset num_threads=1\nrun\nwrite {name}.raw\n.endc\n"
-    body = FIXTURE + supply + key_sources(count) + f".tran 0.2u {swing_end(low):.6g} 0 0.5u uic\n" + control
+    body = (FIXTURE + supply + key_sources(count) + ".option chgtol=1e-15\n"
+            + f".tran 0.2u {swing_end(low):.6g} 0 0.5u uic\n" + control)
     return load(run_deck(name, body))
 
 
