@@ -283,8 +283,8 @@ def vccd_absent():
 
 def dly_change():
     # DLY follows VDD through the brown-out, so its edges are read against VDD. The release
-    # is timed from the start of DLY's fall, and each window of RESETN starts 20 us after a
-    # rising edge of DLY and ends as VDD starts to fall.
+    # is timed from the start of DLY's fall. The first window of RESETN starts 20 us after
+    # DLY first rises and ends as VDD starts to fall.
     raw = load(FOLDER / "change.raw")
     time, resetn, vdd = raw["time"], raw["v(resetn)"], raw["v(vdd)"]
     raised = edges(raw, "v(dly)", 0.5 * vdd, 1)
@@ -293,10 +293,12 @@ def dly_change():
         fail(f"change.raw has {len(raised)} rising and {len(lowered)} falling DLY edges where 2 and 1 were driven")
     brown = time[np.argmax((time > raised[0]) & (vdd < VDD - 0.01))]
     first = (time > raised[0] + 20e-6) & (time < brown)
-    again = time > raised[1] + 20e-6
     released = [when for when in edges(raw, "v(resetn)", 0.5 * vdd, 1) if when > lowered[0]]
-    report(raise_min_v=resetn[first].min(), raise_again_min_v=resetn[again].min(),
-           lower_release_us=(released[0] - lowered[0]) * 1e6 if released else float("nan"))
+    again = [when for when in released if when > raised[1]]
+    held = resetn[(time > raised[1]) & (time < raised[1] + 20e-6)].min() < 0.3
+    report(raise_min_v=resetn[first].min(),
+           lower_release_us=(released[0] - lowered[0]) * 1e6 if released else float("nan"),
+           raise_again_ms=(again[0] - raised[1]) * 1e3 if again and held else float("nan"))
 
 
 if __name__ == "__main__":

@@ -3,8 +3,9 @@ baotrip DLY changed while the detector runs
 
 * DLY DRIVE
 * A VDD-domain driver of 100 ohm overrides the bench's 10 kohm tie of DLY to VSS. DLY rises
-* once the detector runs, falls during the delay that follows a brown-out, and rises again.
-.param traise=1.5m tbrown=2m tlower=2.6m traise2=3m
+* once the first delay has ended, falls during the delay that follows a brown-out, and
+* rises again before that delay ends.
+.param traise=2.2m tbrown=2.5m tlower=3m traise2=3.2m tend=4.2m
 Vdlyset dlyset 0 PWL(0 0 {traise} 0 {traise+10u} 1 {tlower} 1 {tlower+10u} 0 {traise2} 0 {traise2+10u} 1)
 Bdlyx dlyx 0 V = v(vdd) * v(dlyset)
 Rdlyx dlyx dly 100
@@ -13,7 +14,7 @@ Rdlyx dlyx dly 100
 * A 1 ms ramp from 50 mV, then 100 us at 0.7 V.
 Vsupply vsrc 0 PWL(0 0 1n 0.05 1m {vdd} {tbrown} {vdd} {tbrown+2u} 0.7 {tbrown+102u} 0.7 {tbrown+104u} {vdd})
 .save v(vdd) v(resetn) v(dly) v(xdut.rstd) v(xdut.a) v(xdut.b) v(xdut.tap)
-.tran 0.2u 3.5m 0 1u uic
+.tran 0.2u {tend} 0 1u uic
 .control
 set num_threads=1
 run
