@@ -1088,6 +1088,133 @@ These failures were met while building the benches:
   down 11 mV for about 20 ns, so a trip read on the pin reads that dip. Both trips of
   ``testmode_key`` are read on BELOW, and the pin gives the pulse alone.
 
+Power-on delay
+--------------
+
+With DLY high, baotrip_delay holds RESETN low for about 1 ms after the deglitched reset
+RST falls. C_T is charged by a series stack of sixteen unit PMOS on VBP and compared with
+the drop of one unit in R_T, so
+
+    t_POD = M R_T C_T + t_cmp,   M = I_R / I_C
+
+and the bias current, which spans 0.69 to 1.69 times typical, cancels. Every current
+source is the same W = 1 um, L = 8 um device, alone or in series. Body effect in the stack
+makes M about 19 rather than 16. It stays between 19.0 and 20.5 over the corners and
+temperatures, because the stack and the single unit share their gate and their model. R_T is twenty
+res_high_po segments of W = 0.35 um and L = 130 um (2.61 Mohm at tt), whose temperature
+coefficient ngspice keeps. C_T is 19.7 pF from both MIM layers stacked on one 70 x 70 um
+footprint, with C_T on the shared metal 4 plate. We left out the MOS capacitor under the
+MIM that the plan allows: C_T swings only from 0 to V_R, 0.24 to 0.40 V over the corners,
+where a thick-oxide NMOS sits in depletion with a capacitance that moves with its
+threshold. R_T can lie under the capacitor instead.
+
+RST still drives its own open-drain NMOS on RESETN, and RSTD = RST + DLY BUSY drives a
+second one beside it (W = 10 um), so an assertion never waits for the timer. A PMOS pair in
+its own well compares C_T with V_R, and BUSY is its output, buffered. The timer runs whatever
+DLY is, and DLY only gates BUSY, so RSTD follows RST with DLY low. Once C_T has passed V_R,
+an NMOS diode from C_T to V_R holds it about a threshold above V_R, so the end of the delay
+is kept by C_T itself and no node of the timer is bistable.
+
+The first cut used units of W = 1 um, L = 5 um and a supply switch that turned the timer
+off with DLY low. A block run of the bias cell and the timer at tt (VDD 3.3 V, 27 C) put the
+timer's share of the supply current, against the same run with DLY low, at 0.23 uA once the
+delay had ended and 0.28 uA while it ran, against the plan's 0.3 uA. At L = 8 um it was
+0.13 and 0.16 uA, with V_R at 0.28 V. R_T was then cut from twenty 150 um segments to
+130 um for 1.00 ms at tt. The supply switch went later, with the latch (below).
+
+Block runs of the timer with the bias cell (``delay`` bench, timer schematic, bias cell
+extracted), from ``signoff sim`` at each corner and temperature while designing:
+
+==========  =====  ========  ======  =======  ========  ========  ========  =========
+corner      temp   V_R       M       R_T      C_T       delay     model     detector
+==========  =====  ========  ======  =======  ========  ========  ========  =========
+tt          -40 C  0.244 V   19.11   2.53 M   19.7 pF   0.962 ms  0.961 ms  0.967 ms
+tt          27 C   0.285 V   19.29   2.61 M   19.7 pF   0.999 ms  0.998 ms  1.004 ms
+tt          125 C  0.352 V   19.88   2.77 M   19.7 pF   1.087 ms  1.088 ms  1.093 ms
+slow_cold   -40 C  0.239 V   18.99   2.79 M   22.0 pF   1.176 ms  1.175 ms  1.180 ms
+slow_cold   27 C   0.278 V   19.19   2.87 M   22.0 pF   1.223 ms  1.222 ms  1.227 ms
+slow_cold   125 C  0.340 V   19.71   3.05 M   22.0 pF   1.328 ms  1.329 ms  1.334 ms
+fast_hot    -40 C  0.281 V   20.04   2.23 M   17.5 pF   0.791 ms  0.789 ms  0.766 ms
+fast_hot    27 C   0.326 V   20.01   2.30 M   17.5 pF   0.812 ms  0.811 ms  0.794 ms
+fast_hot    125 C  0.401 V   20.53   2.44 M   17.5 pF   0.878 ms  0.878 ms  0.869 ms
+==========  =====  ========  ======  =======  ========  ========  ========  =========
+
+"delay" is the block run's, from RST falling to RSTD falling. "detector" is the whole
+detector's, from BELOW's fall on the rising 1 V/ms ramp to RESETN at half of VDD. The model
+differs from the detector by -0.7 to +3.1%. At fast_hot VDD goes on rising to 5.5 V during
+the delay, where the block run holds it at 5.5 V throughout, and the stack's current grows
+with its drain voltage. A separate deck outside CI emptied C_T from 2.1 V to 0.1 V in
+0.89 us with 1.5 V on RST at ss and -40 C, and in 0.74 us at ff and 125 C, against the
+plan's 2 us.
+
+The restart rows run the detector through a 1 ms power-up, wait for the first delay to end,
+and then meet one event. Their figure is read to the end of a 0.7 ms window after VDD is
+back above the rising trip, which shows the 0.5 ms of the row in the shortest run, so it
+reads 0.72 ms wherever the delay holds. The dip run also prints the whole delay of the
+power-up, from VDD crossing the rising trip to RSTD falling.
+
+A change of DLY while the detector runs was simulated once at tt (``make dly-change``,
+DLY driven from VDD through 100 ohm with 10 us edges). The timer runs whatever DLY is, so
+raising DLY once the delay since the last reset has ended changes nothing (RESETN's lowest
+after the edge is 3.2997 V). Lowering DLY during a delay releases RESETN 4.7 us after DLY
+starts to fall. Raising DLY within a delay holds RESETN low until that delay ends, here
+0.40 ms after the edge.
+
+These failures were met while building the timer and its benches:
+
+* **Timestep too small at fast_hot, -40 C.** The rising-ramp run of the ``delay`` bench
+  held its time step to 2 us and stopped at 0.713 ms, as the comparator decided, on a body
+  node of the extracted comparator. With 1 us, as the threshold ramps use, it runs.
+* **RESETN during the delay at 5.5 V.** The timer's open-drain NMOS was first a copy of the
+  one on RST (W = 6 um). During the delay it holds RESETN alone with VDD already at the
+  corner supply, so at fast_hot it sinks 550 uA from the pull-up at 125 C, and RESETN read
+  0.247 V against 0.3 V. At W = 10 um it reads 0.145 V.
+* **Charge after a supply loss.** After 20 us at 0 V the guard against false solutions
+  refused the ``restart_zero`` run at slow_cold, because BELOW stood 0.54 V above VDD. It
+  was held there by the junctions of its PMOS drains, and its inverse in the output stage
+  by the charge of the deglitch capacitor (0.72 to 0.90 V at tt and slow_cold). Both are
+  real, and the guard cannot tell them from a false solution. The restart runs no longer
+  save BELOW, and take the rising trip from their own 1 V/ms ramp run. The guard is
+  unchanged.
+* **The reset response slowed by the timer.** The first end-of-delay latch pulled C_T up to
+  VDD, once the delay had ended and after every reset with DLY low. The reset response at
+  fast_hot then read 9.50 us against 7.10 us in run B. On the step from 5.5 V, C_T lagged
+  VDD, and the sixteen devices of the charging stack, with C_T above VDD on one end and
+  VBP on their gates, drew their inversion charge out of VBP, which the bias cell's XC4
+  holds to VDD. With the timer's VBP input tied to VDD the response read 7.60 us, and
+  without the pull-up 7.12 us.
+* **A latch set by RST's edge.** The second latch held OUT2 low through an NMOS on RSTDB,
+  and a second switch kept C_T empty once the delay had ended. The first clean-clone run
+  with it failed all three restart rows at fast_hot (0.002 to 0.003 ms): as RST fell, OUT2,
+  held up by 40 nA and loading two gates of the release logic, dropped from 5.5 to 0.05 V
+  within one 4 ns step, and the latch kept it there. With OUT2 buffered by an inverter, the
+  whole loop still changed state within one 4 ns step, with no node driving it there. A
+  NOR latch of logic gates in its place passed the restart runs that had failed, but over six event times
+  shifted by 7.3 us at fast_hot, one run let RESETN rise to 0.42 V for one 15 ns step as
+  RST fell, and with a charge tolerance of 1e-15 three of six runs set the latch and
+  released RESETN. We read these as Newton solutions on the other state of a bistable
+  node, as in the controller's flip-flops at slow_cold. The timer now has no bistable node:
+  C_T is clamped above V_R once the delay has ended, and the timer runs with DLY low too.
+  Over the same six event times at fast_hot for 20 us at 0 V and 100 us at 0.7 V, and at
+  slow_cold for 20 us at 0 V, none of 18 runs let RESETN above 0.116 V after the return.
+  The reset response at fast_hot reads 7.12 us again.
+* **Planted fault.** The first planted fault drove the discharge switch from DLYB. Once the
+  second latch kept C_T empty after every delay, a restart no longer depended on that
+  switch, and only a brown-out during the delay itself would show it. The next drove the
+  latch from RSTD, which makes a loop with OUT2 that oscillates, and its run had not ended
+  after 10 minutes, so it could not count as caught. The planted fault now crosses the
+  gates of the timer's input pair, and ``delay_restart_dip`` reads 0.0033 ms at tt.
+* **The controller's flip-flops at slow_cold.** The first clean-clone run with the timer
+  met the event of the section on the top cell again: in ``testmode_key`` at slow_cold all
+  flip-flops were cleared within one step as BELOW rose through 0.67 V, so TRIP never
+  rose. The same deck with a charge tolerance of 1e-15, or with the step held to 0.25 us,
+  tripped at 3.025 V. A flip-flop's storage node holds about 2 fC at 1.62 V, below the
+  default tolerance of 10 fC, so ``testmode_key`` now runs with a tolerance of 1 fC. A
+  tolerance of 0.1 fC ran past the bench's 15 minutes.
+* **DLY above VDD.** The first ``make dly-change`` drove DLY from an ideal 3.3 V source,
+  which stood above VDD during the brown-out, and the guard refused the run. The driver
+  now follows VDD, as a driver in the VDD domain does.
+
 Missed limits
 -------------
 

@@ -93,8 +93,28 @@ def drift_curves():
     figure.savefig(OUT / "drift_card.png")
 
 
+def delay():
+    # The same detector at tt without and with the power-on delay: a power-up, then a
+    # brown-out below the falling trip and the restart.
+    runs = ((RUN / "system" / "tt" / "system.raw", "DLY low"),
+            (RUN / "restart_dip" / "tt" / "dip.raw", "DLY high"))
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
+    for axis, (path, title) in zip(axes, runs):
+        raw = read_raw(path)
+        time = raw["time"] * 1e3
+        axis.plot(time, raw["v(vdd)"], label="VDD")
+        axis.plot(time, raw["v(resetn)"], label="RESETN", linestyle="--")
+        axis.set_xlabel("time (ms)")
+        axis.set_title(f"{title}, tt (extracted core)", fontsize=9)
+    axes[0].set_ylabel("V")
+    axes[1].legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "delay_tt.png")
+
+
 if __name__ == "__main__":
     system()
     trim_codes()
     trimmed()
     drift_curves()
+    delay()

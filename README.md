@@ -4,7 +4,9 @@ baotrip is a brown-out and power-on-reset detector for SKY130. It watches the 3.
 an industrial or automotive microcontroller from -40 to 125 C and pulls an open-drain RESETN
 low while the rail is below 2.70 V. The trip holds within 2% after one trim at 27 C. It runs
 from 1.5 to 5.5 V on g5v0d10v5 devices and has no bandgap and no reference loop: a delta-VBE
-stage of two pnp_05v5 devices at 1:8 is its own reference.
+stage of two pnp_05v5 devices at 1:8 is its own reference. With DLY tied high, RESETN stays
+low for about 1 ms after every return of the rail, so a microcontroller restarts only once
+its rail and clock have settled.
 
 ## How it works
 
@@ -18,6 +20,13 @@ coefficient, so the balance sits at 1.202 V and k = 0.4452.
 Trim, hysteresis and test mode move resistance between the two ends of the string, so k
 changes and Rth stays put.
 
+The power-on delay charges C_T with a stack of sixteen unit PMOS on VBP and compares it
+with the drop of one unit in R_T, so the bias current cancels:
+
+    t_POD = M * R_T * C_T + t_cmp,   M = I_R / I_C, about 19
+
+R_T is 2.6 Mohm of res_high_po and C_T 19.7 pF of stacked MIM, for 1.0 ms at tt.
+
 ```
             TRIM[4:0]  TM
                 |       |
@@ -26,22 +35,23 @@ changes and Rth stays put.
           |  TAP1 / TAP2     |         | stage     |        | comparator |    |    | output     +--> TRIP
           +--------^---------+         | Q1 : 8xQ8 |        | (drawn)    |    |    | deglitch,  +--> RST
                    |                   | (drawn)   |        +-----^------+    |    | open drain |
-                   |                   +-----------+              | VBP, VBN  |    +-----^------+
-                   +--------------- HYST (BELOW) -----------------|-----------+          |
-                                                            +-----+--------+             |
-                                                            | baotrip_bias +-- BIASOK ---+
-                                                            | (drawn)      |
-                                                            +--------------+
+                   |                   +-----------+              | VBP, VBN  |    +-^---^----+-+
+                   +--------------- HYST (BELOW) -----------------|-----------+      |   |    | RST
+                                                            +-----+--------+  BIASOK |   |RSTD|
+                                                            | baotrip_bias +---------+   |    |
+                                                            | (drawn)      +-- VBP --+ +-+----v--------+
+                                                            +--------------+         +>+ baotrip_delay +<-- DLY
+                                                                                       +---------------+
 ```
-
 | block | file | content | drawn |
 |---|---|---|---|
 | divider | spice/baotrip_divider.spice | 685 kohm string, five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select | no |
 | stage | spice/baotrip_stage.spice | Q1, eight Q8 units and 16 dummies, R1, R1 and R2 as 34, 34 and 5 segments of 14.51 um at W = 1.41 um | 177.3 x 34.7 um, 6151 um2 |
 | bias | spice/baotrip_bias.spice | weak-inversion beta multiplier with a 1:9 pair, start-up, BIASOK | 120.7 x 37.7 um, 4548 um2 |
 | comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis | 108.3 x 56.5 um, 6117 um2 |
-| output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN, TRIP driver, RST | no |
-| analog top | spice/baotrip_analog.spice | the five blocks, ports VDD VSS RESETN TRIP TRIM4..TRIM0 TM RST | no |
+| output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN on RST and a second one on RSTD, TRIP driver, RST | no |
+| delay | spice/baotrip_delay.spice | power-on delay: C_T of 19.7 pF charged by a sixteen-unit stack on VBP against one unit in a 2.6 Mohm R_T, comparator, end-of-delay latch, RSTD | no |
+| analog top | spice/baotrip_analog.spice | the six blocks, ports VDD VSS RESETN TRIP TRIM4..TRIM0 TM RST DLY | no |
 | level shifters | spice/baotrip_levelshift.spice | VCCD-present detector, down-shifter of the controller's reset, up-shifter of TM forced low from the VDD side | no |
 | controller | rtl/baotrip_testctl.sv | 16-bit key on TEST and TCLK, runs on VCCD, 21 sky130_fd_sc_hd cells | routed by the stock flow |
 | top cell | spice/baotrip.spice | baotrip_analog, the level shifters and the controller's synthesised netlist | no |
@@ -56,6 +66,7 @@ changes and Rth stays put.
 | TRIM4..TRIM0 | input | static trim code, two's complement, 0 is the centre, the trip rises with the code |
 | TEST, TCLK | input | test-mode key, VCCD levels, shifted in on rising TCLK edges |
 | TRIP | output | push-pull, the undeglitched comparator output in test mode, low otherwise |
+| DLY | input | static, VDD levels: 1 holds RESETN low for the power-on delay after every reset, 0 releases at once |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the electrical table, the trim
 procedure and the test-mode screen.
@@ -187,6 +198,7 @@ Other targets:
     make model-report      # model at twelve temperatures on each corner, the datasheet's curves
     make crossings         # block benches at the crossings of the ranges, outside CI
     make trimmed-mismatch  # 40 samples trimmed at 27 C and measured at -40 and 125 C, outside CI
+    make dly-change        # DLY raised and lowered while the detector runs, at typical, outside CI
 
 `make test` first prints signoff/pending, the list of open items. `.ci/run` installs
 make, patch and git and the packages of requirements.txt, checks the EDA tools, and runs

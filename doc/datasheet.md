@@ -6,7 +6,8 @@ delta-VBE stage of two pnp_05v5 devices at 1:8 is its own reference, so there is
 and no reference loop. One trim at 27 C holds the falling trip within 2% at every corner.
 The cell runs from 1.5 to 5.5 V on g5v0d10v5 devices, and a key on the core rail opens a
 test mode that raises the trip by 12.5%, so production can read it from a 3.3 to 2.95 V
-swing.
+swing. With DLY tied high, RESETN stays low for a power-on delay of about 1 ms after every
+return of the rail.
 
 ## Block diagram
 
@@ -17,10 +18,14 @@ swing.
    VDD -----+ divider        +------>+ stage    +------->+ comparator +----+--->+ output    +--> RESETN
             | TAP1 / TAP2    |       | Q1 : 8xQ8|        +-----^------+    |    | deglitch, +--> TRIP
             +-------^--------+       +----------+              | VBP, VBN  |    | open drain+--+
-                    |                                    +-----+-----+     |    +-----^-----+  | RST
-                    +------------- HYST (BELOW) ----------------------------+          |        |
-                                                         | bias      +-- BIASOK -------+        |
-                                                         +-----------+                          |
+                    |                                    +-----+-----+     |    +--^--^--^--+  | RST
+                    +------------- HYST (BELOW) ----------------------------+       |  |  |     |
+                                                         | bias      +-- BIASOK ----+  |  |RSTD |
+                                                         |           +-- VBP -+        |  |     |
+                                                         +-----------+        |  +-----+--+--+  |
+                                                                              +->+ delay     +<-+
+                                                                         DLY --->+ M R_T C_T |  |
+                                                                                 +-----------+  |
             VDD domain                                                                          |
    ---------------------------------------------------------------------------------------------|----
             +----------------------------------+  TM (VDD)                                      |
@@ -45,6 +50,7 @@ swing.
 | TEST | input | VCCD | test-mode key data |
 | TCLK | input | VCCD | tester clock of the key, rising edges |
 | TRIP | output | VDD | push-pull, the undeglitched comparator output in test mode, low otherwise |
+| DLY | input | VDD | static; 1 holds RESETN low for the power-on delay after every reset, 0 releases at once. It has no pull-down yet, so it must be tied or driven |
 
 ## Operation
 
@@ -67,6 +73,12 @@ coefficient does not move with the code.
 The test-mode controller runs on VCCD. A VDD-domain detector clears it, and forces TM low
 on the VDD side, while VCCD is absent. The detector's deglitched reset, shifted down to
 VCCD, clears it too.
+
+With DLY high, the power-on delay holds RESETN low after the deglitched reset RST has
+released, for M R_T C_T, about 1 ms. Any reset restarts it from an empty capacitor.
+Assertion does not pass through the timer: RST drives its own open-drain NMOS on RESETN,
+and the timer's output RSTD a second one beside it. RST clears the test-mode controller at
+once, whatever DLY is.
 
 ## Electrical characteristics
 
