@@ -283,22 +283,24 @@ def vccd_absent():
 
 def dly_change():
     # DLY follows VDD through the brown-out, so its edges are read against VDD. The release
-    # is timed from the start of DLY's fall. The first window of RESETN starts 20 us after
-    # DLY first rises and ends as VDD starts to fall.
+    # is timed from the start of DLY's fall, and each hold from a rising edge of DLY, which
+    # must pull RESETN below 0.3 V within 20 us, to RESETN's next rise through half of VDD.
     raw = load(FOLDER / "change.raw")
     time, resetn, vdd = raw["time"], raw["v(resetn)"], raw["v(vdd)"]
     raised = edges(raw, "v(dly)", 0.5 * vdd, 1)
     lowered = edges(raw, "v(dly)", 0.9 * vdd, -1)
     if len(raised) != 2 or len(lowered) != 1:
         fail(f"change.raw has {len(raised)} rising and {len(lowered)} falling DLY edges where 2 and 1 were driven")
-    brown = time[np.argmax((time > raised[0]) & (vdd < VDD - 0.01))]
-    first = (time > raised[0] + 20e-6) & (time < brown)
-    released = [when for when in edges(raw, "v(resetn)", 0.5 * vdd, 1) if when > lowered[0]]
-    again = [when for when in released if when > raised[1]]
-    held = resetn[(time > raised[1]) & (time < raised[1] + 20e-6)].min() < 0.3
-    report(raise_min_v=resetn[first].min(),
-           lower_release_us=(released[0] - lowered[0]) * 1e6 if released else float("nan"),
-           raise_again_ms=(again[0] - raised[1]) * 1e3 if again and held else float("nan"))
+    releases = edges(raw, "v(resetn)", 0.5 * vdd, 1)
+
+    def hold_ms(start):
+        asserted = resetn[(time > start) & (time < start + 20e-6)].min() < 0.3
+        after = [when for when in releases if when > start]
+        return (after[0] - start) * 1e3 if asserted and after else float("nan")
+
+    lowered_release = [when for when in releases if when > lowered[0]]
+    report(raise_ms=hold_ms(raised[0]), raise_again_ms=hold_ms(raised[1]),
+           lower_release_us=(lowered_release[0] - lowered[0]) * 1e6 if lowered_release else float("nan"))
 
 
 if __name__ == "__main__":

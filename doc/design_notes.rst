@@ -1110,17 +1110,17 @@ threshold. R_T can lie under the capacitor instead.
 
 RST still drives its own open-drain NMOS on RESETN, and RSTD = RST + DLY BUSY drives a
 second one beside it (W = 10 um), so an assertion never waits for the timer. A PMOS pair in
-its own well compares C_T with V_R, and BUSY is its output, buffered. The timer runs whatever
-DLY is, and DLY only gates BUSY, so RSTD follows RST with DLY low. Once C_T has passed V_R,
-an NMOS diode from C_T to V_R holds it about a threshold above V_R, so the end of the delay
-is kept by C_T itself and no node of the timer is bistable.
+its own well compares C_T with V_R, and BUSY is its output, buffered. With DLY low a supply
+switch stops the timer and RSTD follows RST. Once C_T has passed V_R, an NMOS diode from
+C_T to V_R holds it about a threshold above V_R, so the end of the delay is kept by C_T
+itself and no node of the timer is bistable.
 
 The first cut used units of W = 1 um, L = 5 um and a supply switch that turned the timer
 off with DLY low. A block run of the bias cell and the timer at tt (VDD 3.3 V, 27 C) put the
 timer's share of the supply current, against the same run with DLY low, at 0.23 uA once the
 delay had ended and 0.28 uA while it ran, against the plan's 0.3 uA. At L = 8 um it was
 0.13 and 0.16 uA, with V_R at 0.28 V. R_T was then cut from twenty 150 um segments to
-130 um for 1.00 ms at tt. The supply switch went later, with the latch (below).
+130 um for 1.00 ms at tt.
 
 Block runs of the timer with the bias cell (``delay`` bench, timer schematic, bias cell
 extracted), from ``signoff sim`` at each corner and temperature while designing:
@@ -1154,11 +1154,11 @@ reads 0.72 ms wherever the delay holds. The dip run also prints the whole delay 
 power-up, from VDD crossing the rising trip to RSTD falling.
 
 A change of DLY while the detector runs was simulated once at tt (``make dly-change``,
-DLY driven from VDD through 100 ohm with 10 us edges). The timer runs whatever DLY is, so
-raising DLY once the delay since the last reset has ended changes nothing (RESETN's lowest
-after the edge is 3.2997 V). Lowering DLY during a delay releases RESETN 4.7 us after DLY
-starts to fall. Raising DLY within a delay holds RESETN low until that delay ends, here
-0.40 ms after the edge.
+DLY driven from VDD through 100 ohm with 10 us edges). DLY is meant to be tied, and the
+timer stands still while it is low. Raising DLY while RESETN is high therefore starts a
+delay from an empty C_T, and RESETN is low for 1.00 ms. Lowering DLY during a delay
+releases RESETN 4.7 us after DLY starts to fall, and C_T keeps its charge. Raising DLY
+again 0.2 ms later holds RESETN for the rest of that delay, 0.59 ms.
 
 These failures were met while building the timer and its benches:
 
@@ -1194,10 +1194,18 @@ These failures were met while building the timer and its benches:
   RST fell, and with a charge tolerance of 1e-15 three of six runs set the latch and
   released RESETN. We read these as Newton solutions on the other state of a bistable
   node, as in the controller's flip-flops at slow_cold. The timer now has no bistable node:
-  C_T is clamped above V_R once the delay has ended, and the timer runs with DLY low too.
-  Over the same six event times at fast_hot for 20 us at 0 V and 100 us at 0.7 V, and at
-  slow_cold for 20 us at 0 V, none of 18 runs let RESETN above 0.116 V after the return.
-  The reset response at fast_hot reads 7.12 us again.
+  C_T is clamped above V_R once the delay has ended. Over the same six event times at
+  fast_hot for 20 us at 0 V and 100 us at 0.7 V, and at slow_cold for 20 us at 0 V, none of
+  18 runs let RESETN above 0.116 V after the return. The reset response at fast_hot reads
+  7.12 us again.
+* **CI time with the timer always on.** With the latch gone we first let the timer run
+  whatever DLY was, so that raising DLY while RESETN was high would find the delay ended.
+  The clean-clone run then passed, but took 31 min 59 s with 234 min of CPU time, against
+  24 min 55 s and 177 min for the first one: the benches with DLY low, which were not
+  changed, took 1.3 to 1.6 times as long (``trim`` at fast_hot and -40 C 218 s against
+  144 s), because the running timer's nodes set the time step in every run. The supply
+  switch is back, so with DLY low the timer stands still, as in the first run, and raising
+  DLY while RESETN is high starts a delay.
 * **Planted fault.** The first planted fault drove the discharge switch from DLYB. Once the
   second latch kept C_T empty after every delay, a restart no longer depended on that
   switch, and only a brown-out during the delay itself would show it. The next drove the

@@ -5,12 +5,16 @@
 * makes M about 19 rather than 16. Every current source is the same W=1 L=8 PMOS on VBP,
 * alone or in series, so the ratio holds over the corners. R_T is res_high_po, whose
 * temperature coefficient ngspice keeps.
-* The timer runs whatever DLY is, and DLY only gates its output, so RSTD follows RST with
-* DLY low and raising DLY while RESETN is high finds the delay ended. No node is bistable:
-* the end of the delay is held by C_T itself, clamped above V_R.
+* No node is bistable: the end of the delay is held by C_T itself, clamped above V_R.
+
+* ENABLE
+* With DLY low the timer draws nothing and stands still, and RSTD follows RST.
+XMdp DLYB DLY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic
+XMdn DLYB DLY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic
+XMen VDDT DLYB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ under 1 mV drop at 0.2 uA
 
 * THRESHOLD
-XMR VR VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit, about 0.11 uA at tt
+XMR VR VBP VDDT VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit, about 0.11 uA at tt
 XRT01 VR vr01 VSS sky130_fd_pr__res_high_po W=0.35 L=130   $ R_T, 2.6 Mohm in all
 XRT02 vr01 vr02 VSS sky130_fd_pr__res_high_po W=0.35 L=130
 XRT03 vr02 vr03 VSS sky130_fd_pr__res_high_po W=0.35 L=130
@@ -33,7 +37,7 @@ XRT19 vr18 vr19 VSS sky130_fd_pr__res_high_po W=0.35 L=130
 XRT20 vr19 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=130
 
 * CHARGING CURRENT
-XMC01 c01 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.29 pd=1.29 ps=2.58   $ unit, stack of 16
+XMC01 c01 VBP VDDT VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.29 pd=1.29 ps=2.58   $ unit, stack of 16
 XMC02 c02 VBP c01 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ unit, stack of 16
 XMC03 c03 VBP c02 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ unit, stack of 16
 XMC04 c04 VBP c03 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ unit, stack of 16
@@ -66,17 +70,18 @@ XMCL CT CT VR VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 
 * COMPARATOR
 * PMOS pair in its own well, inputs from 0.23 to 0.41 V over the corners.
-XMT01 t01 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.29 pd=1.29 ps=2.58   $ unit, stack of 2
+XMT01 t01 VBP VDDT VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.29 pd=1.29 ps=2.58   $ unit, stack of 2
 XMT02 TAILT VBP t01 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.145 pd=2.58 ps=1.29   $ unit, stack of 2
 XMI1 O1M CT TAILT TAILT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 16 um2, about 1% of V_R sigma
 XMI2 OUT1 VR TAILT TAILT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 16 um2, about 1% of V_R sigma
 XMM1 O1M O1M VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror load
 XMM2 OUT1 O1M VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror load
 XMS OUT2 OUT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ second stage
-XML01 l01 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.29 pd=1.29 ps=2.58   $ unit, stack of 4
+XML01 l01 VBP VDDT VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.29 pd=1.29 ps=2.58   $ unit, stack of 4
 XML02 l02 VBP l01 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ unit, stack of 4
 XML03 l03 VBP l02 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ unit, stack of 4
 XML04 OUT2 VBP l03 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.145 pd=2.58 ps=1.29   $ unit, stack of 4
+XMO OUT2 DLYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ defines OUT2 with DLY low
 
 * OUTPUT BUFFER
 * OUT2 is held up by 40 nA at most, so it drives only this inverter, whose other terminals

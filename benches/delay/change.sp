@@ -3,9 +3,9 @@ baotrip DLY changed while the detector runs
 
 * DLY DRIVE
 * A VDD-domain driver of 100 ohm overrides the bench's 10 kohm tie of DLY to VSS. DLY rises
-* once the first delay has ended, falls during the delay that follows a brown-out, and
-* rises again before that delay ends.
-.param traise=2.2m tbrown=2.5m tlower=3m traise2=3.2m tend=4.2m
+* while RESETN is high, falls during the delay that follows a brown-out, and rises again
+* before that delay would have ended.
+.param traise=1.5m tbrown=3m tlower=3.5m traise2=3.7m tend=5m
 Vdlyset dlyset 0 PWL(0 0 {traise} 0 {traise+10u} 1 {tlower} 1 {tlower+10u} 0 {traise2} 0 {traise2+10u} 1)
 Bdlyx dlyx 0 V = v(vdd) * v(dlyset)
 Rdlyx dlyx dly 100
