@@ -6,6 +6,9 @@ baotrip whole detector through power-up, brown-out, recovery and a dip
 Vsupply vsrc 0 PWL(0 0 1n {vfloor} {tpower} {high} {tsettle} {high} {tfast} {top} {tlow} {low} {thold} {low}
 + {trecover} {top} {tback} {high} {tdip} {high} {tdip+2u} {dip} {tdipend} {dip} {tdipend+2u} {high} {tend} {high})
 .save v(vdd) v(xdut.below) v(resetn) v(xdut.a) v(xdut.b) v(xdut.tap)
+* At fast_hot the return from the dip stopped on a time step too small at a trim gate of the
+* divider. A charge tolerance of 1 fC in place of the default 10 fC carries it through.
+.option chgtol=1e-15
 .tran 0.2u {tend} 0 1u uic
 .control
 set num_threads=1

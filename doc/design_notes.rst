@@ -1219,6 +1219,13 @@ These failures were met while building the timer and its benches:
   tripped at 3.025 V. A flip-flop's storage node holds about 2 fC at 1.62 V, below the
   default tolerance of 10 fC, so ``testmode_key`` now runs with a tolerance of 1 fC. A
   tolerance of 0.1 fC ran past the bench's 15 minutes.
+* **The system bench at fast_hot.** The third clean-clone run stopped ``system`` at fast_hot
+  on a time step too small at the divider's trim gate G0, 3 us after the return from the
+  dip, in every rerun of the same deck. The locked rows were unchanged by then, and the
+  deck's time grid had moved with the timer's devices. A charge tolerance of 1 fC, or the
+  step held to 0.5 us, or a first step of 0.1 us each carried the run through. The deck now
+  runs with the tolerance of 1 fC, which costs 15% more time points there, and reads the
+  same trip at every corner as before.
 * **DLY above VDD.** The first ``make dly-change`` drove DLY from an ideal 3.3 V source,
   which stood above VDD during the brown-out, and the guard refused the run. The driver
   now follows VDD, as a driver in the VDD domain does.
