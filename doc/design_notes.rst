@@ -1123,25 +1123,25 @@ delay had ended and 0.28 uA while it ran, against the plan's 0.3 uA. At L = 8 um
 130 um for 1.00 ms at tt.
 
 Block runs of the timer with the bias cell (``delay`` bench, timer schematic, bias cell
-extracted), from ``signoff sim`` at each corner and temperature while designing:
+extracted), from run C, the clean-clone run at commit 6883ec1:
 
 ==========  =====  ========  ======  =======  ========  ========  ========  =========
 corner      temp   V_R       M       R_T      C_T       delay     model     detector
 ==========  =====  ========  ======  =======  ========  ========  ========  =========
-tt          -40 C  0.244 V   19.11   2.53 M   19.7 pF   0.962 ms  0.961 ms  0.967 ms
-tt          27 C   0.285 V   19.29   2.61 M   19.7 pF   0.999 ms  0.998 ms  1.004 ms
-tt          125 C  0.352 V   19.88   2.77 M   19.7 pF   1.087 ms  1.088 ms  1.093 ms
-slow_cold   -40 C  0.239 V   18.99   2.79 M   22.0 pF   1.176 ms  1.175 ms  1.180 ms
-slow_cold   27 C   0.278 V   19.19   2.87 M   22.0 pF   1.223 ms  1.222 ms  1.227 ms
-slow_cold   125 C  0.340 V   19.71   3.05 M   22.0 pF   1.328 ms  1.329 ms  1.334 ms
-fast_hot    -40 C  0.281 V   20.04   2.23 M   17.5 pF   0.791 ms  0.789 ms  0.766 ms
-fast_hot    27 C   0.326 V   20.01   2.30 M   17.5 pF   0.812 ms  0.811 ms  0.794 ms
-fast_hot    125 C  0.401 V   20.53   2.44 M   17.5 pF   0.878 ms  0.878 ms  0.869 ms
+tt          -40 C  0.244 V   19.11   2.53 M   19.7 pF   0.963 ms  0.962 ms  0.968 ms
+tt          27 C   0.285 V   19.29   2.61 M   19.7 pF   1.000 ms  0.999 ms  1.005 ms
+tt          125 C  0.352 V   19.73   2.77 M   19.7 pF   1.083 ms  1.082 ms  1.087 ms
+slow_cold   -40 C  0.239 V   18.99   2.79 M   22.0 pF   1.177 ms  1.176 ms  1.181 ms
+slow_cold   27 C   0.278 V   19.19   2.87 M   22.0 pF   1.224 ms  1.223 ms  1.228 ms
+slow_cold   125 C  0.340 V   19.60   3.05 M   22.0 pF   1.324 ms  1.324 ms  1.328 ms
+fast_hot    -40 C  0.281 V   20.04   2.23 M   17.5 pF   0.791 ms  0.790 ms  0.767 ms
+fast_hot    27 C   0.326 V   20.01   2.30 M   17.5 pF   0.813 ms  0.812 ms  0.795 ms
+fast_hot    125 C  0.401 V   20.33   2.44 M   17.5 pF   0.873 ms  0.873 ms  0.861 ms
 ==========  =====  ========  ======  =======  ========  ========  ========  =========
 
 "delay" is the block run's, from RST falling to RSTD falling. "detector" is the whole
 detector's, from BELOW's fall on the rising 1 V/ms ramp to RESETN at half of VDD. The model
-differs from the detector by -0.7 to +3.1%. At fast_hot VDD goes on rising to 5.5 V during
+differs from the detector by -0.64 to +3.05%. At fast_hot VDD goes on rising to 5.5 V during
 the delay, where the block run holds it at 5.5 V throughout, and the stack's current grows
 with its drain voltage. A separate deck outside CI emptied C_T from 2.1 V to 0.1 V in
 0.89 us with 1.5 V on RST at ss and -40 C, and in 0.74 us at ff and 125 C, against the
@@ -1201,11 +1201,12 @@ These failures were met while building the timer and its benches:
 * **CI time with the timer always on.** With the latch gone we first let the timer run
   whatever DLY was, so that raising DLY while RESETN was high would find the delay ended.
   The clean-clone run then passed, but took 31 min 59 s with 234 min of CPU time, against
-  24 min 55 s and 177 min for the first one: the benches with DLY low, which were not
-  changed, took 1.3 to 1.6 times as long (``trim`` at fast_hot and -40 C 218 s against
-  144 s), because the running timer's nodes set the time step in every run. The supply
-  switch is back, so with DLY low the timer stands still, as in the first run, and raising
-  DLY while RESETN is high starts a delay.
+  24 min 55 s and 177 min for the first one, and benches whose decks had not changed took
+  longer (``trim`` at fast_hot and -40 C 218 s against 144 s). We put the supply switch
+  back, so that with DLY low the timer stands still again and raising DLY while RESETN is
+  high starts a delay. The runs after it took 29 min 13 s and 30 min 51 s with 215 and
+  221 min (``trim`` at fast_hot and -40 C 187 s), so the running timer explains only part
+  of the rise (see the CI time below).
 * **Planted fault.** The first planted fault drove the discharge switch from DLYB. Once the
   second latch kept C_T empty after every delay, a restart no longer depended on that
   switch, and only a brown-out during the delay itself would show it. The next drove the
@@ -1229,6 +1230,44 @@ These failures were met while building the timer and its benches:
 * **DLY above VDD.** The first ``make dly-change`` drove DLY from an ideal 3.3 V source,
   which stood above VDD during the brown-out, and the guard refused the run. The driver
   now follows VDD, as a driver in the VDD domain does.
+
+CI time with the power-on delay
+-------------------------------
+
+The power-on delay adds eight rows and six benches with 25 runs to the models
+configuration. The threshold ramps and the detector's power-up benches now step their
+source to 50 mV in 1 ns before they power up, because a 125 C run crawls through thousands
+of steps below 40 mV where nothing is judged. The falling trips of ``trim`` are unchanged
+to the last digit printed. The first clean-clone run with both took 24 min 55 s with 177 min
+of CPU time, against 32 to 34 min before.
+
+Run C, the clean-clone run at commit 6883ec1 whose figures the README and the datasheet
+give, took 30 min 51 s on 8 cores with 221 min of CPU time. The sum of its bench runs is
+230 min. The longest were:
+
+================  =====  ==========  ===========================
+bench             runs   CPU time    longest run
+================  =====  ==========  ===========================
+testmode_key      3      1966 s      680 s, slow_cold
+testmode          43     1893 s      126 s, tt
+trim              9      1404 s      187 s, fast_hot at -40 C
+drift             3      1227 s      459 s, fast_hot
+model             3      1221 s      433 s, fast_hot
+drift_card        3      1180 s      426 s, tt
+untrimmed         40     937 s       30 s
+vccd_late         3      798 s       293 s, fast_hot
+trim_range        1      691 s       691 s, tt
+delay             9      288 s       43 s, slow_cold at -40 C
+================  =====  ==========  ===========================
+
+The key bench now runs with a charge tolerance of 1 fC and takes 1.8 times the CPU time of
+the first run, and its run at slow_cold ended last, 29 min into signoff, because it started
+only once the locked rows' benches had all started. Its rows now come first among the
+project's. The other benches whose decks did not change took 1.1 to 1.5 times their time
+in the first run, which we do not explain beyond the machine's known variation of about a
+fifth. CI therefore sits at the 30 min aim on this machine, not under it, and the 150 min of
+CPU time is not met. The serial tail (the key bench at slow_cold, ``trim_range`` at tt as one
+run of 32 ramps, the drift benches at fast_hot) is where a further cut would come from.
 
 Missed limits
 -------------

@@ -202,8 +202,9 @@ They were fixed while the core was drawn.
      - high
      - The threshold is the drop of one VBP unit current in a res_high_po R_T, and a stack of
        sixteen units (about a nineteenth of the current) charges C_T, so t = M R_T C_T and the
-       bias current cancels. C_T is 20 pF of stacked MIM. The delay spans 0.77 to 1.33 ms over
-       the corners and -40 to 125 C, and the unit current 96 to 165 nA under it.
+       bias current cancels. C_T is 20 pF of stacked MIM. In run C the delay spans 0.77 to
+       1.33 ms over the corners and -40 to 125 C while the unit current in R_T spans 86 to
+       165 nA, and the model agrees within -0.64 to +3.05%.
      - ``delay_time`` (``delay`` bench) at every corner and -40, 27 and 125 C, and
        ``delay_model_agreement``, whose model takes V_R, the charging slope, R_T and C_T from
        block runs of the timer at the same corner, in CI.

@@ -68,44 +68,51 @@ R_T is 2.6 Mohm of res_high_po and C_T 19.7 pF of stacked MIM, for 1.0 ms at tt.
 | TRIP | output | push-pull, the undeglitched comparator output in test mode, low otherwise |
 | DLY | input | static, VDD levels: 1 holds RESETN low for the power-on delay after every reset, 0 releases at once |
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the electrical table, the trim
-procedure and the test-mode screen.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the electrical table, the power-on
+delay, the trim procedure and the test-mode screen.
 
 ## Results
 
 The stage, the bias cell and the comparator are simulated extracted from their layout
-(capacitance only) in every row below, and the divider and the output stage from their
-schematics with estimated wire loads. The three rows of the drawn blocks alone are judged in
-their own configurations, on the extracted block. Figures come from `signoff run` on each
-configuration in signoff/ as `make test` runs them, in the run named under the table. Each is
-the worst over the corners and temperatures that its row names.
+(capacitance only) in every row below, and the divider, the output stage and the power-on
+delay from their schematics with estimated wire loads. The three rows of the drawn blocks
+alone are judged in their own configurations, on the extracted block. Figures come from
+`signoff run` on each configuration in signoff/ as `make test` runs them, in the clean-clone
+run of `bash .ci/run` at commit 6883ec1 (run C), which ended SIGNOFF PASS on all four
+configurations. Each is the worst over the corners and temperatures that its row names.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
 | trimmed falling trip | 2.646 to 2.754 V | 2.6766 V (2.6766 to 2.7044) | fast_hot, 125 C | extracted core |
 | trimmed falling trip, card coefficient restored (project row) | 2.646 to 2.754 V | 2.6925 V (2.6925 to 2.7028) | fast_hot, 125 C | extracted core, card coefficient restored |
-| hysteresis | 40 to 70 mV | 64.04 mV (49.94 to 64.04) | slow_cold, -40 C | extracted core |
-| hysteresis, card coefficient restored (project row) | 40 to 70 mV | 66.09 mV (44.85 to 66.09) | slow_cold, -40 C | extracted core, card coefficient restored |
-| untrimmed spread, mean -/+ 3 sigma from 2.70 V | 0.162 V | -0.082 / +0.098 V | tt, 40 samples | extracted core |
+| hysteresis | 40 to 70 mV | 64.05 mV (49.96 to 64.05) | slow_cold, -40 C | extracted core |
+| hysteresis, card coefficient restored (project row) | 40 to 70 mV | 66.11 mV (44.85 to 66.11) | slow_cold, -40 C | extracted core, card coefficient restored |
+| untrimmed spread, mean -/+ 3 sigma from 2.70 V | 0.162 V | -0.072 / +0.087 V | tt, 40 samples | extracted core |
 | trim range down / up | 8% | 8.49% / 9.66% | tt | extracted core |
 | supply current | 12 uA | 8.93 uA | tt | extracted core |
-| reset response | 20 us | 8.57 us (6.81 to 8.57) | slow_cold | extracted core |
-| reset response, ff, high R and C, -40 C, from 5.5 V (project row) | 20 us | 13.06 us | fast_hot devices at -40 C | extracted core |
-| reset response at -40 C, card coefficient restored (project row) | 20 us | 11.85 us (8.89 to 11.85) | fast_hot, -40 C | extracted core, card coefficient restored |
-| power-up hold | 0.3 V | 0.157 V | fast_hot | extracted core |
-| power-up hold, ss at 125 C (project row) | 0.3 V | 0.196 V | slow_cold at 125 C | extracted core |
+| reset response | 20 us | 8.51 us (6.81 to 8.51) | slow_cold | extracted core |
+| reset response, ff, high R and C, -40 C, from 5.5 V (project row) | 20 us | 13.50 us | fast_hot devices at -40 C | extracted core |
+| reset response at -40 C, card coefficient restored (project row) | 20 us | 11.86 us (8.81 to 11.86) | fast_hot, -40 C | extracted core, card coefficient restored |
+| power-up hold | 0.3 V | 0.057 V | fast_hot | extracted core |
+| power-up hold, ss at 125 C (project row) | 0.3 V | 0.070 V | slow_cold at 125 C | extracted core |
 | test-mode ratio error | -1 to 1% | -0.37% (-0.37 to +0.07) | fast_hot, code +7 | extracted core |
-| test-mode ratio error, every mismatch sample | -1 to 1% | -0.17% (-0.17 to +0.12) | tt, 40 samples, code 0 | extracted core |
-| whole detector trip on RESETN | 2.538 to 2.862 V | 2.6941 V | tt | extracted core |
+| test-mode ratio error, every mismatch sample | -1 to 1% | -0.20% (-0.20 to +0.08) | tt, 40 samples, code 0 | extracted core |
+| whole detector trip on RESETN | 2.538 to 2.862 V | 2.6939 V | tt | extracted core |
 | whole detector function | 1 | 1 | all corners | extracted core |
 | chatter, extra BELOW edges | 0 | 0 | all corners | extracted core |
 | bias start-up VDD | 2.3 V | 1.250 V | slow_cold | extracted core |
 | bias start after a 10 us ramp | 50 us | 0 us (half current before the ramp ends) | all corners | extracted core |
-| model against transistors | 10 mV | 1.71 mV (1.62 to 1.71) | slow_cold | model and extracted core |
+| model against transistors | 10 mV | 1.71 mV (1.63 to 1.71) | slow_cold | model and extracted core |
 | model's centre-code trip (project row) | 2.538 to 2.862 V | 2.6990 V | tt | model |
-| trip noise, estimate from .noise (stretch) | 1 mV | 0.86 mV (0.78 to 0.86) | tt | estimate from .noise, extracted core |
+| trip noise, estimate from .noise (stretch) | 1 mV | 0.86 mV (0.82 to 0.86) | tt | estimate from .noise, extracted core |
 | trimmed drift, box method (stretch) | 60 ppm/C | 59.9 ppm/C (55.3 to 59.9) | slow_cold | extracted core |
-| trimmed drift, card coefficient restored (stretch, project row) | 60 ppm/C | 16.3 ppm/C (13.4 to 16.3) | slow_cold | extracted core, card coefficient restored |
+| trimmed drift, card coefficient restored (stretch, project row) | 60 ppm/C | 16.3 ppm/C (13.5 to 16.3) | slow_cold | extracted core, card coefficient restored |
+| power-on delay, DLY high (project row) | 0.5 to 2.0 ms | 0.767 ms (0.767 to 1.328) | fast_hot, -40 C | extracted core, timer schematic |
+| model against transistors on the delay (project row) | -10 to 10% | +3.05% (-0.64 to +3.05) | fast_hot, -40 C | model and extracted core |
+| RESETN low after a 50 us dip, after 100 us at 0.7 V, after 20 us at 0 V (project rows) | 0.5 ms | 0.720 ms or more (read to the end of a 0.72 ms window) | every corner | extracted core, timer schematic |
+| power-up hold until the delay ends (project row) | 0.3 V | 0.117 V | fast_hot | extracted core, timer schematic |
+| reset response with DLY high (project row) | 20 us | 8.47 us (6.77 to 8.47) | slow_cold | extracted core, timer schematic |
+| supply current with DLY high (project row) | 12 uA | 9.11 uA | tt | extracted core, timer schematic |
 | controller bench failures | 0 | 0 | Icarus | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | flow violations | 0 | 0 | routed controller | stock flow |
@@ -117,41 +124,43 @@ the worst over the corners and temperatures that its row names.
 | TM with VCCD absent (project row) | 0.33 V | 0.143 V | slow_cold | extracted core |
 | trip shift with VCCD absent (project row) | 2 mV | 0.002 mV | slow_cold | extracted core |
 | level-shifter current from VDD (project row) | 600 nA | 76.6 nA | tt | schematic |
-| test-mode trip through the key, top cell (project row) | -1 to 1% | -0.30% | fast_hot | extracted core, controller in transistors |
-| TRIP pulse in test mode (project row) | 2 us | 2.47 us | fast_hot | extracted core, controller in transistors |
+| test-mode trip through the key, top cell (project row) | -1 to 1% | -0.23% | fast_hot | extracted core, controller in transistors |
+| TRIP pulse in test mode (project row) | 2 us | 2.58 us | fast_hot | extracted core, controller in transistors |
 | mode cleared by the trip / partial key keeps TRIP low (project rows) | 1 / 0 | 1 / 0 | every corner | extracted core, controller in transistors |
-| TM / TRIP with VCCD 1 ms late (project rows) | 0.33 / 0.3 V | 0.023 / 0.001 V | slow_cold | extracted core, controller in transistors |
-| trip shift with VCCD 1 ms late (project row) | 3 mV | 0.00007 mV | slow_cold | extracted core, controller in transistors |
+| TM / TRIP with VCCD 1 ms late (project rows) | 0.33 / 0.3 V | 0.024 / 0.001 V | tt / slow_cold | extracted core, controller in transistors |
+| trip shift with VCCD 1 ms late (project row) | 3 mV | 0.004 mV | slow_cold | extracted core, controller in transistors |
 | drawn stage balance, divider at code 0 | 2.538 to 2.862 V | 2.6814 V (2.6814 to 2.7091) | tt, 125 C | extracted stage |
 | drawn bias cell start-up VDD | 2.3 V | 1.251 V | slow_cold | extracted bias cell |
 | drawn comparator response | 20 us | 3.56 us | fast_hot | extracted comparator |
 
 "Extracted core" means the stage, the bias cell and the comparator extracted from their
-layout, with the divider, the output stage and the level shifters as schematics. "Card
-coefficient restored" means that every xhigh_po body length of the detector was scaled by
-the kit's model-card factor at the run's temperature, because ngspice drops that
-resistor's temperature coefficient (see the datasheet). The figures come from the
-clean-clone run of `bash .ci/run` at commit 21dd961, which ended SIGNOFF PASS on all four
-configurations. A later clean-clone run at 471d3cb, after the card-restored trips moved
-into the trim bench, gave the same figures in every row and took 26 min on 8 cores. Two
-later runs of the same benches took 33 min, and the design notes give the reason. The test-mode mismatch samples run the centre code
-only, and the design notes give the reason.
+layout, with the divider, the output stage, the power-on delay and the level shifters as
+schematics. "Card coefficient restored" means that every xhigh_po body length of the
+detector was scaled by the kit's model-card factor at the run's temperature, because
+ngspice drops that resistor's temperature coefficient (see the datasheet). Run C took
+30 min 51 s on 8 cores with 221 min of CPU time, and the design notes give the time of
+each bench. The test-mode mismatch samples run the centre code only, and the design notes
+give the reason. The mismatch samples differ from those of earlier runs, because the timer's
+devices take their own draws.
 
 The divider is centred on the card: with the card's coefficient restored the trimmed drift
 is 13 to 16 ppm/C, while the simulator, which holds the xhigh_po body flat, reads 55 to
 60 ppm/C. The datasheet gives both curves.
 
 The block benches were also run once outside CI at the crossings of the ranges
-(`make crossings`). The reset response missed its 20 us there with ff devices, high R and C,
--40 C and a step from 5.5 V (29.25 us). A 2.1 pF MIM capacitor from VBP to VDD in the bias
-cell mends it, and the project row reset_response_ff_cold_rchigh now holds that crossing in
-CI. The design notes give these runs and the trimmed mismatch run in full.
+(`make crossings`), before the power-on delay was added. The reset response missed its
+20 us there with ff devices, high R and C, -40 C and a step from 5.5 V (29.25 us). A 2.1 pF
+MIM capacitor from VBP to VDD in the bias cell mends it, and the project row
+reset_response_ff_cold_rchigh now holds that crossing in CI. The design notes give these
+runs and the trimmed mismatch run in full.
 
 ![Whole detector at tt](doc/system_tt.png)
 
 ![Falling trip against code](doc/trim_codes.png) ![Trimmed falling trip](doc/trimmed_trip.png)
 
 ![Trimmed trip, simulated and card-restored](doc/drift_card.png)
+
+![Power-up and brown-out with DLY low and high](doc/delay_tt.png)
 
 The plots are written by doc/plots.py from the raw files of the same run, and the model's
 curves in the datasheet by doc/model_report.py from `make model-report`.

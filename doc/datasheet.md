@@ -87,48 +87,98 @@ The corners are tt (3.3 V, 27 C), slow_cold (ss, high R and C, 3.0 V, -40 C) and
 (ff, low R and C, 5.5 V, 125 C). Thresholds are the comparator's falling trip on a 1 V/ms
 ramp.
 
-Every figure comes from the clean-clone run of `bash .ci/run` at commit 21dd961 (run B),
+Every figure comes from the clean-clone run of `bash .ci/run` at commit 6883ec1 (run C),
 which ended SIGNOFF PASS on all four configurations, unless a row names `make
 model-report`. "Extracted" means the stage, the bias cell and the comparator extracted from
-their layout (capacitance only), with the divider, the output stage and the level shifters
-as schematics with estimated wire loads. The rows of the top cell run the controller as its
+their layout (capacitance only), with the divider, the output stage, the power-on delay and
+the level shifters as schematics with estimated wire loads. DLY is low unless a row names
+it. The rows of the top cell run the controller as its
 21-cell netlist in transistors.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| falling trip after one trim at 27 C | every corner, -40 to 125 C | 2.6766 | 2.6988 | 2.7044 | V | extracted, run B |
-| falling trip after one trim at 27 C, card coefficient restored | every corner, -40 to 125 C | 2.6925 | 2.6988 | 2.7028 | V | extracted, card coefficient restored, run B |
-| hysteresis (rising minus falling trip) | every corner, -40 to 125 C | 49.9 | 61.9 | 64.0 | mV | extracted, run B |
-| hysteresis, card coefficient restored | every corner, -40 to 125 C | 44.8 | 61.9 | 66.1 | mV | extracted, card coefficient restored, run B |
-| untrimmed falling trip, mean -/+ 3 sigma from 2.70 V | 40 mismatch samples, code 0 | -82 | | +98 | mV | extracted, run B |
-| trim range below / above code 0 | codes -16 and +15 | 8.49 | | 9.66 | % | extracted, run B |
+| falling trip after one trim at 27 C | every corner, -40 to 125 C | 2.6766 | 2.6988 | 2.7044 | V | extracted, run C |
+| falling trip after one trim at 27 C, card coefficient restored | every corner, -40 to 125 C | 2.6925 | 2.6988 | 2.7028 | V | extracted, card coefficient restored, run C |
+| hysteresis (rising minus falling trip) | every corner, -40 to 125 C | 50.0 | 61.9 | 64.1 | mV | extracted, run C |
+| hysteresis, card coefficient restored | every corner, -40 to 125 C | 44.9 | 61.9 | 66.1 | mV | extracted, card coefficient restored, run C |
+| untrimmed falling trip, mean -/+ 3 sigma from 2.70 V | 40 mismatch samples, code 0 | -72 | | +87 | mV | extracted, run C |
+| trim range below / above code 0 | codes -16 and +15 | 8.49 | | 9.66 | % | extracted, run C |
 | trim step | codes -16 to +15 | 0.48 | 0.59 | 0.67 | % | model, make model-report |
-| trimmed drift, box method, card coefficient restored | after one trim at 27 C, every corner | 13.4 | 13.6 | 16.3 | ppm/C | extracted, card coefficient restored, run B |
-| trimmed drift, box method, as simulated | after one trim at 27 C, every corner | 55.3 | 56.7 | 59.9 | ppm/C | extracted, run B |
-| supply current, baotrip_analog | reset released, test mode off | | 8.93 | | uA | extracted, run B |
-| supply current, level shifters and VCCD detector, from VDD | | | 0.077 | | uA | schematic, run B |
-| reset response | VDD steps from the corner supply to 50 mV below the trip | 6.8 | | 8.6 | us | extracted, run B |
-| reset response, ff devices, high R and C, -40 C | VDD steps from 5.5 V to 50 mV below the trip | | | 13.1 | us | extracted, run B |
-| reset response at -40 C, card coefficient restored | VDD steps from the corner supply to 50 mV below the trip | 8.9 | | 11.8 | us | extracted, card coefficient restored, run B |
-| RESETN during a 1 ms power-up, 1.5 V to the rising trip | every corner, and ss at 125 C | | 0.136 | 0.196 | V | extracted, run B |
-| bias start-up, VDD at half current | 1 ms and 10 ms ramps, every corner | 1.02 | 1.13 | 1.25 | V | extracted, run B |
-| test-mode trip against 1.125 x normal trip | codes -8, 0 and +7, every corner | -0.37 | -0.04 | +0.07 | % | extracted, run B |
-| test-mode trip against 1.125 x normal trip | 40 mismatch samples, code 0 | -0.17 | | +0.12 | % | extracted, run B |
-| model against transistors, falling trip | codes -16, 0, +15 at -40, 27, 125 C | | 1.62 | 1.71 | mV | model and extracted, run B |
-| trip noise, rms referred to VDD | estimate from .noise, every corner | 0.78 | 0.86 | 0.86 | mV | estimate from .noise, extracted, run B |
-| VCCD-present threshold, rising | every corner | 0.96 | 1.23 | 1.43 | V | schematic, run B |
-| up-shifter delay (TM) | VDD 1.5 to 5.5 V, every corner | | | 41.3 | ns | schematic, run B |
-| down-shifter delay (controller reset) | VDD 1.5 to 5.5 V, every corner | | | 3.9 | ns | schematic, run B |
-| TM while VCCD is absent | VDD ramp 0 to 3.3 V, every corner | | | 0.143 | V | extracted, run B |
-| test-mode trip through the key, against 1.125 x normal trip | key on TEST and TCLK, VDD swung from 3.3 V, every corner | -0.30 | -0.04 | +0.07 | % | extracted, run B |
-| TRIP pulse width in test mode | every corner | 2.47 | 3.48 | 4.71 | us | extracted, run B |
-| TM while VCCD rises 1 ms after VDD | every corner | | | 0.023 | V | extracted, run B |
-| trip shift with VCCD rising 1 ms after VDD | every corner | | 0.000 | | mV | extracted, run B |
+| trimmed drift, box method, card coefficient restored | after one trim at 27 C, every corner | 13.5 | 13.7 | 16.3 | ppm/C | extracted, card coefficient restored, run C |
+| trimmed drift, box method, as simulated | after one trim at 27 C, every corner | 55.3 | 56.7 | 59.9 | ppm/C | extracted, run C |
+| supply current, baotrip_analog | reset released, test mode off, DLY low | | 8.93 | | uA | extracted, run C |
+| supply current, baotrip_analog, DLY high | reset released after the delay, test mode off | | 9.11 | | uA | extracted, timer schematic, run C |
+| supply current, level shifters and VCCD detector, from VDD | | | 0.077 | | uA | schematic, run C |
+| reset response | VDD steps from the corner supply to 50 mV below the trip, DLY low or high | 6.8 | | 8.5 | us | extracted, run C |
+| reset response, ff devices, high R and C, -40 C | VDD steps from 5.5 V to 50 mV below the trip | | | 13.5 | us | extracted, run C |
+| reset response at -40 C, card coefficient restored | VDD steps from the corner supply to 50 mV below the trip | 8.8 | | 11.9 | us | extracted, card coefficient restored, run C |
+| RESETN during a 1 ms power-up, 1.5 V to the rising trip | every corner, and ss at 125 C | | 0.049 | 0.070 | V | extracted, run C |
+| RESETN during a 1 ms power-up, DLY high, 1.5 V until the delay ends | every corner | | 0.071 | 0.117 | V | extracted, timer schematic, run C |
+| bias start-up, VDD at half current | 1 ms and 10 ms ramps, every corner | 1.02 | 1.13 | 1.25 | V | extracted, run C |
+| test-mode trip against 1.125 x normal trip | codes -8, 0 and +7, every corner | -0.37 | -0.04 | +0.07 | % | extracted, run C |
+| test-mode trip against 1.125 x normal trip | 40 mismatch samples, code 0 | -0.20 | | +0.08 | % | extracted, run C |
+| model against transistors, falling trip | codes -16, 0, +15 at -40, 27, 125 C | | 1.63 | 1.71 | mV | model and extracted, run C |
+| trip noise, rms referred to VDD | estimate from .noise, every corner | 0.82 | 0.86 | 0.86 | mV | estimate from .noise, extracted, run C |
+| VCCD-present threshold, rising | every corner | 0.96 | 1.23 | 1.43 | V | schematic, run C |
+| up-shifter delay (TM) | VDD 1.5 to 5.5 V, every corner | | | 41.3 | ns | schematic, run C |
+| down-shifter delay (controller reset) | VDD 1.5 to 5.5 V, every corner | | | 3.9 | ns | schematic, run C |
+| TM while VCCD is absent | VDD ramp 0 to 3.3 V, every corner | | | 0.143 | V | extracted, run C |
+| test-mode trip through the key, against 1.125 x normal trip | key on TEST and TCLK, VDD swung from 3.3 V, every corner | -0.23 | -0.04 | +0.07 | % | extracted, run C |
+| TRIP pulse width in test mode | every corner | 2.58 | 3.10 | 4.75 | us | extracted, run C |
+| TM while VCCD rises 1 ms after VDD | every corner | | | 0.024 | V | extracted, run C |
+| trip shift with VCCD rising 1 ms after VDD | every corner | | 0.000 | | mV | extracted, run C |
 
 The test-mode controller meets its timing in the stock OpenROAD flow of the kit's
 sky130hd library, routed with no violation, with 39.2 ns of setup slack and 0.20 ns of
 hold slack at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5%
-derate, at a TCLK period of 100 ns (run B).
+derate, at a TCLK period of 100 ns (run C).
+
+## Power-on delay
+
+With DLY tied high, RESETN stays low after every reset until the power-on delay has passed.
+The deglitched reset RST starts the delay as it releases, so the delay follows the rising
+trip on a power-up and the return of the rail after a brown-out. RST empties the timing
+capacitor C_T whenever it is asserted, so every delay starts from an empty capacitor,
+whatever a short supply loss left on it. Assertion does not pass through the timer, and
+the reset response is the same with DLY low or high.
+
+A stack of sixteen unit PMOS on VBP charges C_T (19.7 pF of stacked MIM), and a small
+comparator releases the timer's output RSTD once C_T reaches the drop of one unit current
+in R_T (2.6 Mohm of res_high_po). So
+
+    t_POD = M R_T C_T + t_cmp,   M = I_R / I_C, about 19
+
+and the bias current cancels. Once the delay has ended, C_T is held a threshold above V_R,
+so the end of the delay holds until the next reset. With DLY low, the timer stands still
+and draws nothing.
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| power-on delay, BELOW's fall to RESETN at half of VDD | rising 1 V/ms ramp, every corner, -40 to 125 C | 0.767 | 1.005 | 1.328 | ms | extracted, timer schematic, run C |
+| RESETN below 0.3 V after VDD is back above the rising trip | 50 us dip to 50 mV below the falling trip, 100 us at 0.7 V, or 20 us at 0 V, every corner | 0.720 | | | ms | extracted, timer schematic, run C (read to the end of a 0.72 ms window) |
+| model against transistors, delay | every corner, -40 to 125 C | -0.64 | -0.61 | +3.05 | % | model and extracted, run C |
+| supply current added by DLY high | reset released after the delay, tt | | 0.19 | | uA | extracted, timer schematic, run C |
+
+The delay spreads with R_T (res_high_po, whose temperature coefficient ngspice keeps) and
+C_T over the corners. The model takes V_R, the charging slope and the comparator's delay
+from a run of the timer with the bias cell, and R_T and C_T from a run of the timer's own
+passives, at each corner and temperature:
+
+| corner | temperature | V_R | M | R_T | C_T | delay, model | delay, detector |
+|---|---|---|---|---|---|---|---|
+| tt | -40 / 27 / 125 C | 0.244 / 0.285 / 0.352 V | 19.1 / 19.3 / 19.7 | 2.53 / 2.61 / 2.77 Mohm | 19.7 pF | 0.962 / 0.999 / 1.082 ms | 0.968 / 1.005 / 1.087 ms |
+| slow_cold | -40 / 27 / 125 C | 0.239 / 0.278 / 0.340 V | 19.0 / 19.2 / 19.6 | 2.79 / 2.87 / 3.05 Mohm | 22.0 pF | 1.176 / 1.223 / 1.324 ms | 1.181 / 1.228 / 1.328 ms |
+| fast_hot | -40 / 27 / 125 C | 0.281 / 0.326 / 0.401 V | 20.0 / 20.0 / 20.3 | 2.23 / 2.30 / 2.44 Mohm | 17.5 pF | 0.790 / 0.812 / 0.873 ms | 0.767 / 0.795 / 0.861 ms |
+
+![Power-up and brown-out at tt with DLY low and high, run C](delay_tt.png)
+
+DLY is meant to be tied. A run at tt with DLY driven from VDD (`make dly-change`) shows
+what a change during operation does:
+
+* Raising DLY while RESETN is high starts a delay from an empty C_T: RESETN is low for
+  1.00 ms.
+* Lowering DLY during a delay releases RESETN 4.7 us after DLY starts to fall.
+* Raising DLY again during the same delay holds RESETN for the rest of it.
 
 ## Trim procedure
 
@@ -179,7 +229,7 @@ therefore reads the trip without resetting the microcontroller.
    trip, V_T = 1.125 times the normal falling trip, within 1%.
 4. Capture the rising edge of TRIP, not its level. The trip also asserts the detector's
    deglitched reset, which clears the test mode and sends TRIP low again. The pulse lasts
-   at least 2 us (2.47 us at fast_hot in run B), so a tester that strobes TRIP every
+   at least 2 us (2.58 us at fast_hot in run C), so a tester that strobes TRIP every
    microsecond sees it. RESETN falls with it. Enter the key again for another reading.
 
 Any edge of TCLK that breaks the key clears the mode, and fewer than 16 bits after a reset
@@ -212,12 +262,12 @@ both ways.
 | tt | -40 / 27 / 125 C | 2.7025 / 2.6988 / 2.6776 V | 2.6941 / 2.6988 / 2.7001 V |
 | slow_cold | -40 / 27 / 125 C | 2.7044 / 2.7002 / 2.6779 V | 2.6955 / 2.7002 / 2.7028 V |
 | fast_hot | -40 / 27 / 125 C | 2.7009 / 2.6976 / 2.6766 V | 2.6927 / 2.6976 / 2.6925 V |
-| box drift, tt / slow_cold / fast_hot | -40 to 125 C, 13 points | 56.7 / 59.9 / 55.3 ppm/C | 13.6 / 16.3 / 13.4 ppm/C |
+| box drift, tt / slow_cold / fast_hot | -40 to 125 C, 13 points | 56.7 / 59.9 / 55.3 ppm/C | 13.7 / 16.3 / 13.5 ppm/C |
 
-All figures are from run B on the extracted core. The simulated drift stays within the
+All figures are from run C on the extracted core. The simulated drift stays within the
 60 ppm/C of the stretch row, with 0.1 ppm/C to spare at slow_cold.
 
-![Trimmed trip, simulated and with the card coefficient restored, run B](drift_card.png)
+![Trimmed trip, simulated and with the card coefficient restored, run C](drift_card.png)
 
 Other figures rest on absolute xhigh_po values too, and the simulated rows see them at
 their 27 C value at every temperature:
@@ -227,29 +277,29 @@ their 27 C value at every temperature:
 * the deglitch time of the output stage, and with it the reset response.
 
 At -40 C, where the card puts the bodies 18% high, the bias current is lowest and the
-deglitch filter slowest. The reset response there with the card restored is 8.9, 10.1 and
-11.8 us at tt, slow_cold and fast_hot (run B), against the 20 us limit. At 125 C the
+deglitch filter slowest. The reset response there with the card restored is 8.8, 10.0 and
+11.9 us at tt, slow_cold and fast_hot (run C), against the 20 us limit. At 125 C the
 faster comparator adds less to the divider's step, and the hysteresis with the card restored
-falls to 48.4, 51.3 and 44.8 mV at tt, slow_cold and fast_hot (run B).
+falls to 48.5, 51.3 and 44.9 mV at tt, slow_cold and fast_hot (run C).
 
 ## Curves
 
 The model takes every term of the trip equation from block runs of the extracted core at
 each corner and temperature, and agrees with the whole detector within 1.71 mV at codes
--16, 0 and +15 and at -40, 27 and 125 C (run B). `make model-report` runs the blocks at
+-16, 0 and +15 and at -40, 27 and 125 C (run C). `make model-report` runs the blocks at
 twelve temperatures and draws the trip at every code, and the trimmed trip at each corner.
 Code 0 is the trimmed code at every corner. The model, like the simulator, holds the
 xhigh_po body flat, so its trimmed box is 55.5, 58.7 and 54.4 ppm/C at tt, slow_cold and
-fast_hot, against 56.7, 59.9 and 55.3 ppm/C from the transistors in run B. The
+fast_hot, against 56.7, 59.9 and 55.3 ppm/C from the transistors in run C. The
 card-restored curves of the section above are the ones the design is centred on.
 
 ![Model trip against temperature for every code](model_trip.png)
 
 ![Model trip after one trim at 27 C](model_trimmed.png)
 
-![Trimmed falling trip of the extracted core, run B](trimmed_trip.png)
+![Trimmed falling trip of the extracted core, run C](trimmed_trip.png)
 
-![Whole detector at tt, run B](system_tt.png)
+![Whole detector at tt, run C](system_tt.png)
 
 The drawn core, from `make layout`:
 
@@ -263,8 +313,8 @@ The drawn core, from `make layout`:
 
 ## Noise
 
-The trip noise is an estimate from .noise, 0.86 mV rms at tt and 0.78 to 0.86 mV over
-the corners (run B). It is the noise at the comparator's first stage, referred to VDD and
+The trip noise is an estimate from .noise, 0.86 mV rms at tt and 0.82 to 0.86 mV over
+the corners (run C). It is the noise at the comparator's first stage, referred to VDD and
 integrated from 1 Hz to 1/(2 x ramp delay), about 80 kHz. The kit's xhigh_po body makes no
 noise in ngspice, so the estimate adds each resistor's thermal noise back, and it feeds
 the stage from a switch-free resistor divider of the same ratio, because a fully-on
@@ -287,4 +337,11 @@ model and is not included. The stage's pnp devices give about half of the total.
 * The supply current row measures baotrip_analog. The level shifters add 0.077 uA from VDD,
   and 0.16 to 0.35 uA from VCCD. The controller's leakage on VCCD is not measured.
 * Noise is an estimate from .noise. ngspice has no noise in transient runs.
-* A rising-threshold power-on delay and a second threshold for a 5 V rail are not built.
+* The second threshold for a 5 V rail is not built.
+* The power-on delay is a schematic, and no mismatch run of it has been made. Its pair's
+  offset, estimated by hand from the kit's matching at about 3 mV sigma, is about 1% of V_R.
+* DLY has no pull-down yet, and an open DLY pin draws current through the gates it drives.
+* The restart rows read RESETN to the end of a 0.72 ms window after the rail returns, so
+  they show that the delay holds for 0.5 ms, not its whole length. The power-on delay of
+  the same run, from the rising trip on a 1 ms ramp to the end of the delay, is 1.00 ms at
+  tt, 1.18 ms at slow_cold and 0.91 ms at fast_hot.
