@@ -1263,10 +1263,12 @@ delay             9      288 s       43 s, slow_cold at -40 C
 The key bench now runs with a charge tolerance of 1 fC and takes 1.8 times the CPU time of
 the first run, and its run at slow_cold ended last, 29 min into signoff, because it started
 only once the locked rows' benches had all started. Its rows now come first among the
-project's. The other benches whose decks did not change took 1.1 to 1.5 times their time
+project's, and the clean-clone run at commit a40e2f8 with that order took 28 min 52 s with
+213 min of CPU time and gave the same values.csv as run C in every row of the four
+configurations. The other benches whose decks did not change took 1.1 to 1.5 times their time
 in the first run, which we do not explain beyond the machine's known variation of about a
-fifth. CI therefore sits at the 30 min aim on this machine, not under it, and the 150 min of
-CPU time is not met. The serial tail (the key bench at slow_cold, ``trim_range`` at tt as one
+fifth. CI therefore sits just under the 30 min aim on this machine, and the 150 min of CPU
+time is not met. The serial tail (the key bench at slow_cold, ``trim_range`` at tt as one
 run of 32 ramps, the drift benches at fast_hot) is where a further cut would come from.
 
 Missed limits

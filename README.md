@@ -138,8 +138,9 @@ layout, with the divider, the output stage, the power-on delay and the level shi
 schematics. "Card coefficient restored" means that every xhigh_po body length of the
 detector was scaled by the kit's model-card factor at the run's temperature, because
 ngspice drops that resistor's temperature coefficient (see the datasheet). Run C took
-30 min 51 s on 8 cores with 221 min of CPU time, and the design notes give the time of
-each bench. The test-mode mismatch samples run the centre code only, and the design notes
+30 min 51 s on 8 cores with 221 min of CPU time. A later clean-clone run at a40e2f8, which
+starts the top cell's benches earlier, gave the same figures in every row and took 28 min
+52 s with 213 min, and the design notes give the time of each bench. The test-mode mismatch samples run the centre code only, and the design notes
 give the reason. The mismatch samples differ from those of earlier runs, because the timer's
 devices take their own draws.
 
