@@ -130,6 +130,14 @@ def below_trip(raw, direction="falling", node="v(xdut.below)", **options):
     return measured(trip, raw, node, 0.5, direction=direction, edge=edge, relative=True, **options)
 
 
+def rising_trip(raw):
+    """The rising trip once VDD has come back up from the lowest point after its power-up."""
+    time, vdd = raw["time"], raw["v(vdd)"]
+    powered = time[np.argmax(vdd >= 0.999 * vdd.max())]
+    bottom = time[np.argmin(np.where(time > powered, vdd, np.inf))]
+    return below_trip(raw, "rising", start=bottom)
+
+
 def report(**figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from bench import FOLDER, TARGET, VDD, below_trip, fail, load, measured, report
+from bench import FOLDER, TARGET, VDD, below_trip, fail, load, measured, report, rising_trip
 from baotrip.threshold import crossings, edge_count, largest_step, peak, trip
 
 
@@ -57,8 +57,7 @@ def powerup():
     raw = load(FOLDER / "powerup.raw")
     time, vdd = raw["time"], raw["v(vdd)"]
     powered = time[np.argmax(vdd >= 0.999 * vdd.max())]
-    bottom = time[np.argmin(np.where(time > powered, vdd, np.inf))]
-    vrise = below_trip(raw, "rising", start=bottom)
+    vrise = rising_trip(raw)
     highest = measured(peak, raw, "v(resetn)", low=1.5, high=vrise, stop=powered)
     report(reset_max_v=highest, vrise=vrise)
 

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from bench import VDD, below_trip, fail, measured, ramp, report, simulate
+from bench import VDD, below_trip, fail, measured, ramp, report, rising_trip, simulate
 from baotrip.threshold import crossings, edge_time, hold_time, peak
 
 EVENTS = {"dip": 50e-6, "low": 100e-6, "zero": 20e-6}
@@ -33,9 +33,7 @@ length = EVENTS[event]
 trips = simulate("trip", ".param delay=1\n" + ramp(rise=True)
                  + ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n")
 falling = below_trip(trips)
-powered = trips["time"][np.argmax(trips["v(vdd)"] >= 0.999 * trips["v(vdd)"].max())]
-bottom = np.argmin(np.where(trips["time"] > powered, trips["v(vdd)"], np.inf))
-rising = below_trip(trips, "rising", start=trips["time"][bottom])
+rising = rising_trip(trips)
 if np.isnan(falling) or np.isnan(rising):
     fail("no falling or rising trip on the ramp")
 level = falling - 0.05 if event == "dip" else LEVELS[event]
@@ -57,8 +55,9 @@ raw = simulate(event, body)
 time, vdd, resetn = raw["time"], raw["v(vdd)"], raw["v(resetn)"]
 
 # RETURN
-# The time VDD comes back above the rising trip after the event.
-returns = [when for when, sense in crossings(time, vdd, rising) if sense > 0 and when > EVENT_AT]
+# The times VDD comes up through the rising trip, on the power-up and after the event.
+ups = [when for when, sense in crossings(time, vdd, rising) if sense > 0]
+returns = [when for when in ups if when > EVENT_AT]
 released = resetn[(time > EVENT_AT - 20e-6) & (time < EVENT_AT)]
 hold = float("nan")
 if not returns:
@@ -76,6 +75,6 @@ if event == "dip":
     ended = measured(edge_time, raw, "v(xdut.rstd)", 0.5, "fall", stop=EVENT_AT, relative=True)
     figures["powerup_max_v"] = (float("nan") if np.isnan(ended)
                                 else measured(peak, raw, "v(resetn)", low=1.5, stop=ended))
-    powered = [when for when, sense in crossings(time, vdd, rising) if sense > 0 and when < EVENT_AT]
+    powered = [when for when in ups if when < EVENT_AT]
     figures["powerup_delay_ms"] = (ended - powered[0]) * 1e3 if powered else float("nan")
 report(**figures)
