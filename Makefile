@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 3
 
-.PHONY: all setup sim test pytest logic layout signoff testctl flow crossings trimmed-mismatch model-report dly-change cases clean
+.PHONY: all setup sim test pytest logic layout signoff testctl flow crossings trimmed-mismatch model-report dly-change sel5-change cases clean
 
 all: test
 
@@ -62,15 +62,18 @@ flow:
 crossings: layout
 	@mkdir -p build
 	@status=0; signoff sim benches/crossings/baotrip_crossings.toml startup stage comparator response system powerup hold \
+	  response_5v powerup_5v untrimmed_5v hold_5v \
 	  -j $(JOBS) --out build/crossings > build/crossings.txt 2>&1 || status=1; cat build/crossings.txt; exit $$status
 
-# Forty mismatch samples, each trimmed at 27 C and measured at -40 and 125 C, recorded in
-# build/trimmed_mismatch.txt. The summary is written even when a sample misses its row.
+# Forty mismatch samples in each threshold mode, each trimmed at 27 C and measured at -40 and
+# 125 C, recorded in build/trimmed_mismatch.txt and build/trimmed_mismatch_5v.txt. The
+# summaries are written even when a sample misses its row.
 trimmed-mismatch: layout
 	@mkdir -p build
-	@status=0; signoff sim benches/mismatch/baotrip_mismatch.toml mismatch --samples 40 -j $(JOBS) \
+	@status=0; signoff sim benches/mismatch/baotrip_mismatch.toml mismatch mismatch_5v --samples 40 -j $(JOBS) \
 	  --out build/mismatch || status=1; \
-	PYTHONPATH=. $(PYTHON) benches/mismatch.py build/mismatch build/trimmed_mismatch.txt || status=1; exit $$status
+	PYTHONPATH=. $(PYTHON) benches/mismatch.py build/mismatch build/trimmed_mismatch.txt || status=1; \
+	PYTHONPATH=. $(PYTHON) benches/mismatch.py 5v build/mismatch build/trimmed_mismatch_5v.txt || status=1; exit $$status
 
 # Model parameters at twelve temperatures on each corner, drawn as the datasheet's model curves,
 # with the trimmed box of each corner in build/model_report.txt
@@ -87,6 +90,13 @@ dly-change: layout
 	@mkdir -p build
 	@status=0; signoff sim benches/delay/baotrip_dly_change.toml change --out build/dly_change \
 	  > build/dly_change.txt 2>&1 || status=1; cat build/dly_change.txt; exit $$status
+
+# SEL5 raised and lowered on a 5.0 V rail and on a 3.6 V rail, at typical, recorded in
+# build/sel5_change.txt
+sel5-change: layout
+	@mkdir -p build
+	@status=0; signoff sim benches/sel5/baotrip_sel5_change.toml change --out build/sel5_change \
+	  > build/sel5_change.txt 2>&1 || status=1; cat build/sel5_change.txt; exit $$status
 
 cases:
 	$(PYTHON) tests/make_cases.py

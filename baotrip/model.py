@@ -9,6 +9,7 @@ CHARGE = 1.602176634e-19   # C
 KELVIN = 273.15
 AREA_RATIO = 8             # Q8 against Q1
 SLOPE = 1e3                # V/s, falling ramp of the threshold rows
+DESIGN_TRIP = {0: 2.70, 1: 4.30}   # V, falling trip by SEL5, the first guess of the trip
 
 
 class ModelError(ValueError):
@@ -50,6 +51,21 @@ def _rows(parameters, table, keys):
     return rows
 
 
+def _sel5(row, table):
+    """SEL5 of a row; a row without it belongs to the 2.70 V threshold, as in older tables."""
+    sel5 = row.get("sel5", 0)
+    if isinstance(sel5, bool) or sel5 not in DESIGN_TRIP:
+        raise ModelError(f"sel5 in the {table} table is neither 0 nor 1")
+    return int(sel5)
+
+
+def _by_sel5(parameters, table, keys):
+    grouped = {}
+    for row in _rows(parameters, table, keys):
+        grouped.setdefault(_sel5(row, table), []).append(row)
+    return grouped
+
+
 def _over_temp(rows, key, temp):
     """One parameter at temp, linear between the simulated temperatures."""
     temps = np.array([row["temp"] for row in rows], dtype=float)
@@ -64,17 +80,20 @@ def _over_temp(rows, key, temp):
 class Model:
     """Falling trip of the detector from the parameters of its blocks.
 
-        VDD_trip = (V_BE + K * dV_BE + V_os + V_ramp) / k(code, mode, VDD_trip)
-        K = (R1 + 2 Rth) / R2
+        VDD_trip = (V_BE + K * dV_BE + V_os + V_ramp) / k(code, mode, SEL5, VDD_trip)
+        K = (R1 + 2 Rth(code, mode, SEL5)) / R2
+
+    Every front-end term is kept apart by SEL5 as well, since the comparator's offset and
+    ramp delay move with the supply it decides at.
     """
 
     def __init__(self, parameters):
         if not isinstance(parameters, dict):
             raise ModelError("the parameters are not a table")
         self.corner = parameters.get("corner", "")
-        self.stage = _rows(parameters, "stage", STAGE_KEYS)
-        self.comparator = _rows(parameters, "comparator", COMPARATOR_KEYS)
-        self.ramp_rows = _rows(parameters, "ramp", RAMP_KEYS)
+        self.front_end = {"stage": _by_sel5(parameters, "stage", STAGE_KEYS),
+                          "comparator": _by_sel5(parameters, "comparator", COMPARATOR_KEYS),
+                          "ramp": _by_sel5(parameters, "ramp", RAMP_KEYS)}
         self.divider = {}
         for row in _rows(parameters, "divider", DIVIDER_KEYS):
             vdd = np.asarray(row["vdd"], dtype=float)
@@ -83,23 +102,24 @@ class Model:
                 raise ModelError("a divider row needs rising vdd and ratio vectors of one length")
             if not np.all((ratio > 0) & (ratio < 1)):
                 raise ModelError("a divider ratio lies outside 0 to 1")
-            self.divider.setdefault((int(row["code"]), int(row["mode"])), []).append(
+            key = (int(row["code"]), int(row["mode"]), _sel5(row, "divider"))
+            self.divider.setdefault(key, []).append(
                 {"temp": float(row["temp"]), "rth": float(row["rth"]), "vdd": vdd, "ratio": ratio})
 
     # DIVIDER
 
-    def _divider_rows(self, code, mode):
+    def _divider_rows(self, code, mode, sel5):
         try:
-            return self.divider[(code, mode)]
+            return self.divider[(code, mode, sel5)]
         except KeyError:
-            raise ModelError(f"no divider parameters for code {code}, mode {mode}") from None
+            raise ModelError(f"no divider parameters for code {code}, mode {mode}, SEL5 {sel5}") from None
 
-    def rth(self, temp, code, mode=0):
-        return _over_temp(self._divider_rows(code, mode), "rth", temp)
+    def rth(self, temp, code, mode=0, sel5=0):
+        return _over_temp(self._divider_rows(code, mode, sel5), "rth", temp)
 
-    def ratio(self, temp, code, mode, vdd):
+    def ratio(self, temp, code, mode, vdd, sel5=0):
         """Open-circuit tap ratio k; the switches' resistance makes it move with VDD."""
-        rows = sorted(self._divider_rows(code, mode), key=lambda row: row["temp"])
+        rows = sorted(self._divider_rows(code, mode, sel5), key=lambda row: row["temp"])
         at_vdd = []
         for row in rows:
             if not row["vdd"][0] <= vdd <= row["vdd"][-1]:
@@ -107,58 +127,69 @@ class Model:
             at_vdd.append({"temp": row["temp"], "ratio": float(np.interp(vdd, row["vdd"], row["ratio"]))})
         return _over_temp(at_vdd, "ratio", temp)
 
+    def _front_end(self, table, key, temp, sel5):
+        """One stage or comparator parameter at temp, from the runs at SEL5's threshold."""
+        try:
+            rows = self.front_end[table][sel5]
+        except KeyError:
+            raise ModelError(f"no {table} parameters for SEL5 {sel5}") from None
+        return _over_temp(rows, key, temp)
+
     # STAGE
 
-    def delta_vbe(self, temp):
-        return _over_temp(self.stage, "delta_vbe", temp)
+    def delta_vbe(self, temp, sel5=0):
+        return self._front_end("stage", "delta_vbe", temp, sel5)
 
-    def vbe(self, temp):
-        return _over_temp(self.stage, "vbe", temp)
+    def vbe(self, temp, sel5=0):
+        return self._front_end("stage", "vbe", temp, sel5)
 
-    def gain(self, temp, rth):
-        r1 = _over_temp(self.stage, "r1", temp)
-        r2 = _over_temp(self.stage, "r2", temp)
+    def gain(self, temp, rth, sel5=0):
+        r1 = self._front_end("stage", "r1", temp, sel5)
+        r2 = self._front_end("stage", "r2", temp, sel5)
         return (r1 + 2 * rth) / r2
 
-    def balance(self, temp, code, mode=0):
+    def balance(self, temp, code, mode=0, sel5=0):
         """Open-circuit tap voltage at which both branches carry dV_BE / R2."""
-        return self.vbe(temp) + self.gain(temp, self.rth(temp, code, mode)) * self.delta_vbe(temp)
+        gain = self.gain(temp, self.rth(temp, code, mode, sel5), sel5)
+        return self.vbe(temp, sel5) + gain * self.delta_vbe(temp, sel5)
 
     # COMPARATOR
 
-    def offset(self, temp):
+    def offset(self, temp, sel5=0):
         """Comparator offset referred to the open-circuit tap."""
-        return _over_temp(self.comparator, "offset", temp)
+        return self._front_end("comparator", "offset", temp, sel5)
 
-    def ramp(self, temp, ratio):
+    def ramp(self, temp, ratio, sel5=0):
         """Tap voltage lost while the comparator decides on the falling ramp.
 
         The delay goes as one over the square root of the input slope, which is ratio * SLOPE."""
-        delay = _over_temp(self.ramp_rows, "delay", temp)
-        simulated = _over_temp(self.ramp_rows, "ratio", temp)
+        delay = self._front_end("ramp", "delay", temp, sel5)
+        simulated = self._front_end("ramp", "ratio", temp, sel5)
         return -ratio * SLOPE * delay * math.sqrt(simulated / ratio)
 
     # TRIP
 
-    def trip(self, temp, code, mode=0, iterations=20):
-        tap = self.balance(temp, code, mode) + self.offset(temp)
-        vdd = 2.7
+    def trip(self, temp, code, mode=0, sel5=0, iterations=20):
+        if sel5 not in DESIGN_TRIP:
+            raise ModelError(f"SEL5 is {sel5}, neither 0 nor 1")
+        tap = self.balance(temp, code, mode, sel5) + self.offset(temp, sel5)
+        vdd = DESIGN_TRIP[sel5]
         for _ in range(iterations):
-            ratio = self.ratio(temp, code, mode, vdd)
-            new = (tap + self.ramp(temp, ratio)) / ratio
+            ratio = self.ratio(temp, code, mode, vdd, sel5)
+            new = (tap + self.ramp(temp, ratio, sel5)) / ratio
             if abs(new - vdd) < 1e-7:
                 return new
             vdd = new
-        raise ModelError(f"the trip at {temp} C, code {code} did not settle")
+        raise ModelError(f"the trip at {temp} C, code {code}, SEL5 {sel5} did not settle")
 
-    def terms(self, temp, code, mode=0):
+    def terms(self, temp, code, mode=0, sel5=0):
         """Every term of the trip equation, in volts at the tap except the trip."""
-        vdd = self.trip(temp, code, mode)
-        ratio = self.ratio(temp, code, mode, vdd)
-        rth = self.rth(temp, code, mode)
-        return {"vbe": self.vbe(temp), "gain": self.gain(temp, rth), "delta_vbe": self.delta_vbe(temp),
-                "offset": self.offset(temp), "ramp": self.ramp(temp, ratio), "ratio": ratio,
-                "rth": rth, "trip": vdd}
+        vdd = self.trip(temp, code, mode, sel5)
+        ratio = self.ratio(temp, code, mode, vdd, sel5)
+        rth = self.rth(temp, code, mode, sel5)
+        return {"vbe": self.vbe(temp, sel5), "gain": self.gain(temp, rth, sel5),
+                "delta_vbe": self.delta_vbe(temp, sel5), "offset": self.offset(temp, sel5),
+                "ramp": self.ramp(temp, ratio, sel5), "ratio": ratio, "rth": rth, "trip": vdd}
 
 
 class Timer:

@@ -18,6 +18,7 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "3.3"))
 TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 TARGET = 2.70    # V, falling trip after trim
+TARGET_5V = 4.30  # V, falling trip after trim with SEL5 high
 RECENT = 20e-6   # s, window of the VDD that bounds every node
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open|no such vector", re.M)

@@ -1,4 +1,7 @@
-"""Trim one mismatch sample at 27 C, then its falling trip at -40 and 125 C; or summarise a run of such samples."""
+"""Trim one mismatch sample at 27 C, then its falling trip at -40 and 125 C; or summarise a run of such samples.
+
+With the argument 5v, SEL5 is high and the sample is trimmed to 4.30 V.
+"""
 
 import re
 import sys
@@ -6,19 +9,20 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import TARGET, fail, report
-from trim import header_at, measure_fall, search
+from bench import TARGET, TARGET_5V, fail, report
+from trim import STEP_5V, WINDOW_5V, header_at, measure_fall, search
 
 TEMPERATURES = (-40, 125)
 FIGURES = ("vfall_27c", "vfall_m40c", "vfall_125c")
 VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
-def sample():
+def sample(sel5=False):
     # One search at 27 C serves both temperatures. Every deck of a sample includes the same
     # seeded header, with only its .temp line changed, so all of them see one mismatch draw.
-    code, falls = search()
-    trips = {temp: measure_fall(code, header_at(temp), f"measure_{temp:g}") for temp in TEMPERATURES}
+    window = WINDOW_5V if sel5 else ""
+    code, falls = search(TARGET_5V, STEP_5V, window) if sel5 else search()
+    trips = {temp: measure_fall(code, header_at(temp), f"measure_{temp:g}", window=window) for temp in TEMPERATURES}
     report(code=code, vfall_27c=falls[code], vfall_m40c=trips[-40], vfall_125c=trips[125])
 
 
@@ -26,14 +30,14 @@ def figures(log):
     return {name: float(value) for name, value in VALUE.findall(log.read_text())}
 
 
-def summary(folder):
+def summary(folder, bench="mismatch", target=TARGET):
     """Mean, sigma and the sample furthest from the target at each temperature, from each sample's command.log."""
-    logs = sorted(Path(folder).glob("spec/mismatch/*_sample_*/command.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    logs = sorted(Path(folder).glob(f"spec/{bench}/*_sample_*/command.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if not logs:
-        fail(f"no sample logs under {folder}/spec/mismatch")
+        fail(f"no sample logs under {folder}/spec/{bench}")
     samples = {int(log.parent.name.rsplit("_", 1)[1]): figures(log) for log in logs}
 
-    lines = [f"trimmed falling trip over {len(samples)} mismatch samples, trimmed at 27 C, run {folder}"]
+    lines = [f"trimmed falling trip over {len(samples)} mismatch samples, trimmed to {target:.2f} V at 27 C, run {folder}"]
     lines.append(f"{'sample':>6} {'code':>5} " + " ".join(f"{name:>11}" for name in FIGURES))
     for number, values in samples.items():
         lines.append(f"{number:>6} {values.get('code', float('nan')):>5.0f} "
@@ -48,10 +52,10 @@ def summary(folder):
         if not measured.any():
             lines.append(f"{name}: no sample measured")
             continue
-        deviation = np.where(measured, np.abs(values - TARGET), -np.inf)
+        deviation = np.where(measured, np.abs(values - target), -np.inf)
         worst = int(np.argmax(deviation))
         lines.append(f"{name}: mean {values[measured].mean():.5f} V, sigma {values[measured].std(ddof=1) * 1e3:.2f} mV, "
-                     f"worst sample {numbers[worst]} at {values[worst]:.5f} V ({(values[worst] - TARGET) * 1e3:+.1f} mV), "
+                     f"worst sample {numbers[worst]} at {values[worst]:.5f} V ({(values[worst] - target) * 1e3:+.1f} mV), "
                      f"{int(measured.sum())} of {len(values)} measured")
     text = "\n".join(lines) + "\n"
     print(text, end="")
@@ -59,12 +63,16 @@ def summary(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 1:
-        sample()
-    elif len(sys.argv) == 3:
-        text, missing = summary(sys.argv[1])
-        Path(sys.argv[2]).write_text(text)
+    arguments = sys.argv[1:]
+    sel5 = arguments[:1] == ["5v"]
+    arguments = arguments[1:] if sel5 else arguments
+    if not arguments:
+        sample(sel5)
+    elif len(arguments) == 2:
+        bench, target = ("mismatch_5v", TARGET_5V) if sel5 else ("mismatch", TARGET)
+        text, missing = summary(arguments[0], bench, target)
+        Path(arguments[1]).write_text(text)
         if missing:
             fail(f"{missing} samples gave no figure")
     else:
-        fail("usage: mismatch.py [RUN_FOLDER RECORD]")
+        fail("usage: mismatch.py [5v] [RUN_FOLDER RECORD]")

@@ -1,10 +1,11 @@
 import json
 import os
 import sys
+from typing import NamedTuple, Optional
 
 import numpy as np
 
-from bench import FOLDER, ROOT, TARGET, VDD, below_trip, fail, load, read, report, run_deck, simulate
+from bench import FOLDER, ROOT, TARGET, TARGET_5V, VDD, below_trip, fail, load, read, report, run_deck, simulate
 from trim import header_at
 from baotrip.model import SLOPE, Model, ModelError
 from baotrip.threshold import crossings
@@ -14,7 +15,31 @@ TEMPS = (-40.0, 27.0, 125.0)
 REPORT_TEMPS = (-40.0, -25.0, -10.0, 5.0, 27.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0)
 BALANCE = 1.202        # V, design balance at the tap, for the sweep windows only
 LOAD = 1.2e6           # ohm, tap load of the Thevenin measurement, near the stage's own current
-GRID = np.round(np.arange(2.2, 3.4001, 0.01), 3)   # V, VDD of the divider tables
+
+
+class Threshold(NamedTuple):
+    sel5: int
+    target: float            # V, falling trip after trim, where k and Rth are read
+    grid: np.ndarray         # V, VDD of the divider tables
+    start: Optional[float]   # V, supply ahead of every ramp, or None for the corner's VDD
+    options: str             # deck lines of the ramps
+    feed: float              # ohm, from the source to VDD in the front-end runs
+    suffix: str              # of run names and figures
+
+
+# THRESHOLD MODES
+# With SEL5 high every run starts from 5.0 V at every corner, as the 5 V rows do, or higher
+# for trips over 4.7 V (supply_ramp).
+# The 5 V ramps tighten the truncation error tolerance to 1. Without it, detector runs at tt
+# 125 C and fast_hot -40 and 27 C reached the xhigh_po false solution or stalled, on the power-up
+# through the rising trip or at the comparator's decision, and a shorter longest step or a
+# slower power-up only moved the failures to other runs.
+# The 5 V front end is fed through 1 mohm, not 10 ohm. Its comparator decides before the stage
+# balances on the slow ramp, and the 4 mV step from RESETN's pull-up then moved the reference
+# stage's balance by up to 3 mV.
+NORMAL = Threshold(0, TARGET, np.round(np.arange(2.2, 3.4001, 0.01), 3), None, "", 10, "")
+FIVE_VOLT = Threshold(1, TARGET_5V, np.round(np.arange(3.6, 5.0001, 0.01), 3), 5.0, ".option trtol=1\n", 1e-3, "_5v")
+THRESHOLDS = {threshold.sel5: threshold for threshold in (NORMAL, FIVE_VOLT)}
 
 TRIM_BITS = f".include {ROOT / 'benches' / 'code.inc'}\n" + """Etrim4 trim4 0 vdd 0 {bit4}
 Etrim3 trim3 0 vdd 0 {bit3}
@@ -29,7 +54,7 @@ Etrim0 trim0 0 vdd 0 {bit0}
 SENSING = """Xstage tap 0 a b baotrip_stage
 Xbias vdd 0 vbp vbn biasok baotrip_bias
 Xcomparator vdd 0 a b vbp vbn below baotrip_comparator
-Xoutput vdd 0 below biasok 0 resetn trip rst 0 baotrip_output
+Xoutput vdd 0 below biasok 0 resetn trip rst 0 0 tap vbp baotrip_output
 Rpullup vdd resetn 10k
 Cw_tap tap 0 30f
 Cw_a a 0 20f
@@ -56,20 +81,23 @@ F8 0 e8 Vsense 1
 
 # DIVIDER
 
-def divider(temp, header, codes=CODES):
+def divider(temp, header, codes=CODES, threshold=NORMAL):
     """Tap ratio against VDD and Thevenin resistance for each code, normal mode, hysteresis released.
 
     A DC sweep of the string lands on the xhigh_po false solution at some points, so VDD is
     swept by a slow triangle from a power-up instead, and the two slopes are averaged to take
     out the string's lag."""
-    runs = "".join(f"alterparam code = {code}\nreset\nrun\nwrite divider_{temp:g}.raw\n" for code in codes)
-    body = (f".param code=0\nVsupply vdd 0 PWL(0 0 0.1m {GRID[0]} 1.3m {GRID[-1]} 2.5m {GRID[0]})\n{TRIM_BITS}"
-            "Xopen vdd 0 open trim4 trim3 trim2 trim1 trim0 0 0 baotrip_divider\n"
-            "Xloaded vdd 0 loaded trim4 trim3 trim2 trim1 trim0 0 0 baotrip_divider\n"
+    name = f"divider{threshold.suffix}_{temp:g}"
+    grid, target = threshold.grid, threshold.target
+    sel5 = "vdd" if threshold.sel5 else "0"
+    runs = "".join(f"alterparam code = {code}\nreset\nrun\nwrite {name}.raw\n" for code in codes)
+    body = (f".param code=0\nVsupply vdd 0 PWL(0 0 0.1m {grid[0]} 1.3m {grid[-1]} 2.5m {grid[0]})\n{TRIM_BITS}"
+            f"Xopen vdd 0 open trim4 trim3 trim2 trim1 trim0 0 0 {sel5} baotrip_divider\n"
+            f"Xloaded vdd 0 loaded trim4 trim3 trim2 trim1 trim0 0 0 {sel5} baotrip_divider\n"
             f"Rload loaded 0 {LOAD}\n"
             ".save v(vdd) v(open) v(loaded)\n.tran 1u 2.5m 0 5u uic\n"
             f".control\nset num_threads=1\nset appendwrite\n{runs}.endc\n")
-    path = run_deck(f"divider_{temp:g}", body, header)
+    path = run_deck(name, body, header)
     rows = []
     for plot, code in enumerate(codes):
         raw = load(path, plot)
@@ -77,17 +105,18 @@ def divider(temp, header, codes=CODES):
         up, down = (time > 0.1e-3) & (time <= 1.3e-3), time > 1.3e-3
 
         def averaged(values):
-            rising = np.interp(GRID, vdd[up], values[up])
-            falling = np.interp(GRID, vdd[down][::-1], values[down][::-1])
+            rising = np.interp(grid, vdd[up], values[up])
+            falling = np.interp(grid, vdd[down][::-1], values[down][::-1])
             return (rising + falling) / 2, np.abs(rising - falling).max()
 
         ratio, lag = averaged(raw["v(open)"] / np.maximum(vdd, 1e-3))
         loaded, _ = averaged(raw["v(loaded)"] / np.maximum(vdd, 1e-3))
         rth = LOAD * (ratio / loaded - 1)
-        print(f"# divider at {temp:g} C, code {code:+d}: k {np.interp(2.7, GRID, ratio):.5f}, "
-              f"Rth {np.interp(2.7, GRID, rth) / 1e3:.2f} kohm, up and down ramps differ by {lag:.2e} in k")
-        rows.append({"temp": temp, "code": code, "mode": 0, "rth": float(np.interp(2.7, GRID, rth)),
-                     "vdd": GRID.tolist(), "ratio": ratio.tolist()})
+        print(f"# divider at {temp:g} C, code {code:+d}, SEL5 {threshold.sel5}: "
+              f"k {np.interp(target, grid, ratio):.5f}, Rth {np.interp(target, grid, rth) / 1e3:.2f} kohm, "
+              f"up and down ramps differ by {lag:.2e} in k")
+        rows.append({"temp": temp, "code": code, "mode": 0, "sel5": threshold.sel5,
+                     "rth": float(np.interp(target, grid, rth)), "vdd": grid.tolist(), "ratio": ratio.tolist()})
     return rows
 
 
@@ -101,8 +130,17 @@ def pair(temp, header):
     return raw[raw.scale], raw["v(e1)"] - raw["v(e8)"]
 
 
-def supply_ramp(high, top, turn, low, slow):
-    """Power-up from a 50 mV step, a fast fall to top, 1 V/ms to turn, then slow V/s to low; returns source and end."""
+def supply_ramp(threshold, expected, turn, low, slow):
+    """Power-up from a 50 mV step, a fast fall to 300 mV above the expected trip, 1 V/ms to turn,
+    then slow V/s to low; returns source and end.
+
+    The 5 V runs start from 5.0 V, or from 300 mV above a trip over 4.7 V, at most 5.5 V: at
+    code +15 and -40 C the rising trip lies near 5.0 V, so a 5.0 V rail would not release reset."""
+    if threshold.start is None:
+        high = max(VDD, expected + 0.3)
+    else:
+        high = min(5.5, max(threshold.start, expected + 0.3))
+    top = min(high, expected + 0.3)
     fast = 0.5e-3 + (high - top) / 1e4 + 1e-9
     bend = fast + (top - turn) / SLOPE
     end = bend + (turn - low) / slow
@@ -110,19 +148,18 @@ def supply_ramp(high, top, turn, low, slow):
             f"{bend:.6e} {turn:.4f} {end:.6e} {low:.4f})\n"), fast, end
 
 
-def front_end(temp, header, ratio, rth, expected, slow):
+def front_end(temp, header, ratio, rth, expected, slow, threshold=NORMAL):
     """Stage balance and comparator decision on a falling ramp whose last part runs at slow V/s.
 
     Returns VDD, A, the tap and the branch current where the reference stage's A - B rises
     through zero, and VDD where BELOW rises through half of VDD."""
-    high = max(VDD, expected + 0.3)
     turn = expected + (0.04 if slow < SLOPE else -0.06)
-    source, fast, end = supply_ramp(high, expected + 0.3, turn, expected - 0.08, slow)
-    name = f"front_end_{temp:g}_{'slow' if slow < SLOPE else 'fast'}"
-    body = (f"Rsupply vsrc vdd 10\n{source}"
+    source, fast, end = supply_ramp(threshold, expected, turn, expected - 0.08, slow)
+    name = f"front_end{threshold.suffix}_{temp:g}_{'slow' if slow < SLOPE else 'fast'}"
+    body = (f"Rsupply vsrc vdd {threshold.feed:g}\n{source}"
             f".param kratio={ratio:.6f} rth={rth:.1f}\n{FRONT_END}"
             ".save v(vdd) v(below) v(reference_a) v(reference_b) v(reference_tap) i(vreference)\n"
-            f".tran 0.2u {end:.6e} 0 1u uic\n"
+            f".tran 0.2u {end:.6e} 0 1u uic\n{threshold.options}"
             f".control\nset num_threads=1\nrun\nwrite {name}.raw\n.endc\n")
     raw = load(run_deck(name, body, header))
     time, vdd = raw["time"], raw["v(vdd)"]
@@ -143,10 +180,12 @@ def comparator_and_stage(temp, header, row):
     """Stage parameters at the balance and the comparator's tap-referred offset and ramp delay.
 
     The overdrive at which BELOW rises is V_os plus a ramp term that grows as the square root
-    of the input slope, so runs at 1 V/ms and a quarter of it give both."""
-    ratio = float(np.interp(2.7, row["vdd"], row["ratio"]))
-    nodes, fast_trip = front_end(temp, header, ratio, row["rth"], BALANCE / ratio, SLOPE)
-    slow_nodes, slow_trip = front_end(temp, header, ratio, row["rth"], fast_trip, SLOPE / 4)
+    of the input slope, so runs at 1 V/ms and a quarter of it give both. They run at the
+    divider row's threshold, since the offset and delay move with the supply."""
+    threshold = THRESHOLDS[row["sel5"]]
+    ratio = float(np.interp(threshold.target, row["vdd"], row["ratio"]))
+    nodes, fast_trip = front_end(temp, header, ratio, row["rth"], BALANCE / ratio, SLOPE, threshold)
+    slow_nodes, slow_trip = front_end(temp, header, ratio, row["rth"], fast_trip, SLOPE / 4, threshold)
     overdrive = ratio * (fast_trip - nodes["vdd"])
     slow_overdrive = ratio * (slow_trip - slow_nodes["vdd"])
     offset = 2 * slow_overdrive - overdrive
@@ -158,76 +197,95 @@ def comparator_and_stage(temp, header, row):
     currents, delta_vbes = pair(temp, header)
     delta_vbe = float(np.interp(current, currents, delta_vbes))
     vbe = nodes["a"]
-    print(f"# front end at {temp:g} C: balance {nodes['vdd']:.5f} V, BELOW at {fast_trip:.5f} V (1 V/ms) "
-          f"and {slow_trip:.5f} V (0.25 V/ms), balance on the slow ramp {slow_nodes['vdd']:.5f} V")
-    stage_row = {"temp": temp, "vbe": vbe, "delta_vbe": delta_vbe, "current": current,
+    print(f"# front end at {temp:g} C, SEL5 {threshold.sel5}: balance {nodes['vdd']:.5f} V, "
+          f"BELOW at {fast_trip:.5f} V (1 V/ms) and {slow_trip:.5f} V (0.25 V/ms), "
+          f"balance on the slow ramp {slow_nodes['vdd']:.5f} V")
+    key = {"temp": temp, "sel5": threshold.sel5}
+    stage_row = {**key, "vbe": vbe, "delta_vbe": delta_vbe, "current": current,
                  "r1": (nodes["tap"] - vbe) / current, "r2": delta_vbe / current}
-    return stage_row, {"temp": temp, "offset": offset}, {"temp": temp, "delay": delay, "ratio": ratio}
+    return stage_row, {**key, "offset": offset}, {**key, "delay": delay, "ratio": ratio}
 
 
 # WHOLE DETECTOR
 
-def detector_trip(temp, header, code, expected):
+def detector_trip(temp, header, code, expected, threshold=NORMAL):
     """Falling trip of the whole detector on its own ramp, 300 mV of 1 V/ms above the expected trip."""
-    high = max(VDD, expected + 0.3)
-    source, _, end = supply_ramp(high, expected + 0.3, expected - 0.08, expected - 0.1, SLOPE)
-    body = (f".param code={code}\n{source}.tran 0.2u {end:.6e} 0 1u uic\n"
+    source, _, end = supply_ramp(threshold, expected, expected - 0.08, expected - 0.1, SLOPE)
+    body = (f".param code={code} sel5={threshold.sel5}\n{source}.tran 0.2u {end:.6e} 0 1u uic\n"
+            f"{threshold.options}"
             ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n")
-    return below_trip(simulate(f"detector_{temp:g}_{code & 0x1F:02d}", body, header))
+    return below_trip(simulate(f"detector{threshold.suffix}_{temp:g}_{code & 0x1F:02d}", body, header))
 
 
-def parameters(temps, codes_at):
-    """Block parameters at each temperature; codes_at(temp) names the divider codes run there."""
+def parameters(temps, codes_at, thresholds=(NORMAL,)):
+    """Block parameters at each temperature and threshold; codes_at(temp) names the divider codes run there."""
     table = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "stage": [], "comparator": [],
              "ramp": [], "divider": []}
-    for temp in temps:
-        header = header_at(temp)
-        dividers = divider(temp, header, codes_at(temp))
-        centre = next(row for row in dividers if row["code"] == 0)
-        stage_row, comparator_row, ramp_row = comparator_and_stage(temp, header, centre)
-        table["divider"] += dividers
-        table["stage"].append(stage_row)
-        table["comparator"].append(comparator_row)
-        table["ramp"].append(ramp_row)
+    for threshold in thresholds:
+        for temp in temps:
+            header = header_at(temp)
+            dividers = divider(temp, header, codes_at(temp), threshold)
+            centre = next(row for row in dividers if row["code"] == 0)
+            stage_row, comparator_row, ramp_row = comparator_and_stage(temp, header, centre)
+            table["divider"] += dividers
+            table["stage"].append(stage_row)
+            table["comparator"].append(comparator_row)
+            table["ramp"].append(ramp_row)
     (FOLDER / "model_parameters.json").write_text(json.dumps(table, indent=1))
     return table
 
 
-def compare():
-    table = parameters(TEMPS, lambda temp: CODES)
+def compare(threshold=NORMAL):
+    sel5 = threshold.sel5
+    table = parameters(TEMPS, lambda temp: CODES, (threshold,))
     try:
         model = Model(table)
-        predicted = {(temp, code): model.trip(temp, code) for temp in TEMPS for code in CODES}
+        predicted = {(temp, code): model.trip(temp, code, sel5=sel5) for temp in TEMPS for code in CODES}
     except ModelError as error:
         fail(str(error))
 
     # TRANSISTORS AGAINST THE MODEL
     errors = []
     for (temp, code), expected in predicted.items():
-        measured_trip = detector_trip(temp, header_at(temp), code, expected)
+        measured_trip = detector_trip(temp, header_at(temp), code, expected, threshold)
         errors.append(measured_trip - expected)
-        terms = model.terms(temp, code)
+        terms = model.terms(temp, code, sel5=sel5)
         print(f"# {temp:6.1f} C code {code:+3d}: model {expected:.5f} V, transistors {measured_trip:.5f} V, "
               f"V_BE {terms['vbe']:.4f} V, K {terms['gain']:.3f}, dV_BE {terms['delta_vbe'] * 1e3:.3f} mV, "
               f"V_os {terms['offset'] * 1e3:+.3f} mV, V_ramp {terms['ramp'] * 1e3:+.3f} mV, k {terms['ratio']:.5f}")
     worst = float("nan") if np.isnan(errors).any() else max(abs(error) for error in errors)
+    delay = next(row["delay"] for row in table["ramp"] if row["temp"] == 27.0)
     report(error_mv=worst * 1e3, trip_27c=predicted[(27.0, 0)],
-           gain_27c=model.terms(27.0, 0)["gain"], ramp_delay_us=table["ramp"][1]["delay"] * 1e6)
+           gain_27c=model.terms(27.0, 0, sel5=sel5)["gain"], ramp_delay_us=delay * 1e6)
+
+
+def trimmed(model, threshold):
+    """Figures of the model's trip from -40 to 125 C at the code that trims the threshold at 27 C."""
+    sel5, target = threshold.sel5, threshold.target
+    code = min(range(-16, 16), key=lambda candidate: abs(model.trip(27.0, candidate, sel5=sel5) - target))
+    trips = [model.trip(temp, code, sel5=sel5) for temp in np.linspace(-40, 125, 34)]
+    names = ("code", "vfall_min", "vfall_max", "ppm_per_c")
+    values = (code, min(trips), max(trips), (max(trips) - min(trips)) / (target * 165) * 1e6)
+    return {f"{name}{threshold.suffix}": value for name, value in zip(names, values)}
+
+
+def trim_report(temps=REPORT_TEMPS):
+    """Both thresholds: every code at the three temperatures of the trimmed rows and the centre
+    code at every temperature between; the model interpolates in temperature."""
+    table = parameters(temps, lambda temp: range(-16, 16) if temp in TEMPS else (0,), (NORMAL, FIVE_VOLT))
+    try:
+        model = Model(table)
+        figures = {**trimmed(model, NORMAL), **trimmed(model, FIVE_VOLT)}
+    except ModelError as error:
+        fail(str(error))
+    report(**figures)
 
 
 if __name__ == "__main__":
-    # The report runs every code at the three temperatures of the trimmed rows and the centre
-    # code at every temperature between; the model interpolates in temperature.
     if sys.argv[1:] == ["report"]:
-        table = parameters(REPORT_TEMPS, lambda temp: range(-16, 16) if temp in TEMPS else (0,))
-        try:
-            model = Model(table)
-            code = min(range(-16, 16), key=lambda candidate: abs(model.trip(27.0, candidate) - TARGET))
-            trips = [model.trip(temp, code) for temp in np.linspace(-40, 125, 34)]
-        except ModelError as error:
-            fail(str(error))
-        box = (max(trips) - min(trips)) / (TARGET * 165) * 1e6
-        report(code=code, vfall_min=min(trips), vfall_max=max(trips), ppm_per_c=box)
+        trim_report()
+    elif sys.argv[1:] == ["5v"]:
+        compare(FIVE_VOLT)
     elif sys.argv[1:] == ["centre"]:
         table = parameters((27.0,), lambda temp: (0,))
         try:

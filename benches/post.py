@@ -4,15 +4,19 @@ import sys
 
 import numpy as np
 
-from bench import FOLDER, TARGET, VDD, below_trip, fail, load, measured, report, rising_trip
+from bench import FOLDER, TARGET, TARGET_5V, below_trip, fail, load, measured, report, rising_trip
 from baotrip.threshold import crossings, edge_count, largest_step, peak, trip
 
 
-def untrimmed():
-    # The row holds the three-sigma spread to 6% of 2.70 V, so vfall is printed as the
-    # deviation from 2.70 V and both tails are judged.
-    trip_volts = below_trip(load(FOLDER / "untrimmed.raw"))
-    report(vfall=trip_volts - TARGET, trip=trip_volts)
+def untrimmed(name="untrimmed", target=TARGET):
+    # The row holds the three-sigma spread to 6% of the target, so vfall is printed as the
+    # deviation from the target and both tails are judged.
+    trip_volts = below_trip(load(FOLDER / f"{name}.raw"))
+    report(vfall=trip_volts - target, trip=trip_volts)
+
+
+def untrimmed_5v():
+    untrimmed("untrimmed_5v", TARGET_5V)
 
 
 def stage():
@@ -21,14 +25,18 @@ def stage():
     report(vfall=measured(trip, raw, "balance", 0.0, direction="falling", edge="rise"))
 
 
-def trim_range():
+def trim_range(name="trim_range"):
     codes = range(-16, 16)
-    falls = [below_trip(load(FOLDER / f"trim_range_{code}.raw")) for code in codes]
+    falls = [below_trip(load(FOLDER / f"{name}_{code}.raw")) for code in codes]
     centre = falls[codes.index(0)]
     if not all(np.diff(falls) > 0):
         print("# the falling trip does not rise with every code: " + " ".join(f"{value:.4f}" for value in falls))
     report(down_pct=(1 - falls[0] / centre) * 100, up_pct=(falls[-1] / centre - 1) * 100,
-           max_step_mv=largest_step(falls) * 1e3, centre=centre)
+           max_step_mv=largest_step(falls) * 1e3, min_step_mv=float(np.min(np.diff(falls))) * 1e3, centre=centre)
+
+
+def trim_range_5v():
+    trim_range("trim_range_5v")
 
 
 def mean_current(raw, window):
@@ -44,17 +52,21 @@ def settled_current(raw):
     return mean_current(raw, window), window
 
 
-def supply():
-    raw = load(FOLDER / "supply.raw")
+def supply(name="supply"):
+    raw = load(FOLDER / f"{name}.raw")
     mean, window = settled_current(raw)
-    if raw["v(resetn)"][window].min() < 0.9 * VDD:
+    if (raw["v(resetn)"][window] < 0.9 * raw["v(vdd)"][window]).any():
         print("# not measured: RESETN is not released while the supply current is averaged")
         mean = float("nan")
     report(idd_ua=mean * 1e6)
 
 
-def powerup():
-    raw = load(FOLDER / "powerup.raw")
+def supply_5v():
+    supply("supply_5v")
+
+
+def powerup(name="powerup"):
+    raw = load(FOLDER / f"{name}.raw")
     time, vdd = raw["time"], raw["v(vdd)"]
     powered = time[np.argmax(vdd >= 0.999 * vdd.max())]
     vrise = rising_trip(raw)
@@ -62,19 +74,27 @@ def powerup():
     report(reset_max_v=highest, vrise=vrise)
 
 
-def testmode():
+def powerup_5v():
+    powerup("powerup_5v")
+
+
+def testmode(name="testmode"):
     try:
-        codes = [int(word) for word in (FOLDER / "testmode_codes.txt").read_text().split()]
+        codes = [int(word) for word in (FOLDER / f"{name}_codes.txt").read_text().split()]
     except (OSError, ValueError) as error:
         fail(f"no list of the codes that the testmode deck ran: {error}")
     if 0 not in codes:
-        fail(f"the testmode deck ran codes {codes} without the centre code")
+        fail(f"the {name} deck ran codes {codes} without the centre code")
     for code in codes:
-        normal = below_trip(load(FOLDER / f"testmode_{code}_0.raw"))
-        test = below_trip(load(FOLDER / f"testmode_{code}_1.raw"))
+        normal = below_trip(load(FOLDER / f"{name}_{code}_0.raw"))
+        test = below_trip(load(FOLDER / f"{name}_{code}_1.raw"))
         report(ratio_error_pct=(test / (1.125 * normal) - 1) * 100)
         if code == 0:
             report(vtrip=test, vnormal=normal)
+
+
+def testmode_5v():
+    testmode("testmode_5v")
 
 
 def system():
@@ -109,15 +129,19 @@ def system():
     report(vfall=vfall, ok=float(all(checks.values())), extra_edges=max(edges - 2, 0), below_edges=edges)
 
 
-def hold():
+def hold(name="hold"):
     # The plateau starts once VDD is within 1% of its final value.
-    raw = load(FOLDER / "hold.raw")
+    raw = load(FOLDER / f"{name}.raw")
     vdd = raw["v(vdd)"]
     plateau = vdd >= 0.99 * vdd[-1]
     current, _ = settled_current(raw)
     report(reset_max_v=raw["v(resetn)"][plateau].max(), released=float(raw["v(resetn)"][-1] >= 0.9 * vdd[-1]),
            biasok=float(raw["v(xdut.biasok)"][-1] >= 0.5 * vdd[-1]), below_v=raw["v(xdut.below)"][-1],
            idd_ua=current * 1e6)
+
+
+def hold_5v():
+    hold("hold_5v")
 
 
 def half_current(name):
@@ -280,17 +304,25 @@ def vccd_absent():
     report(tm_max_v=raw["v(tm)"][time < rises].max(), trip_shift_mv=abs(trip_absent - trip_present) * 1e3,
            vfall_absent=trip_absent, vfall_present=trip_present, shift_idd_na=current * 1e9)
 
+def pin_edges(pin, falling_level, rising_count, falling_count):
+    """The run of a changed static pin, and the pin's driven edges read against VDD."""
+    raw = load(FOLDER / "change.raw")
+    vdd = raw["v(vdd)"]
+    raised = edges(raw, f"v({pin})", 0.5 * vdd, 1)
+    lowered = edges(raw, f"v({pin})", falling_level * vdd, -1)
+    if len(raised) != rising_count or len(lowered) != falling_count:
+        fail(f"change.raw has {len(raised)} rising and {len(lowered)} falling {pin.upper()} edges where "
+             f"{rising_count} and {falling_count} were driven")
+    return raw, raised, lowered
+
+
 def dly_change():
     # DLY follows VDD through the brown-out, so its edges are read against VDD. The release
     # is timed from the start of DLY's fall, and each hold from a rising edge of DLY, which
     # must pull RESETN below 0.3 V within 20 us, to RESETN's next rise through half of VDD.
-    raw = load(FOLDER / "change.raw")
-    time, resetn, vdd = raw["time"], raw["v(resetn)"], raw["v(vdd)"]
-    raised = edges(raw, "v(dly)", 0.5 * vdd, 1)
-    lowered = edges(raw, "v(dly)", 0.9 * vdd, -1)
-    if len(raised) != 2 or len(lowered) != 1:
-        fail(f"change.raw has {len(raised)} rising and {len(lowered)} falling DLY edges where 2 and 1 were driven")
-    releases = edges(raw, "v(resetn)", 0.5 * vdd, 1)
+    raw, raised, lowered = pin_edges("dly", 0.9, 2, 1)
+    time, resetn = raw["time"], raw["v(resetn)"]
+    releases = edges(raw, "v(resetn)", 0.5 * raw["v(vdd)"], 1)
 
     def hold_ms(start):
         asserted = resetn[(time > start) & (time < start + 20e-6)].min() < 0.3
@@ -302,10 +334,23 @@ def dly_change():
            lower_release_us=(lowered_release[0] - lowered[0]) * 1e6 if lowered_release else float("nan"))
 
 
+def sel5_change():
+    # The first pair of SEL5 edges comes on the 5.0 V rail and the second on the 3.6 V rail.
+    raw, raised, lowered = pin_edges("sel5", 0.5, 2, 2)
+    time, resetn, vdd = raw["time"], raw["v(resetn)"], raw["v(vdd)"]
+    high_rail = (time > raised[0] - 100e-6) & (time < lowered[0] + 400e-6)
+    asserted = [when for when in edges(raw, "v(resetn)", 0.3, -1) if when > raised[1]]
+    released = [when for when in edges(raw, "v(resetn)", 0.5 * vdd, 1) if when > lowered[1]]
+    report(held_min_v=resetn[high_rail].min(),
+           assert_us=(asserted[0] - raised[1]) * 1e6 if asserted else float("nan"),
+           release_us=(released[0] - lowered[1]) * 1e6 if released else float("nan"))
+
+
 if __name__ == "__main__":
-    benches = {function.__name__: function for function in (untrimmed, stage, trim_range, supply, powerup, testmode,
-                                                            system, hold, startup, vccd_late, levelshift, vccd_absent,
-                                                            dly_change)}
+    benches = {function.__name__: function for function in (untrimmed, untrimmed_5v, stage, trim_range, trim_range_5v, supply, supply_5v,
+                                                            powerup, powerup_5v, testmode, testmode_5v,
+                                                            system, hold, hold_5v, startup, vccd_late, levelshift, vccd_absent,
+                                                            dly_change, sel5_change)}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         fail(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

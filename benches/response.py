@@ -3,7 +3,8 @@
 With the argument rchigh the corner's resistors and capacitors are moved to their high corner.
 With card, the xhigh_po body's temperature coefficient is restored from the kit's model card,
 which moves the deglitch time and the bias current with temperature. With delay, DLY is high
-and the step waits until the power-on delay has ended.
+and the step waits until the power-on delay has ended. With 5v, SEL5 is high and the step
+starts from 5.0 V at every corner.
 """
 
 import os
@@ -11,8 +12,9 @@ import re
 import sys
 from pathlib import Path
 
-from bench import FOLDER, VDD, below_trip, fail, ramp, report, simulate
+from bench import FOLDER, below_trip, fail, ramp, report, simulate
 from card import restored
+from trim import WINDOW_5V
 from baotrip.threshold import crossings
 
 OVERDRIVE = 0.05
@@ -51,20 +53,24 @@ def high_rc_header():
 
 
 modes = sys.argv[1:]
-if modes not in ([], ["rchigh"], ["card"], ["delay"]):
-    fail(f"unknown arguments {' '.join(modes)}; the modes are rchigh, card and delay")
+if modes not in ([], ["rchigh"], ["card"], ["delay"], ["5v"]):
+    fail(f"unknown arguments {' '.join(modes)}; the modes are rchigh, card, delay and 5v")
 header = high_rc_header() if modes == ["rchigh"] else None
 netlist = restored("card_cells") if modes == ["card"] else None
 delayed = modes == ["delay"]
 params = ".param delay=1\n" if delayed else ""
 step_at = DELAYED_STEP_AT if delayed else STEP_AT
+start, window = ("{vdd}", "")
+if modes == ["5v"]:
+    start, window = "5.0", WINDOW_5V
+    params = ".param sel5=1\n.option trtol=1\n"
 
 saved = ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n"
-vtrip = below_trip(simulate("trip", params + ramp() + saved, header, netlist=netlist))
+vtrip = below_trip(simulate("trip", params + ramp() + window + saved, header, netlist=netlist))
 
 # The step run steps to 50 mV first, where nothing is judged, as the ramp does.
 target = vtrip - OVERDRIVE
-body = (f"{params}Vsupply vsrc 0 PWL(0 0 1n 0.05 0.2m {{vdd}} {step_at:.6g} {{vdd}} {step_at + EDGE:.6g} {target:.6g})\n"
+body = (f"{params}Vsupply vsrc 0 PWL(0 0 1n 0.05 0.2m {start} {step_at:.6g} {start} {step_at + EDGE:.6g} {target:.6g})\n"
         f".save v(vdd) v(resetn) v(xdut.a) v(xdut.b) v(xdut.tap)\n.tran 0.1u {step_at + WINDOW:.6g} 0 0.5u uic\n")
 raw = simulate("step", body, header, netlist=netlist)
 time, resetn, vdd = raw["time"], raw["v(resetn)"], raw["v(vdd)"]
@@ -72,7 +78,7 @@ time, resetn, vdd = raw["time"], raw["v(resetn)"], raw["v(vdd)"]
 released = resetn[(time > step_at - 20e-6) & (time < step_at)]
 fallen = [when for when, sense in crossings(time, resetn, 0.3) if sense < 0 and when > step_at]
 delay = (fallen[0] - step_at) * 1e6 if fallen else float("nan")
-if released.size == 0 or released.min() < 0.9 * VDD:
+if released.size == 0 or (released < 0.9 * vdd[(time > step_at - 20e-6) & (time < step_at)]).any():
     print("# not measured: RESETN was not released before the step")
     delay = float("nan")
 elif not fallen:

@@ -2,7 +2,7 @@
 * Divider at the centre code with test mode off, stage, bias cell and comparator, wired as
 * in baotrip_analog with its wire loads. The bench includes the schematics it needs.
 Rsupply vsrc vdd 10
-Xdivider vdd 0 tap trim4 trim3 trim2 trim1 trim0 below tm baotrip_divider
+Xdivider vdd 0 tap trim4 trim3 trim2 trim1 trim0 below tm 0 baotrip_divider
 Xstage tap 0 a b baotrip_stage
 Xbias vdd 0 vbp vbn biasok baotrip_bias
 Xcomparator vdd 0 a b vbp vbn below baotrip_comparator

@@ -21,7 +21,7 @@ Rb vb b 150k
 Cbelow below 0 20f
 
 * OUTPUT STAGE ON BIASOK
-Xoutput vdd 0 below biasok tm resetn trip rst 0 baotrip_output
+Xoutput vdd 0 below biasok tm resetn trip rst 0 0 0 vbp baotrip_output
 Rtm tm 0 10k
 Rpullup vdd resetn 10k
 Cresetn resetn 0 20p

@@ -28,7 +28,7 @@ FIXTURE = f"""
 
 Rsupply vsrc vdd 10
 Rcore vccdsrc vccd 10
-Xdut vdd 0 vccd resetn trim4 trim3 trim2 trim1 trim0 test tclk trip 0 baotrip
+Xdut vdd 0 vccd resetn trim4 trim3 trim2 trim1 trim0 test tclk trip 0 0 baotrip
 
 * OUTPUT LOADS
 Rpullup vdd resetn 10k

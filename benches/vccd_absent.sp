@@ -16,7 +16,7 @@ Rvccd vccds vccd 1
 Vvccd vccds 0 PWL(0 0 3.4m 0 3.5m {vccd})
 
 * DETECTOR AND SHIFTERS
-Xdut vdd 0 resetn trip trim4 trim3 trim2 trim1 trim0 tm rst 0 baotrip_analog
+Xdut vdd 0 resetn trip trim4 trim3 trim2 trim1 trim0 tm rst 0 0 baotrip_analog
 Xshift vdd_shift 0 vccd rst tm_core rst_n tm baotrip_levelshift
 Cw_rst rst 0 20f
 Cw_tm tm 0 20f

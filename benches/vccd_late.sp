@@ -5,7 +5,7 @@ baotrip late core rail: VCCD ramps 1 ms after VDD is up, then the falling trip a
 
 Rsupply vsrc vdd 10
 Rcore vccdsrc vccd 10
-Xdut vdd 0 vccd resetn 0 0 0 0 0 test tclk trip 0 baotrip
+Xdut vdd 0 vccd resetn 0 0 0 0 0 test tclk trip 0 0 baotrip
 
 * OUTPUT LOADS
 Rpullup vdd resetn 10k

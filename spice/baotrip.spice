@@ -1,6 +1,6 @@
-.subckt baotrip VDD VSS VCCD RESETN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST TCLK TRIP DLY
+.subckt baotrip VDD VSS VCCD RESETN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST TCLK TRIP DLY SEL5
 
-Xanalog VDD VSS RESETN TRIP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM RST DLY baotrip_analog
+Xanalog VDD VSS RESETN TRIP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM RST DLY SEL5 baotrip_analog
 Xlevelshift VDD VSS VCCD RST TM_CORE RST_N_CORE TM baotrip_levelshift
 Xtestctl TCLK TEST RST_N_CORE TM_CORE VCCD VSS baotrip_testctl
 

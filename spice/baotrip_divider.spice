@@ -1,69 +1,119 @@
-.subckt baotrip_divider VDD VSS TAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST TM
+.subckt baotrip_divider VDD VSS TAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYST TM SEL5
 
-* Each segment is sized so that shorting it by its own switch (on-resistance at 2.7 V, tt)
-* moves exactly its share, R - R || Ron. The switches scale with the bit weight.
+* Each code bit and HYST move one share of resistance from one end of the string to the other,
+* so the string total is the same for every code and hysteresis state. A large share is a
+* segment shorted by a switch of under 2% of its resistance. A small one is the difference of
+* a segment pair shorted in opposite sense by two equal switches, whose resistance cancels. So
+* no code share moves with the gate drive, which nearly doubles between the 2.70 V and 4.30 V
+* trips. The hysteresis shares are single segments on small switches, kept small for GH's kick,
+* so the hysteresis step does move with the drive. With SEL5 high XRH5 takes the extra step
+* back out, leaving about 1.6% of the trip with SEL5 low and 2.1% with SEL5 high.
 * The xhigh_po body model turns negative near 7 V per um of length, and ngspice can get
-* there in one Newton step. No segment is under 3 kohm (small shares get a weaker switch),
-* and those under 6 um at W = 1.41 are drawn at W = 5.73, so none turns negative below 59 V.
-* The string total is the same for every code and hysteresis state.
-* The total (about 685 kohm) sets Rth and so the trip's temperature slope. It is chosen for
-* the flattest trip with the kit card's xhigh_po coefficient restored, which ngspice drops.
+* there in one Newton step. No segment is under 3 kohm, those under 6 um at W = 1.41 are
+* drawn at W = 5.73, and no segment hangs from an open switch.
+* The total (about 686 kohm with SEL5 low) sets Rth and so the trip's temperature slope. It is
+* chosen for the flattest trip with the kit card's xhigh_po coefficient restored, which ngspice
+* drops. SEL5 moves the tap ratio from 0.445 to 0.279 for a 4.30 V trip and holds Rth: it adds
+* 223 kohm to the upper leg and shorts 70 kohm of the lower leg, split around TAP2 as the rest.
 
 * VDD-END SEGMENTS
-XRT4 VDD NT4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=19.505   $ sign bit, 16 steps
-XRT3 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=9.8    $ 8 steps
-XRT2 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=21.005      $ 4 steps
-XRT1 NT2 NT1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=11.335    $ 2 steps
-XRT0 NT1 NT0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43    $ one step, 1.80 kohm
+XRT4 VDD NT4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=19.74   $ sign bit, 16 steps of 1.82 kohm
+XRT3 NT4 NT3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=9.908   $ 8 steps
+XRT2 NT3 NT2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=20.967  $ 4 steps
+XRT1A NT2 NT1M VSS sky130_fd_pr__res_xhigh_po W=1.41 L=9.208  $ 2 steps above XRT1B
+XRT1B NT1M NT1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=6.737  $ 10 kohm
+XRT0A NT1 NT0M VSS sky130_fd_pr__res_xhigh_po W=1.41 L=7.973  $ one step above XRT0B
+XRT0B NT0M NT0 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=6.737  $ 10 kohm
 XRTH NT0 NTH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=18.365     $ hysteresis, 4.9 kohm
-XMT4 NT4 G4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=150.59 L=0.5 ad=43.7 as=43.7 pd=302 ps=302  $ width scaled with weight
-XMT3 NT3 G3 NT4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=75.295 L=0.5 ad=21.8 as=21.8 pd=151 ps=151  $ width scaled with weight
-XMT2 NT2 G2 NT3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=37.645 L=0.5 ad=10.9 as=10.9 pd=75.9 ps=75.9  $ width scaled with weight
-XMT1 NT1 G1 NT2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=18.825 L=0.5 ad=5.46 as=5.46 pd=38.2 ps=38.2  $ width scaled with weight
-XMT0 NT0 G0 NT1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.54 L=0.5 ad=1.32 as=1.32 pd=9.66 ps=9.66  $ 2.0 kohm on
+XMT4 NT4 G4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=150.59 L=0.5 ad=43.7 as=43.7 pd=302 ps=302  $ 55 ohm, 0.2% of its segment
+XMT3 NT3 G3 NT4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=75.295 L=0.5 ad=21.8 as=21.8 pd=151 ps=151  $ 109 ohm, 0.7%
+XMT2 NT2 G2 NT3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=121 ps=121  $ 137 ohm, 1.9%
+XMT1A NT1M G1 NT2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ equal pair
+XMT1B NT1 T1B NT1M VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ equal pair
+XMT0A NT0M G0 NT1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ equal pair
+XMT0B NT0 T0B NT0M VDD sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ equal pair
 XMTH NTH GH NT0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.24 L=0.5 ad=1.23 as=1.23 pd=9.06 ps=9.06  $ small gate, small kick
 
+* 5 V UPPER SEGMENTS
+* In the string with SEL5 high; both shorted with SEL5 low by XM5T, whose resistance is taken
+* out of XRTF. With SEL5 high the lower hysteresis switches get nearly twice the gate drive,
+* which alone would give a hysteresis step of 2.4% of the trip where the lower share's ratio
+* gives 2.1%. XM5HG shorts XRH5 while hysteresis is held, one edge after GH, so the upper leg
+* then loses 2.6 kohm and the step falls by 0.3% of k to about 2.1%.
+XRH5 NTH N5H VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.75     $ 3.1 kohm, 2.6 kohm net of XM5HG
+XR5T N5H N5T VSS sky130_fd_pr__res_xhigh_po W=1.41 L=148.2   $ with XRH5, upper leg from 381 to 604 kohm
+XM5T NTH S5 N5T VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ 240 ohm, 0.06% of the string
+XM5HG NTH GHD N5H VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ about 0.5 kohm at 4.4 V, small kick
+
 * FIXED STRING
-XRTF NTH TAP1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=233.54  $ sets k near 0.445
-XRUF TAP1 NU4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=13.46   $ lower leg above TAP2
-XRLF TAP2 NL4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=160.425  $ lower leg below TAP2
+XRTF N5T TAP1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=220.17  $ sets k near 0.445
+XRUF TAP1 N5U VSS sky130_fd_pr__res_xhigh_po W=5.73 L=23.0   $ lower leg above TAP2
+XRLF TAP2 N5L VSS sky130_fd_pr__res_xhigh_po W=1.41 L=111.92 $ lower leg below TAP2
+
+* 5 V LOWER SEGMENTS
+* Shorted with SEL5 high, split around TAP2 in the ratio of the rest of the lower leg. Each
+* switch's resistance is added to its segment.
+XR5U N5U NU4 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=22.75   $ 7.8 kohm shorted above TAP2
+XR5L N5L NL4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=42.38   $ 62.4 kohm shorted below TAP2
+XM5U N5U S5 NU4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 230 ohm at 4.3 V
+XM5L N5L S5 NL4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 190 ohm at 4.3 V
 
 * VSS-END SEGMENTS ABOVE TAP2
-* Each VSS-end segment is split 0.115 : 0.885 around TAP2, both halves switched by one gate net,
-* so TAP2 divides the lower leg at one ratio for every code.
-XRU4 NU4 NU3 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=9.5   $ sign bit upper share
-XRU3 NU3 NU2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ upper share
-XRU2 NU2 NU1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43   $ upper share
-XRU1 NU1 NU0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ upper share
-XRU0 NU0 NUH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ upper share
+* Each VSS-end code share is split 0.1155 : 0.8845 around TAP2, both halves switched by one
+* gate net, so TAP2 divides the lower leg at one ratio for every code. The hysteresis share
+* lies wholly below TAP2, since both falling trips are read with it released. The switches
+* here see only 1.6 V of gate drive at 2.7 V, and their resistance stays in the string, so
+* they are wide.
+XRU4 NU4 NU3 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=9.578    $ sign bit upper share
+XRU3A NU3 NU3M VSS sky130_fd_pr__res_xhigh_po W=5.73 L=13.204  $ 1.68 kohm above XRU3B
+XRU3B NU3M NU2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.42    $ 3 kohm
+XRU2A NU2 NU2M VSS sky130_fd_pr__res_xhigh_po W=5.73 L=10.813  $ 0.84 kohm above XRU2B
+XRU2B NU2M NU1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.42
+XRU1A NU1 NU1M VSS sky130_fd_pr__res_xhigh_po W=5.73 L=9.617   $ 0.42 kohm above XRU1B
+XRU1B NU1M NU0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.42
+XRU0A NU0 NU0M VSS sky130_fd_pr__res_xhigh_po W=5.73 L=9.019   $ 0.21 kohm above XRU0B
+XRU0B NU0M NUH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.42
 XRUH NUH TAP2 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43  $ hysteresis upper share
-XMU4 NU4 G4 NU3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=150.59 L=0.5 ad=43.7 as=43.7 pd=302 ps=302  $ source near 1.1 V
-XMU3 NU3 G3 NU2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.825 L=0.5 ad=0.819 as=0.819 pd=6.23 ps=6.23  $ 1.9 kohm on
-XMU2 NU2 G2 NU1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.9 L=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ 6.1 kohm on
-XMU1 NU1 G1 NU0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.54 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 14 kohm on
-XMU0 NU0 G0 NUH VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1.155 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 36 kohm on
+XMU4 NU4 G4 NU3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=150.59 L=0.5 ad=43.7 as=43.7 pd=302 ps=302  $ 41 ohm, 1.2% of its segment
+XMU3A NU3 G3 NU3M VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ equal pair
+XMU3B NU3M T3B NU2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ equal pair
+XMU2A NU2 G2 NU2M VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ equal pair
+XMU2B NU2M T2B NU1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ equal pair
+XMU1A NU1 G1 NU1M VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ equal pair
+XMU1B NU1M T1B NU0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ equal pair
+XMU0A NU0 G0 NU0M VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ equal pair
+XMU0B NU0M T0B NUH VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ equal pair
 XMUH NUH GH TAP2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.54 L=0.5 ad=0.157 as=0.157 pd=1.66 ps=1.66  $ 9.3 kohm on, small kick
 
 * VSS-END SEGMENTS BELOW TAP2
 XRLH NL4 NLH VSS sky130_fd_pr__res_xhigh_po W=5.73 L=13.835   $ hysteresis lower share
-XRL4 NLH NL3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=17.24  $ sign bit lower share
-XRL3 NL3 NL2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=8.645  $ lower share
-XRL2 NL2 NL1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=18.39  $ lower share
-XRL1 NL1 NL0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=9.7  $ lower share
-XRL0 NL0 VSS VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.43   $ lower share
+XRL4 NLH NL3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=17.446   $ sign bit lower share
+XRL3 NL3 NL2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=8.741    $ lower share
+XRL2 NL2 NL1 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=18.487   $ lower share
+XRL1A NL1 NL1M VSS sky130_fd_pr__res_xhigh_po W=5.73 L=23.259  $ 3.22 kohm above XRL1B
+XRL1B NL1M NL0 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=14.094  $ 5 kohm
+XRL0A NL0 NL0M VSS sky130_fd_pr__res_xhigh_po W=5.73 L=18.679  $ 1.61 kohm above XRL0B
+XRL0B NL0M VSS VSS sky130_fd_pr__res_xhigh_po W=5.73 L=14.094  $ 5 kohm
 XMLH NL4 GH NLH VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.24 L=0.5 ad=1.23 as=1.23 pd=9.06 ps=9.06  $ small gate, small kick
-XML4 NLH G4 NL3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=75.295 L=0.5 ad=21.8 as=21.8 pd=151 ps=151  $ width scaled with weight
-XML3 NL3 G3 NL2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=37.645 L=0.5 ad=10.9 as=10.9 pd=75.9 ps=75.9  $ width scaled with weight
-XML2 NL2 G2 NL1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=18.825 L=0.5 ad=5.46 as=5.46 pd=38.2 ps=38.2  $ width scaled with weight
-XML1 NL1 G1 NL0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=9.41 L=0.5 ad=2.73 as=2.73 pd=19.4 ps=19.4  $ width scaled with weight
-XML0 NL0 G0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.99 L=0.5 ad=0.287 as=0.287 pd=2.56 ps=2.56  $ 2.6 kohm on
+XML4 NLH G4 NL3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=75.295 L=0.5 ad=21.8 as=21.8 pd=151 ps=151  $ 35 ohm, 0.1% of its segment
+XML3 NL3 G3 NL2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=37.645 L=0.5 ad=10.9 as=10.9 pd=75.9 ps=75.9  $ 69 ohm, 0.5%
+XML2 NL2 G2 NL1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 ad=7.25 as=7.25 pd=50.6 ps=50.6  $ 104 ohm, 1.6%
+XML1A NL1 G1 NL1M VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ equal pair
+XML1B NL1M T1B NL0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ equal pair
+XML0A NL0 G0 NL0M VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ equal pair
+XML0B NL0M T0B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ equal pair
 
 * TAP SELECT
-* Equal gates on both taps, so the select resistance appears in both modes.
+* Equal gates on both taps, so the select resistance appears in both modes. With SEL5 high,
+* XR5S adds to the test path the resistance by which TAP2's Rth falls further below TAP1's
+* than with SEL5 low, so test mode lowers the stage's source resistance by the same amount in
+* both modes. XM5S shorts it with SEL5 low.
+XR5S TAP2 N5S VSS sky130_fd_pr__res_xhigh_po W=5.73 L=20.335  $ 7.2 kohm
+XM5S TAP2 S5B N5S VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ 310 ohm, 0.03% of the test ratio
 XMS1N TAP1 TMB TAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ well below Rth
 XMS1P TAP1 TMD TAP VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ helps at low VDD
-XMS2N TAP2 TMD TAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ equal to TAP1 side
-XMS2P TAP2 TMB TAP VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ equal to TAP1 side
+XMS2N N5S TMD TAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ equal to TAP1 side
+XMS2P N5S TMB TAP VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ equal to TAP1 side
 
 * GATE DRIVERS
 * Code bits drive both ends of their pair. The sign bit is inverted once, so code 0 is the centre.
@@ -94,6 +144,8 @@ XMH1N HB HYST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.
 XMH1P HB HYST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ slow input edge
 XMH2N GH HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ slow edge
 XMH2P GH HB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ slow edge
+XMH3N GHD GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lags GH by one slow edge
+XMH3P GHD GH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lags GH by one slow edge
 
 * TEST-MODE DRIVER
 XMM1N TMB TM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
@@ -101,10 +153,17 @@ XMM1P TMB TM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4
 XMM2N TMD TMB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
 XMM2P TMD TMB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum
 
+* SEL5 DRIVER
+XMS5AN S5B SEL5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static input
+XMS5AP S5B SEL5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static input
+XMS5BN S5 S5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static gate net
+XMS5BP S5 S5B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static gate net
+
 * WIRE LOADS
 Cw_tap1 TAP1 VSS 20f  $ wire load estimate
 Cw_tap2 TAP2 VSS 20f  $ wire load estimate
 Cw_tap TAP VSS 10f    $ wire load estimate
 Cw_gh GH VSS 10f      $ wire load estimate
+Cw_ghd GHD VSS 10f    $ wire load estimate
 Cw_hyst HYST VSS 5f   $ wire load estimate
 .ends baotrip_divider

@@ -1,8 +1,23 @@
-.subckt baotrip_output VDD VSS BELOW BIASOK TM RESETN TRIP RST RSTD
+.subckt baotrip_output VDD VSS BELOW BIASOK TM RESETN TRIP RST RSTD SEL5 TAP VBP
+
+* 5 V POWER-UP HOLD
+* With SEL5 high the tap stays under the pnp VBE up to about 2 V of VDD at -40 C, so the stage
+* carries no current and BELOW is set by the comparator's offset. HOLD keeps the filter in reset
+* until the tap turns XMht on against one unit current; its threshold falls with temperature
+* as VBE does. With SEL5 low the cell draws nothing and HOLD sits at VSS.
+XMhip SEL5B SEL5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic
+XMhin SEL5B SEL5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic
+XMhe VDDH SEL5B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ switch, off with SEL5 low
+XMhu HOLD VBP VDDH VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit, as in the timer
+XMht HOLD TAP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ sets the release tap voltage
+XMhc HOLD SEL5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum logic
 
 * INPUT BUFFER
-XMinp BELOWB BELOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small load on comparator
+* A NOR of BELOW and HOLD. XMinh is wide, so with HOLD low the filter's charging edge is unchanged.
+XMinh BELOWH HOLD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ under 1% of the filter resistance
+XMinp BELOWB BELOW BELOWH VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small load on comparator
 XMinn BELOWB BELOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small load on comparator
+XMinl BELOWB HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic
 
 * DEGLITCH FILTER
 * The capacitor is referenced to VSS so that DG powers up at 0 V, which is the reset state.
@@ -48,6 +63,7 @@ XMon TRIP TRIPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 p
 
 * WIRE LOADS
 Cw_belowb BELOWB VSS 5f   $ wire load estimate
+Cw_hold HOLD VSS 3f       $ wire load estimate
 Cw_dg DG VSS 5f           $ wire load estimate
 Cw_sch SCH VSS 3f         $ wire load estimate
 Cw_rel REL VSS 3f         $ wire load estimate

@@ -99,6 +99,79 @@ def test_parameter_file(tmp_path):
         load(path)
 
 
+# 5 V THRESHOLD
+# The same stage with k = 0.28 from 3.6 to 5.0 V, so the 5 V trip is the tap voltage over 0.28.
+# Its sweep does not reach 2.70 V, where the 2.70 V mode's search starts.
+RATIO_5V = 0.28
+
+
+def five_volt(offset=0.0, delay=0.0):
+    base = parameters()
+    return {
+        "stage": [{**row, "sel5": 1} for row in base["stage"]],
+        "comparator": [{"temp": temp, "sel5": 1, "offset": offset} for temp in (-40, 125)],
+        "ramp": [{"temp": temp, "sel5": 1, "delay": delay, "ratio": RATIO_5V} for temp in (-40, 125)],
+        "divider": [{"temp": temp, "code": code, "mode": 0, "sel5": 1, "rth": 200e3, "vdd": [3.6, 5.0],
+                     "ratio": [RATIO_5V, RATIO_5V]} for temp in (-40, 125) for code in (-16, 0, 15)],
+    }
+
+
+def both_thresholds(**changes):
+    table = parameters()
+    for name, rows in five_volt(**changes).items():
+        table[name] += rows
+    return table
+
+
+def test_five_volt_known_answer():
+    model = Model(both_thresholds())
+    assert model.trip(27, 0, sel5=1) == pytest.approx((VBE + 10 * DELTA_VBE) / RATIO_5V, abs=1e-6)
+    assert model.trip(27, 0) == pytest.approx((VBE + 10 * DELTA_VBE) / RATIO, abs=1e-6)
+    assert model.terms(27, 15, sel5=1)["ratio"] == pytest.approx(RATIO_5V)
+
+
+def test_five_volt_front_end_is_kept_apart():
+    # 10 mV of offset and 5 us of delay in the 5 V rows move the 5 V trip alone.
+    base = Model(both_thresholds())
+    shifted = Model(both_thresholds(offset=0.01, delay=5e-6))
+    moved = shifted.trip(27, 0, sel5=1) - base.trip(27, 0, sel5=1)
+    assert moved == pytest.approx(0.01 / RATIO_5V - 5e-6 * SLOPE, abs=1e-6)
+    assert shifted.trip(27, 0) == pytest.approx(base.trip(27, 0), abs=1e-9)
+
+
+def test_table_without_five_volt_rows_fails():
+    model = Model(parameters())
+    with pytest.raises(ModelError, match="SEL5 1"):
+        model.trip(27, 0, sel5=1)
+
+
+@pytest.mark.parametrize("missing", ["stage", "comparator", "ramp", "divider"])
+def test_five_volt_trip_needs_every_table(missing):
+    table = parameters()
+    for name, rows in five_volt().items():
+        if name != missing:
+            table[name] += rows
+    model = Model(table)
+    assert model.trip(27, 0) == pytest.approx((VBE + 10 * DELTA_VBE) / RATIO, abs=1e-6)
+    with pytest.raises(ModelError, match=f"no {missing} parameters"):
+        model.trip(27, 0, sel5=1)
+
+
+def test_sel5_is_0_or_1():
+    broken = both_thresholds()
+    broken["ramp"][-1]["sel5"] = 2
+    with pytest.raises(ModelError, match="neither 0 nor 1"):
+        Model(broken)
+    with pytest.raises(ModelError, match="neither 0 nor 1"):
+        Model(both_thresholds()).trip(27, 0, sel5=2)
+
+
+def test_five_volt_parameter_file(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps(both_thresholds()))
+    assert load(path).trip(-40, -16, sel5=1) == pytest.approx((VBE + 10 * DELTA_VBE) / RATIO_5V, abs=1e-6)
+
+
 # TIMER
 # Round numbers: 0.3 V on 2.5 Mohm is 120 nA, and 300 V/s on 20 pF is 6 nA, so M = 20 and
 # M R_T C_T = 20 * 2.5 Mohm * 20 pF = 1 ms, plus 10 us for the comparator.

@@ -28,9 +28,9 @@ with the drop of one unit in R_T, so the bias current cancels:
 R_T is 2.6 Mohm of res_high_po and C_T 19.7 pF of stacked MIM, for 1.0 ms at tt.
 
 ```
-            TRIM[4:0]  TM
-                |       |
-          +-----v-------v----+   TAP   +-----------+  A, B  +------------+  BELOW  +------------+
+        TRIM[4:0] TM  SEL5
+                |    |    |
+          +-----v----v----v--+   TAP   +-----------+  A, B  +------------+  BELOW  +------------+
  VDD -----+ baotrip_divider  +-------->+ baotrip_  +------->+ baotrip_   +-------->+ baotrip_   +--> RESETN
           |  TAP1 / TAP2     |         | stage     |        | comparator |    |    | output     +--> TRIP
           +--------^---------+         | Q1 : 8xQ8 |        | (drawn)    |    |    | deglitch,  +--> RST
@@ -45,13 +45,13 @@ R_T is 2.6 Mohm of res_high_po and C_T 19.7 pF of stacked MIM, for 1.0 ms at tt.
 ```
 | block | file | content | drawn |
 |---|---|---|---|
-| divider | spice/baotrip_divider.spice | 685 kohm string, five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select | no |
+| divider | spice/baotrip_divider.spice | 686 kohm string (842 kohm with SEL5 high), five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select, SEL5 segments | no |
 | stage | spice/baotrip_stage.spice | Q1, eight Q8 units and 16 dummies, R1, R1 and R2 as 34, 34 and 5 segments of 14.51 um at W = 1.41 um | 177.3 x 34.7 um, 6151 um2 |
 | bias | spice/baotrip_bias.spice | weak-inversion beta multiplier with a 1:9 pair, start-up, BIASOK | 120.7 x 37.7 um, 4548 um2 |
 | comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis | 108.3 x 56.5 um, 6117 um2 |
 | output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN on RST and a second one on RSTD, TRIP driver, RST | no |
 | delay | spice/baotrip_delay.spice | power-on delay: C_T of 19.7 pF charged by a sixteen-unit stack on VBP against one unit in a 2.6 Mohm R_T, comparator, end-of-delay latch, RSTD | no |
-| analog top | spice/baotrip_analog.spice | the six blocks, ports VDD VSS RESETN TRIP TRIM4..TRIM0 TM RST DLY | no |
+| analog top | spice/baotrip_analog.spice | the six blocks, ports VDD VSS RESETN TRIP TRIM4..TRIM0 TM RST DLY SEL5 | no |
 | level shifters | spice/baotrip_levelshift.spice | VCCD-present detector, down-shifter of the controller's reset, up-shifter of TM forced low from the VDD side | no |
 | controller | rtl/baotrip_testctl.sv | 16-bit key on TEST and TCLK, runs on VCCD, 21 sky130_fd_sc_hd cells | routed by the stock flow |
 | top cell | spice/baotrip.spice | baotrip_analog, the level shifters and the controller's synthesised netlist | no |
@@ -67,6 +67,7 @@ R_T is 2.6 Mohm of res_high_po and C_T 19.7 pF of stacked MIM, for 1.0 ms at tt.
 | TEST, TCLK | input | test-mode key, VCCD levels, shifted in on rising TCLK edges |
 | TRIP | output | push-pull, the undeglitched comparator output in test mode, low otherwise |
 | DLY | input | static, VDD levels: 1 holds RESETN low for the power-on delay after every reset, 0 releases at once |
+| SEL5 | input | static, VDD levels: 1 moves the falling trip to 4.30 V for a 5 V rail, 0 keeps 2.70 V |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the electrical table, the power-on
 delay, the trim procedure and the test-mode screen.

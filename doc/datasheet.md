@@ -12,9 +12,9 @@ return of the rail.
 ## Block diagram
 
 ```
-                 TRIM[4:0]            TM
-                     |                 |
-            +--------v-------+  TAP  +-v--------+  A, B  +------------+  BELOW  +-----------+
+         TRIM[4:0]  SEL5              TM
+                |     |                |
+            +---v-----v------+  TAP  +-v--------+  A, B  +------------+  BELOW  +-----------+
    VDD -----+ divider        +------>+ stage    +------->+ comparator +----+--->+ output    +--> RESETN
             | TAP1 / TAP2    |       | Q1 : 8xQ8|        +-----^------+    |    | deglitch, +--> TRIP
             +-------^--------+       +----------+              | VBP, VBN  |    | open drain+--+
@@ -51,6 +51,7 @@ return of the rail.
 | TCLK | input | VCCD | tester clock of the key, rising edges |
 | TRIP | output | VDD | push-pull, the undeglitched comparator output in test mode, low otherwise |
 | DLY | input | VDD | static; 1 holds RESETN low for the power-on delay after every reset, 0 releases at once. It has no pull-down yet, so it must be tied or driven |
+| SEL5 | input | VDD | static; 1 moves the falling trip to 4.30 V for a 5 V rail, 0 keeps 2.70 V. It has no pull-down yet, so it must be tied or driven |
 
 ## Operation
 
