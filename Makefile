@@ -66,8 +66,9 @@ crossings: layout
 	  -j $(JOBS) --out build/crossings > build/crossings.txt 2>&1 || status=1; cat build/crossings.txt; exit $$status
 
 # Forty mismatch samples in each threshold mode, each trimmed at 27 C and measured at -40 and
-# 125 C, recorded in build/trimmed_mismatch.txt and build/trimmed_mismatch_5v.txt. The
-# summaries are written even when a sample misses its row.
+# 125 C, recorded in build/trimmed_mismatch.txt and build/trimmed_mismatch_5v.txt, which also
+# gives each sample's 5 V trip at the code that trims 2.70 V. The summaries are written even
+# when a sample misses its row.
 trimmed-mismatch: layout
 	@mkdir -p build
 	@status=0; signoff sim benches/mismatch/baotrip_mismatch.toml mismatch mismatch_5v --samples 40 -j $(JOBS) \

@@ -13,8 +13,9 @@
 * drawn at W = 5.73, and no segment hangs from an open switch.
 * The total (about 689 kohm with SEL5 low) sets Rth and so the trip's temperature slope. It is
 * chosen for the flattest trip with the kit card's xhigh_po coefficient restored, which ngspice
-* drops, and raised 0.3% so that the simulated drift stays under its stretch limit. SEL5 moves the tap ratio from 0.445 to 0.279 for a 4.30 V trip and holds Rth: it adds
-* 222 kohm to the upper leg and shorts 70 kohm of the lower leg, split around TAP2 as the rest.
+* drops, and raised 0.3% so that the simulated drift stays under its stretch limit. SEL5
+* moves the tap ratio from 0.445 to 0.280 for a 4.30 V trip and holds Rth: it adds 222 kohm
+* to the upper leg and shorts 70 kohm of the lower leg, split around TAP2 as the rest.
 
 * VDD-END SEGMENTS
 XRT4 VDD NT4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=19.74   $ sign bit, 16 steps of 1.82 kohm
