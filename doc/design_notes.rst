@@ -1271,7 +1271,290 @@ fifth. CI therefore sits just under the 30 min aim on this machine, and the 150 
 time is not met. The serial tail (the key bench at slow_cold, ``trim_range`` at tt as one
 run of 32 ramps, the drift benches at fast_hot) is where a further cut would come from.
 
+5 V threshold
+-------------
+
+With SEL5 high the divider's tap ratio k falls from 0.4452 to 0.2800 (tt, 27 C, code 0), so
+the falling trip moves from 2.70 to 4.30 V. Rth, which sets K = (R1 + 2 Rth) / R2 and so the
+trip's temperature slope, stays within 1.1% of its 2.70 V value (168.4 against
+170.3 kohm, ``model_5v`` and ``model`` block runs of run D at tt and 27 C). SEL5 does three
+things in the string:
+
+* it opens XM5T, so XRH5 and XR5T (3.1 and 219 kohm) join the upper leg, which grows from
+  381 to 604 kohm,
+* it closes XM5U and XM5L, which short 7.8 kohm above TAP2 and 62.4 kohm below it, split in
+  the ratio of the rest of the lower leg so that TAP2 divides it at one ratio in both modes,
+* it opens XM5S, so XR5S (7.2 kohm) joins the test path. In test mode TAP2's Thevenin
+  resistance falls further below TAP1's with SEL5 high (review P2), and XR5S adds the
+  difference back, so test mode lowers the stage's source resistance by the same amount in
+  both modes.
+
+Each switch's resistance is taken out of its segment, and the switches across the lower
+segments are NMOS whose resistance (about 0.2 kohm at 4.3 V) is under 0.3% of the 70 kohm
+they short. The trim code and the hysteresis then move the same shares as with SEL5 low.
+Without mismatch the 5 V trip at the code that trims 2.70 V lies within 10 mV of 4.30 V;
+how much of a real part's untrimmed error that code takes out in 5 V mode is read from the
+5 V trimmed mismatch run below.
+
+Gate drive of the switches (review P3)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The NMOS switches above TAP2 have their sources near 1 V in both modes, so their gate drive
+rises from about 1.7 V at the 2.70 V trip to 3.3 V at 4.30 V, and their resistance falls by
+two and a half to three times. The first try kept the 2.70 V trim structure, in which every
+code share was a segment shorted by a switch sized as a fraction of it.
+
+* **Code -1 to 0 step reversed with SEL5 high.** With the 2.70 V switches the small code
+  shares grew with the drive, and the step from code -1 to 0 in 5 V mode came out negative:
+  a trim search would not converge there. Fix, in three tries:
+
+  1. Small shares as a segment with a parallel stub through a second switch. The stubs hung
+     from open switches, and a 5 V power-up put node PU1 on the xhigh_po false branch at
+     -39 V and +74 V in one time step.
+  2. Small shares as the difference of a segment pair shorted in opposite sense by two
+     equal switches, whose resistances cancel, and the hysteresis share made the same way
+     with its own inverted gate net (GHB). The code shares worked, but the 2.70 V benches
+     stopped on convergence failures as GH and GHB switched, and the pair switches of
+     W = 15 um moved the test ratio to 1.1254.
+  3. The code pairs kept with W = 40 um switches, which put the test ratio back at 1.1250,
+     the large shares on switches under 2% of their segment, and the hysteresis shares
+     back to single segments on small switches. Every code step was positive in both
+     modes in divider block runs at tt, slow_cold and fast_hot (smallest 0.54% and 0.70% of
+     k), before XRH5 and the string's last 0.3%; the smallest in the ``trim_range`` and
+     ``trim_range_5v`` benches of run D (tt) are 13.4 and 24.9 mV.
+
+* **5 V hysteresis at the top of its window.** The hysteresis shares stayed drive-dependent
+  (kept small for GH's kick, which once made BELOW chatter), and their step was 1.63% of k
+  with SEL5 low and 2.41% with SEL5 high, where the lower leg's ratio alone gives 2.1%.
+  ``trim_5v`` on the schematic gave 97.2 to 129.4 mV over the corners and temperatures and
+  89.0 to 132.7 mV with the card coefficient restored, against 65 to 130 mV, with the
+  highest at slow_cold and -40 C. XRH5 (3.1 kohm) now sits in the upper leg with SEL5 high,
+  and XM5HG shorts it while the hysteresis is held. Its gate GHD follows GH through one more
+  slow inverter, so it switches after the hysteresis share and only takes back 0.3% of k of
+  a step of 2.4%; it never kicks the tap across the trip. The same runs then gave 83.5 to
+  114.1 mV simulated and 76.0 to 117.1 mV card restored (``trim_5v`` at slow_cold and
+  fast_hot, ``signoff sim``), and the 2.70 V hysteresis at slow_cold was unchanged (63.94 and
+  66.03 mV at -40 C). Run D, with the string's last 0.3%, gives 83.1 to 113.6 mV and 75.6
+  to 116.6 mV over every corner and temperature. This holds the row, but the hysteresis
+  shares still move with the drive, so review P3 stays open for them in signoff/pending.
+
+Power-up hold on a 5 V rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* **RESETN released at 1.6 to 1.9 V.** On a 1 ms power-up to 5.0 V with SEL5 high, the tap
+  is 0.28 of VDD and stays under the pnp VBE up to about 2 V of VDD at -40 C. The stage then
+  carries no current, BELOW is set by the comparator's offset alone, and RESETN rose at 1.6
+  to 1.9 V at slow_cold and in the ff_rchigh_cold crossing. With SEL5 low the tap is 0.45 of
+  VDD, and ``powerup`` holds RESETN at every corner and at ss and 125 C. Fix: with SEL5
+  high the output stage holds its deglitch filter in reset while an NMOS of W = 8 um,
+  L = 2 um on TAP cannot pull down a node fed by one unit current from VBP (HOLD), and the
+  filter's input is the NOR of BELOW and HOLD. HOLD falls once the tap
+  passes about 0.85 V at slow_cold, near 3 V of VDD and well below the rising trip; its
+  threshold falls with temperature as VBE does. It draws one unit current with SEL5 high and
+  nothing with SEL5 low, where a clamp keeps HOLD at VSS. ``powerup_5v`` in run D gives
+  0.044 to 0.063 V over the corners, against 0.3 V.
+
+Simulation of the 5 V benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* **xhigh_po false branch at the 5 V edges.** With SEL5 high, detector runs at tt and 125 C
+  and at fast_hot, -40 and 27 C reached the false solution or stalled, on the power-up through
+  the rising trip or at the comparator's decision. A shorter longest step or a slower
+  power-up only moved the failures to other runs. The 5 V benches run with a truncation error
+  tolerance of 1 (``trtol``), which keeps the steps across those edges short.
+* **Mismatch sample 17 stopped.** At trtol = 1, ``untrimmed_5v`` sample 17 stopped on a time
+  step too small as the comparator decided during the power-up. At trtol = 2 all 40 samples
+  run, and the other 39 trips agree with those at 1 within 9 uV, so ``untrimmed_5v`` runs at
+  2 and the other 5 V benches at 1.
+* **Code +15 does not release on a 5.0 V rail at -40 C.** The ``model_5v`` bench compares
+  codes -16, 0 and +15. At code +15 the falling trip is 4.85 V at -40 C and the rising trip
+  near 5.0 V, so a power-up to 5.0 V left BELOW high and the bench found no falling edge.
+  Its ramps now start from 5.0 V, or 300 mV above a trip over 4.7 V, at most 5.5 V, which is
+  the top of the supply range. A part trimmed to code +15 with SEL5 high would not release
+  on a 5.0 V rail at -40 C; the 5 V trim searches chose code 0 at every corner, and the
+  trimmed mismatch samples codes -5 to +4.
+
+First clean-clone run
+~~~~~~~~~~~~~~~~~~~~~
+
+The first clean-clone run with the 5 V threshold (run D1, commit 36987f9) ended SIGNOFF FAIL
+on the models configuration, in 31 min 49 s:
+
+* **Mismatch sample 34 of ``testmode`` stopped.** It stopped on a time step too small at
+  0.97 ms, as the comparator decided on the test ramp (2.70 V mode, tt). The same deck at
+  trtol = 2 ran through. With the string re-centred as below, all 40 samples run at the
+  default tolerance (``signoff sim`` at tt), so the deck is unchanged. Such a stop belongs to
+  the time grid, not the circuit, and can come back with any change of the divider; it is
+  recorded here so that it is recognised.
+* **Simulated drift over its stretch limit.** ``trimmed_drift`` (stretch) gave 60.31 ppm/C at
+  slow_cold, a box of 26.88 mV from 2.7065 V at -40 C to 2.6797 V at 125 C, against
+  59.9 ppm/C in run C: the restructured code shares and the SEL5 parts moved the box by
+  0.3 mV. In the simulator the trimmed trip falls with temperature, because K is set for the
+  card's xhigh_po coefficient, and 0.1% more K makes it about 0.004 mV/K less steep. XRTF,
+  XRUF and XRLF grew by 1.07, 0.10 and 0.76 kohm, which raises Rth by 0.3% with k and TAP2's
+  split unchanged. ``drift`` then gave 59.0, 56.3 and 55.5 ppm/C at slow_cold, tt and
+  fast_hot, and ``drift_card`` 13.2 ppm/C at slow_cold (``signoff sim``, one corner each).
+
+Results
+~~~~~~~
+
+From run D, the clean-clone run at commit 6056f26 (stage, bias cell and comparator
+extracted, divider, output stage and timer schematics):
+
+Trimmed trips with SEL5 high (``trim_5v``), code 0 at every corner and temperature:
+
+==========  ======  ========  ==============  ==========  ==============  ========
+corner      temp    falling   falling, card   hysteresis  hysteresis,     rising
+                                                          card
+==========  ======  ========  ==============  ==========  ==============  ========
+tt          -40 C   4.3059 V  4.2961 V        112.3 mV    115.1 mV        4.4182 V
+            27 C    4.2943 V  4.2943 V        107.4 mV    107.4 mV        4.4016 V
+            125 C   4.2579 V  4.2845 V        88.4 mV     81.2 mV         4.3463 V
+slow_cold   -40 C   4.3103 V  4.3001 V        113.6 mV    116.6 mV        4.4240 V
+            27 C    4.2981 V  4.2981 V        108.7 mV    108.7 mV        4.4067 V
+            125 C   4.2599 V  4.2913 V        93.1 mV     85.5 mV         4.3530 V
+fast_hot    -40 C   4.3011 V  4.2918 V        110.8 mV    113.3 mV        4.4118 V
+            27 C    4.2901 V  4.2901 V        105.7 mV    105.7 mV        4.3958 V
+            125 C   4.2523 V  4.2672 V        83.1 mV     75.6 mV         4.3354 V
+==========  ======  ========  ==============  ==========  ==============  ========
+
+The other 5 V rows at each corner, at the corner's temperature:
+
+==========  ============  ========  ===========  ===================  =========
+corner      centre trip   response  power-up     test ratio error,    model
+                                    RESETN       codes -8, -1, 0, +7  error
+==========  ============  ========  ===========  ===================  =========
+tt          4.2943 V      6.97 us   0.050 V      +0.02 to +0.06%      2.50 mV
+slow_cold   4.3103 V      9.37 us   0.044 V      +0.08 to +0.12%      1.99 mV
+fast_hot    4.2523 V      4.49 us   0.063 V      -0.07 to -0.04%      2.96 mV
+==========  ============  ========  ===========  ===================  =========
+
+At tt alone: the untrimmed spread is -174 / +159 mV (mean -/+ 3 sigma from 4.30 V over 40
+samples, against 258 mV), the trim range 10.28% down and 12.14% up, the smallest trim step
+24.9 mV with SEL5 high and 13.4 mV with SEL5 low, and the supply current at 5.0 V 10.38 uA
+against 12 uA (review X6 expected about 11.3 uA before the timer).
+
+The trimmed code is 0 at every corner, the same as the 2.70 V code, so the 5 V trip at
+the code that trims 2.70 V is the trimmed 5 V trip: 4.2943, 4.2981 and 4.2901 V at 27 C
+(tt, slow_cold, fast_hot). On mismatch samples the two codes differ; see the trimmed
+mismatch run below.
+
+``make model-report`` (twelve temperatures at each corner, model from block runs of the
+extracted core, xhigh_po body flat as simulated) gives a trimmed box of 68.8, 71.6 and
+70.9 ppm/C with SEL5 high at tt, slow_cold and fast_hot, against 55.0, 57.7 and 54.4 ppm/C
+with SEL5 low, and code steps of 0.64 to 0.81% with SEL5 high and 0.55 to 0.63% with SEL5
+low at tt and 27 C. The datasheet draws its 5 V curves and gives the ratio table of each
+mode.
+
+Trimmed mismatch with SEL5 high (review P5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make trimmed-mismatch`` now runs 40 samples in each mode (``mismatch`` and
+``mismatch_5v``, tt, the same seeds). Each 5 V sample is searched at 27 C first with SEL5
+low, then with SEL5 high starting from that code, and measured at -40 and 125 C at its own
+5 V code. The run in ``build/mismatch`` (both modes, five jobs beside the other make
+targets, about 44 min) on the extracted core with the divider and output as schematics:
+
+==========  ======  =========  ========  ===============================
+mode        temp    mean       sigma     worst sample
+==========  ======  =========  ========  ===============================
+SEL5 low    27 C    2.6997 V   5.3 mV    18, 2.6915 V (-8.5 mV)
+            -40 C   2.7041 V   6.1 mV    28, 2.7159 V (+15.9 mV)
+            125 C   2.6788 V   6.7 mV    9, 2.6669 V (-33.1 mV)
+SEL5 high   27 C    4.3019 V   9.3 mV    18, 4.3162 V (+16.2 mV)
+            -40 C   4.3138 V   11.3 mV   9, 4.3387 V (+38.7 mV)
+            125 C   4.2649 V   10.2 mV   6, 4.2446 V (-55.4 mV)
+==========  ======  =========  ========  ===============================
+
+* Every sample stays within 2.646 to 2.754 V and 4.214 to 4.386 V at both ends of the
+  range. The searches chose codes -6 to +5 with SEL5 low and -5 to +4 with SEL5 high.
+* At 125 C the 5 V mean sits 37 mV below its 27 C value, against 21 mV at 2.70 V: the same
+  fall of the stage's balance, which the simulator's flat xhigh_po body gives, seen through
+  the smaller k. The worst sample keeps 30 mV to its limit. The spread at 125 C over that
+  at 27 C is about the same in both modes (1.3 and 1.1 times), so the Rth that moves with
+  the code in 5 V mode (review P5) does not show as a wider spread at the ends of the range
+  here.
+* The 5 V trip at 27 C at the code that trims 2.70 V keeps an rms error of 17.0 mV about
+  4.30 V, against 55.3 mV at the centre code: 31% of the untrimmed error, as the plan
+  estimated. Its worst sample is 49 mV low (sample 5), so a part that runs with SEL5 high is
+  trimmed with SEL5 high.
+
+Crossings with SEL5 high
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` now also runs ``response_5v``, ``powerup_5v``, ``untrimmed_5v`` (centre
+code, no mismatch) and ``hold_5v`` at the crossings of the ranges. The 5 V benches start
+from 5.0 V at every corner, so only the crossings of process, R and C and temperature
+differ; ``hold_5v`` rests VDD at each crossing's supply (1.5, 2.7, 3.0 and 5.5 V). The run
+in ``build/crossings`` (three jobs beside the other make targets, about 44 min):
+
+===============  ============  ========  ============  ============================
+crossing         centre trip   response  power-up      rest at the crossing's VDD
+                                         RESETN
+===============  ============  ========  ============  ============================
+ss_cold          4.3103 V      9.37 us   0.044 V       3.0 V: held, 0.035 V
+ff_hot_2v7       4.2523 V      4.49 us   0.063 V       2.7 / 1.5 V: held, 0.053 /
+                                                       0.057 V
+ss_hot           4.2599 V      6.96 us   0.070 V       3.0 V: held, 0.060 V
+ss_rclow_cold    4.3056 V      6.82 us   0.044 V       3.0 V: held, 0.035 V
+ss_rclow_hot     4.2584 V      4.57 us   0.070 V       3.0 V: held, 0.060 V
+ff_rchigh_cold   4.3059 V      9.18 us   0.040 V       5.5 V: released
+ff_rchigh_hot    4.2578 V      6.97 us   0.063 V       5.5 V: released
+===============  ============  ========  ============  ============================
+
+Every 5 V row is met at every crossing: the centre trip within 4.042 to 4.558 V, the
+response under 20 us, RESETN under 0.3 V on the power-up, RESETN held below 0.3 V at every
+rest under the 5 V rising trip (also at 2.7 and 1.5 V at ss_cold) and released at 5.5 V.
+
+The 2.70 V benches of the same run meet their rows too, but for one run: ``system`` at
+ff_rchigh_hot stopped on a time step too small at 4.0 ms, in the comparator, so the function
+and chatter rows are not measured there. The same deck at trtol = 2 runs through and gives
+function 1, no extra BELOW edge and a trip of 2.6719 V. The deck is unchanged, as for the
+``testmode`` sample of run D1: the stop belongs to the time grid, and the bench in CI never
+met it. It stays here as a listed miss of ``make crossings``, which exits with an error for it.
+
+CI time with the 5 V threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run D took 32 min 24 s on 8 cores with 239 min of CPU time, against 28 min 52 s and
+213 min for the clean-clone run at a40e2f8 before the 5 V threshold, and run D1 took
+31 min 49 s with 234 min. In run D the spec stage ended 29.9 min after it started and the
+faults took 135 s. The sum of the bench runs (from the run folders' file times) is 236 min,
+of which the 5 V benches take 76 min:
+
+================  =====  ==========  ===========================
+bench             runs   CPU time    longest run
+================  =====  ==========  ===========================
+testmode          43     1725 s      116 s, slow_cold
+testmode_key      3      1133 s      389 s, slow_cold
+model_5v          3      1061 s      361 s, fast_hot
+trim              9      1035 s      139 s, fast_hot at -40 C
+trim_5v           9      1029 s      122 s, tt at 125 C
+untrimmed_5v      43     871 s       23 s
+drift             3      787 s       279 s, fast_hot
+drift_card        3      782 s       273 s, fast_hot
+model             3      743 s       264 s, fast_hot
+trim_range_5v     1      678 s       678 s, tt
+testmode_5v       3      658 s       239 s, slow_cold
+response_5v       3      148 s       51 s, fast_hot
+powerup_5v        3      98 s        38 s, slow_cold
+supply_5v         1      15 s        15 s, tt
+================  =====  ==========  ===========================
+
+The 5 V benches were kept short where no row or corner is lost: the trip ramps start 300 mV
+above the highest trip they read, ``untrimmed_5v`` runs at trtol = 2, a quarter less CPU time
+than at 1, and ``trim_5v`` reads the code that trims 2.70 V from its own 27 C search rather
+than a bench of its own. CI therefore misses the 30 min aim by 2.4 min on this machine, and
+the 150 min of CPU time by far. The run is bound by CPU time, with all 8 cores busy until the
+spec stage ends, so the order of the benches gains nothing; a further cut has to come from
+the CPU time of the largest benches of both modes (the test-mode samples, the key bench, the
+model, trim and drift benches).
+
 Missed limits
 -------------
 
-No locked transistor row is missed in the last CI run. No attempt is recorded yet.
+No locked or project row is missed in the last CI run (run D). The stretch row
+trimmed_drift read 60.31 ppm/C at slow_cold in run D1 and 59.0 ppm/C in run D, after one
+attempt (section "5 V threshold", first clean-clone run). signoff/pending keeps the parts of
+review P3 that are not built: the hysteresis shares' dependence on gate drive and the 5 V
+test trip at code +15.

@@ -5,8 +5,8 @@ The plan was reviewed before design work by readers who had only the specificati
 the plan. Each finding below was worked as a concrete failing case and the plan was changed.
 A second review added the cases S1 to S3, a review of the first cut V1 to V4, and a review
 of the drawn core, the model and the controller W1 to W3. The review of the added modes gave
-P1 for the power-on delay, and P2 to P5 for the 5 V threshold, which is not built yet and is
-listed in signoff/pending. The last column names the run that covers each case now.
+P1 for the power-on delay, and P2 to P5 for the 5 V threshold. The last column names the
+run that covers each case now; run D is the clean-clone run at commit 6056f26.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +208,45 @@ They were fixed while the core was drawn.
      - ``delay_time`` (``delay`` bench) at every corner and -40, 27 and 125 C, and
        ``delay_model_agreement``, whose model takes V_R, the charging slope, R_T and C_T from
        block runs of the timer at the same corner, in CI.
+   * - P2
+     - The 5 V test trip is low: TAP2's ratio of 1.1304 makes up for the fall of Rth when test
+       mode selects TAP2 at k = 0.4452, but at k = 0.2800 Rth falls further, so the 5 V test
+       trip would be 0.7% low at 27 C and 1.1% low at 125 C.
+     - high
+     - XR5S, a 7.2 kohm segment in the test path, is in series with TAP2 with SEL5 high and
+       shorted by XM5S with SEL5 low, so test mode lowers the stage's source resistance by the
+       same amount in both modes. In run D the 5 V test ratio error is -0.07 to +0.12%
+       over the corners and codes.
+     - ``sel5_testmode_trip`` (``testmode_5v`` bench) at every corner, codes -8, -1, 0 and
+       +7, in CI.
+   * - P3
+     - Switches sized for 2.7 V get twice the gate drive at 4.3 V: the NMOS switches above
+       TAP2 go from 1.7 to 3.3 V of drive, the code -1 to 0 step shrinks or reverses, and the
+       test ratio moves a further 0.5 to 0.8%.
+     - medium
+     - Every code share is either a segment on a switch under 2% of its resistance or the
+       difference of a segment pair shorted in opposite sense by two equal switches, so it
+       does not move with the drive. The hysteresis shares are still single segments on
+       small switches, kept small for GH's kick; XRH5 takes their extra step back out with
+       SEL5 high, and the drive dependence of the hysteresis shares stays open in
+       signoff/pending. Code +15's 5 V test trip (about 5.42 V) lies within 80 mV of the top
+       of the supply range, so no test swing reads it and it is not run; that part stays
+       open in signoff/pending too.
+     - ``trim_steps_positive`` and ``sel5_trim_steps_positive`` (``trim_range`` and
+       ``trim_range_5v`` benches, 32 codes at tt), smallest steps 13.4 and 24.9 mV in
+       run D; ``sel5_testmode_trip`` at codes -8, -1, 0 and +7 at every corner; the 5 V
+       hysteresis rows. In CI.
+   * - P4
+     - The 5 V rows alone allow a rising trip above 4.5 V: a part at 4.386 V with 130 mV of
+       hysteresis releases only at 4.516 V, above a 5 V rail's 4.5 V floor.
+     - low
+     - A row holds the rising trip after trim at or below 4.47 V. In run D it is at most
+       4.4240 V, at slow_cold and -40 C.
+     - ``sel5_rising_trip`` (``trim_5v`` bench) at every corner and -40, 27 and 125 C, in CI.
+   * - P5
+     - Rth moves with the trim code in 5 V mode by 0.60 of the change in k, against 0.16 at
+       2.70 V, so a part trimmed far from code 0 has its temperature slope tilted.
+     - low
+     - A 5 V trimmed mismatch run of 40 samples, trimmed at 27 C with SEL5 high and measured
+       at -40 and 125 C, recorded in the design notes: @MM5@.
+     - ``make trimmed-mismatch`` (``mismatch_5v``), outside CI.

@@ -6,7 +6,8 @@ low while the rail is below 2.70 V. The trip holds within 2% after one trim at 2
 from 1.5 to 5.5 V on g5v0d10v5 devices and has no bandgap and no reference loop: a delta-VBE
 stage of two pnp_05v5 devices at 1:8 is its own reference. With DLY tied high, RESETN stays
 low for about 1 ms after every return of the rail, so a microcontroller restarts only once
-its rail and clock have settled.
+its rail and clock have settled. With SEL5 tied high it watches a 5 V rail instead, and its
+falling trip moves to 4.30 V, within 2% after one trim at 27 C in that mode.
 
 ## How it works
 
@@ -18,7 +19,9 @@ resistors R1, with R2 over Q8, and the stage balances when
 K = 9.96 cancels the linear slope of VBE with the kit card's xhigh_po temperature
 coefficient, so the balance sits at 1.202 V and k = 0.4452.
 Trim, hysteresis and test mode move resistance between the two ends of the string, so k
-changes and Rth stays put.
+changes and Rth stays put. SEL5 adds 222 kohm to the upper leg and shorts 70 kohm of the
+lower one, so k falls to 0.2800 for the 4.30 V trip while Rth, and with it K, stays within
+1.1%.
 
 The power-on delay charges C_T with a stack of sixteen unit PMOS on VBP and compares it
 with the drop of one unit in R_T, so the bias current cancels:
@@ -45,7 +48,7 @@ R_T is 2.6 Mohm of res_high_po and C_T 19.7 pF of stacked MIM, for 1.0 ms at tt.
 ```
 | block | file | content | drawn |
 |---|---|---|---|
-| divider | spice/baotrip_divider.spice | 686 kohm string (842 kohm with SEL5 high), five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select, SEL5 segments | no |
+| divider | spice/baotrip_divider.spice | 689 kohm string (836 kohm with SEL5 high), five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select, SEL5 segments | no |
 | stage | spice/baotrip_stage.spice | Q1, eight Q8 units and 16 dummies, R1, R1 and R2 as 34, 34 and 5 segments of 14.51 um at W = 1.41 um | 177.3 x 34.7 um, 6151 um2 |
 | bias | spice/baotrip_bias.spice | weak-inversion beta multiplier with a 1:9 pair, start-up, BIASOK | 120.7 x 37.7 um, 4548 um2 |
 | comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis | 108.3 x 56.5 um, 6117 um2 |
@@ -79,41 +82,57 @@ The stage, the bias cell and the comparator are simulated extracted from their l
 delay from their schematics with estimated wire loads. The three rows of the drawn blocks
 alone are judged in their own configurations, on the extracted block. Figures come from
 `signoff run` on each configuration in signoff/ as `make test` runs them, in the clean-clone
-run of `bash .ci/run` at commit 6883ec1 (run C), which ended SIGNOFF PASS on all four
+run of `bash .ci/run` at commit 6056f26 (run D), which ended SIGNOFF PASS on all four
 configurations. Each is the worst over the corners and temperatures that its row names.
+Rows marked 5 V run with SEL5 high and power up to 5.0 V at every corner.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
-| trimmed falling trip | 2.646 to 2.754 V | 2.6766 V (2.6766 to 2.7044) | fast_hot, 125 C | extracted core |
-| trimmed falling trip, card coefficient restored (project row) | 2.646 to 2.754 V | 2.6925 V (2.6925 to 2.7028) | fast_hot, 125 C | extracted core, card coefficient restored |
-| hysteresis | 40 to 70 mV | 64.05 mV (49.96 to 64.05) | slow_cold, -40 C | extracted core |
-| hysteresis, card coefficient restored (project row) | 40 to 70 mV | 66.11 mV (44.85 to 66.11) | slow_cold, -40 C | extracted core, card coefficient restored |
-| untrimmed spread, mean -/+ 3 sigma from 2.70 V | 0.162 V | -0.072 / +0.087 V | tt, 40 samples | extracted core |
-| trim range down / up | 8% | 8.49% / 9.66% | tt | extracted core |
-| supply current | 12 uA | 8.93 uA | tt | extracted core |
-| reset response | 20 us | 8.51 us (6.81 to 8.51) | slow_cold | extracted core |
-| reset response, ff, high R and C, -40 C, from 5.5 V (project row) | 20 us | 13.50 us | fast_hot devices at -40 C | extracted core |
-| reset response at -40 C, card coefficient restored (project row) | 20 us | 11.86 us (8.81 to 11.86) | fast_hot, -40 C | extracted core, card coefficient restored |
+| trimmed falling trip | 2.646 to 2.754 V | 2.6788 V (2.6788 to 2.7074) | fast_hot, 125 C | extracted core |
+| trimmed falling trip, card coefficient restored (project row) | 2.646 to 2.754 V | 2.6938 V (2.6938 to 2.7048) | fast_hot, 125 C | extracted core, card coefficient restored |
+| hysteresis | 40 to 70 mV | 63.85 mV (49.54 to 63.85) | slow_cold, -40 C | extracted core |
+| hysteresis, card coefficient restored (project row) | 40 to 70 mV | 65.94 mV (44.38 to 65.94) | slow_cold, -40 C | extracted core, card coefficient restored |
+| untrimmed spread, mean -/+ 3 sigma from 2.70 V | 0.162 V | -0.102 / +0.103 V | tt, 40 samples | extracted core |
+| trim range down / up | 8% | 8.59% / 9.52% | tt | extracted core |
+| every trim step positive, SEL5 low (project row) | > 0 | smallest step 13.4 mV | tt, 32 codes | extracted core |
+| supply current | 12 uA | 8.91 uA | tt | extracted core |
+| reset response | 20 us | 8.50 us (5.63 to 8.50) | slow_cold | extracted core |
+| reset response, ff, high R and C, -40 C, from 5.5 V (project row) | 20 us | 13.09 us | fast_hot devices at -40 C | extracted core |
+| reset response at -40 C, card coefficient restored (project row) | 20 us | 11.86 us (8.78 to 11.86) | fast_hot, -40 C | extracted core, card coefficient restored |
 | power-up hold | 0.3 V | 0.057 V | fast_hot | extracted core |
 | power-up hold, ss at 125 C (project row) | 0.3 V | 0.070 V | slow_cold at 125 C | extracted core |
-| test-mode ratio error | -1 to 1% | -0.37% (-0.37 to +0.07) | fast_hot, code +7 | extracted core |
-| test-mode ratio error, every mismatch sample | -1 to 1% | -0.20% (-0.20 to +0.08) | tt, 40 samples, code 0 | extracted core |
-| whole detector trip on RESETN | 2.538 to 2.862 V | 2.6939 V | tt | extracted core |
+| test-mode ratio error | -1 to 1% | -0.32% (-0.32 to +0.10) | fast_hot, code +7 | extracted core |
+| test-mode ratio error, every mismatch sample | -1 to 1% | -0.17% (-0.17 to +0.03) | tt, 40 samples, code 0 | extracted core |
+| whole detector trip on RESETN | 2.538 to 2.862 V | 2.6964 V | tt | extracted core |
 | whole detector function | 1 | 1 | all corners | extracted core |
 | chatter, extra BELOW edges | 0 | 0 | all corners | extracted core |
-| bias start-up VDD | 2.3 V | 1.250 V | slow_cold | extracted core |
+| bias start-up VDD | 2.3 V | 1.249 V | slow_cold | extracted core |
 | bias start after a 10 us ramp | 50 us | 0 us (half current before the ramp ends) | all corners | extracted core |
-| model against transistors | 10 mV | 1.71 mV (1.63 to 1.71) | slow_cold | model and extracted core |
-| model's centre-code trip (project row) | 2.538 to 2.862 V | 2.6990 V | tt | model |
+| model against transistors | 10 mV | 2.01 mV (1.36 to 2.01) | slow_cold | model and extracted core |
+| model's centre-code trip (project row) | 2.538 to 2.862 V | 2.7013 V | tt | model |
 | trip noise, estimate from .noise (stretch) | 1 mV | 0.86 mV (0.82 to 0.86) | tt | estimate from .noise, extracted core |
-| trimmed drift, box method (stretch) | 60 ppm/C | 59.9 ppm/C (55.3 to 59.9) | slow_cold | extracted core |
-| trimmed drift, card coefficient restored (stretch, project row) | 60 ppm/C | 16.3 ppm/C (13.5 to 16.3) | slow_cold | extracted core, card coefficient restored |
-| power-on delay, DLY high (project row) | 0.5 to 2.0 ms | 0.767 ms (0.767 to 1.328) | fast_hot, -40 C | extracted core, timer schematic |
-| model against transistors on the delay (project row) | -10 to 10% | +3.05% (-0.64 to +3.05) | fast_hot, -40 C | model and extracted core |
+| trimmed drift, box method (stretch) | 60 ppm/C | 59.0 ppm/C (55.5 to 59.0) | slow_cold | extracted core |
+| trimmed drift, card coefficient restored (stretch, project row) | 60 ppm/C | 13.2 ppm/C (10.3 to 13.2) | slow_cold | extracted core, card coefficient restored |
+| 5 V trimmed falling trip, SEL5 high (project row) | 4.214 to 4.386 V | 4.2523 V (4.2523 to 4.3103) | fast_hot, 125 C | extracted core |
+| 5 V trimmed falling trip, card coefficient restored (project row) | 4.214 to 4.386 V | 4.2672 V (4.2672 to 4.3001) | fast_hot, 125 C | extracted core, card coefficient restored |
+| 5 V hysteresis (project row) | 65 to 130 mV | 113.6 mV (83.1 to 113.6) | slow_cold, -40 C | extracted core |
+| 5 V rising trip after trim (project row) | 4.47 V | 4.4240 V (4.3354 to 4.4240) | slow_cold, -40 C | extracted core |
+| every trim step positive, SEL5 high (project row) | > 0 | smallest step 24.9 mV | tt, 32 codes | extracted core |
+| 5 V centre-code trip (project row) | 4.042 to 4.558 V | 4.2523 V (4.2523 to 4.3103) | fast_hot | extracted core |
+| 5 V untrimmed spread, mean -/+ 3 sigma from 4.30 V (project row) | 0.258 V | -0.174 / +0.159 V | tt, 40 samples | extracted core |
+| 5 V trim range down / up (project rows) | 8% | 10.28% / 12.14% | tt | extracted core |
+| 5 V reset response from 5.0 V (project row) | 20 us | 9.37 us (4.49 to 9.37) | slow_cold | extracted core |
+| 5 V power-up hold, 1 ms ramp to 5.0 V (project row) | 0.3 V | 0.063 V (0.044 to 0.063) | fast_hot | extracted core |
+| 5 V supply current at 5.0 V (project row) | 12 uA | 10.38 uA | tt | extracted core |
+| 5 V test-mode ratio error, codes -8, -1, 0, +7 (project row) | -1 to 1% | +0.12% (-0.07 to +0.12) | slow_cold | extracted core |
+| 5 V model against transistors (project row) | 16 mV | 2.96 mV (1.99 to 2.96) | fast_hot | model and extracted core |
+| 5 V trip at the code that trims 2.70 V (figure, no limit) | | 4.2943 V at code 0 (4.2901 to 4.2981) | tt, 27 C (fast_hot, slow_cold) | extracted core |
+| power-on delay, DLY high (project row) | 0.5 to 2.0 ms | 0.766 ms (0.766 to 1.328) | fast_hot, -40 C | extracted core, timer schematic |
+| model against transistors on the delay (project row) | -10 to 10% | +3.07% (-0.64 to +3.07) | fast_hot, -40 C | model and extracted core |
 | RESETN low after a 50 us dip, after 100 us at 0.7 V, after 20 us at 0 V (project rows) | 0.5 ms | 0.720 ms or more (read to the end of a 0.72 ms window) | every corner | extracted core, timer schematic |
 | power-up hold until the delay ends (project row) | 0.3 V | 0.117 V | fast_hot | extracted core, timer schematic |
-| reset response with DLY high (project row) | 20 us | 8.47 us (6.77 to 8.47) | slow_cold | extracted core, timer schematic |
-| supply current with DLY high (project row) | 12 uA | 9.11 uA | tt | extracted core, timer schematic |
+| reset response with DLY high (project row) | 20 us | 8.44 us (5.69 to 8.44) | slow_cold | extracted core, timer schematic |
+| supply current with DLY high (project row) | 12 uA | 9.10 uA | tt | extracted core, timer schematic |
 | controller bench failures | 0 | 0 | Icarus | RTL |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | flow violations | 0 | 0 | routed controller | stock flow |
@@ -122,39 +141,43 @@ configurations. Each is the worst over the corners and temperatures that its row
 | level-shifter static states (project row) | 1 | 1 | every corner, VDD 1.5 and 5.5 V | schematic |
 | VCCD-present threshold (project row) | 1.54 V | 1.427 V (0.958 to 1.427) | slow_cold | schematic |
 | VCCD threshold above the flip-flop's lowest supply (project row) | 0.2 V | 0.415 V | slow_cold | schematic |
-| TM with VCCD absent (project row) | 0.33 V | 0.143 V | slow_cold | extracted core |
-| trip shift with VCCD absent (project row) | 2 mV | 0.002 mV | slow_cold | extracted core |
+| TM with VCCD absent (project row) | 0.33 V | 0.144 V | slow_cold | extracted core |
+| trip shift with VCCD absent (project row) | 2 mV | 0.006 mV | slow_cold | extracted core |
 | level-shifter current from VDD (project row) | 600 nA | 76.6 nA | tt | schematic |
-| test-mode trip through the key, top cell (project row) | -1 to 1% | -0.23% | fast_hot | extracted core, controller in transistors |
-| TRIP pulse in test mode (project row) | 2 us | 2.58 us | fast_hot | extracted core, controller in transistors |
+| test-mode trip through the key, top cell (project row) | -1 to 1% | -0.21% | fast_hot | extracted core, controller in transistors |
+| TRIP pulse in test mode (project row) | 2 us | 2.59 us | fast_hot | extracted core, controller in transistors |
 | mode cleared by the trip / partial key keeps TRIP low (project rows) | 1 / 0 | 1 / 0 | every corner | extracted core, controller in transistors |
-| TM / TRIP with VCCD 1 ms late (project rows) | 0.33 / 0.3 V | 0.024 / 0.001 V | tt / slow_cold | extracted core, controller in transistors |
-| trip shift with VCCD 1 ms late (project row) | 3 mV | 0.004 mV | slow_cold | extracted core, controller in transistors |
-| drawn stage balance, divider at code 0 | 2.538 to 2.862 V | 2.6814 V (2.6814 to 2.7091) | tt, 125 C | extracted stage |
+| TM / TRIP with VCCD 1 ms late (project rows) | 0.33 / 0.3 V | 0.015 / 0.001 V | slow_cold | extracted core, controller in transistors |
+| trip shift with VCCD 1 ms late (project row) | 3 mV | 0.005 mV | slow_cold | extracted core, controller in transistors |
+| drawn stage balance, divider at code 0 | 2.538 to 2.862 V | 2.6842 V (2.6842 to 2.7120) | tt, 125 C | extracted stage |
 | drawn bias cell start-up VDD | 2.3 V | 1.251 V | slow_cold | extracted bias cell |
-| drawn comparator response | 20 us | 3.56 us | fast_hot | extracted comparator |
+| drawn comparator response | 20 us | 3.49 us | slow_cold | extracted comparator |
 
 "Extracted core" means the stage, the bias cell and the comparator extracted from their
 layout, with the divider, the output stage, the power-on delay and the level shifters as
 schematics. "Card coefficient restored" means that every xhigh_po body length of the
 detector was scaled by the kit's model-card factor at the run's temperature, because
-ngspice drops that resistor's temperature coefficient (see the datasheet). Run C took
-30 min 51 s on 8 cores with 221 min of CPU time. A later clean-clone run at a40e2f8, which
-starts the top cell's benches earlier, gave the same figures in every row and took 28 min
-52 s with 213 min, and the design notes give the time of each bench. The test-mode mismatch samples run the centre code only, and the design notes
-give the reason. The mismatch samples differ from those of earlier runs, because the timer's
-devices take their own draws.
+ngspice drops that resistor's temperature coefficient (see the datasheet). Run D took
+32 min 24 s on 8 cores with 239 min of CPU time, over the 30 min aim; the 5 V benches take
+76 min of it, and the design notes give the time of each bench. The test-mode mismatch
+samples run the centre code only, and the design notes give the reason. The mismatch
+samples differ from those of earlier runs, because the divider's devices changed and each
+takes its own draw.
 
 The divider is centred on the card: with the card's coefficient restored the trimmed drift
-is 13 to 16 ppm/C, while the simulator, which holds the xhigh_po body flat, reads 55 to
-60 ppm/C. The datasheet gives both curves.
+is 10 to 13 ppm/C, while the simulator, which holds the xhigh_po body flat, reads 55 to
+59 ppm/C. The datasheet gives both curves.
 
-The block benches were also run once outside CI at the crossings of the ranges
-(`make crossings`), before the power-on delay was added. The reset response missed its
-20 us there with ff devices, high R and C, -40 C and a step from 5.5 V (29.25 us). A 2.1 pF
-MIM capacitor from VBP to VDD in the bias cell mends it, and the project row
-reset_response_ff_cold_rchigh now holds that crossing in CI. The design notes give these
-runs and the trimmed mismatch run in full.
+The block benches were also run outside CI at the crossings of the ranges (`make
+crossings`). In the first such run, before the power-on delay was added, the reset response
+missed its 20 us with ff devices, high R and C, -40 C and a step from 5.5 V (29.25 us). A
+2.1 pF MIM capacitor from VBP to VDD in the bias cell mends it, and the project row
+reset_response_ff_cold_rchigh now holds that crossing in CI. The latest run, with the 5 V
+benches, meets every row at every crossing but one: the whole-detector run at ff, high R and
+C, 125 C and 5.5 V stopped on a time step too small, and runs through at a tighter
+truncation tolerance. `make trimmed-mismatch` trims 40 mismatch samples in each mode at
+27 C, and every sample stays within 2% at -40 and 125 C (2.6669 to 2.7159 V and 4.2446 to
+4.3387 V). The design notes give these runs in full.
 
 ![Whole detector at tt](doc/system_tt.png)
 
