@@ -1545,7 +1545,13 @@ The 5 V benches were kept short where no row or corner is lost: the trip ramps s
 above the highest trip they read, ``untrimmed_5v`` runs at trtol = 2, a quarter less CPU time
 than at 1, and ``trim_5v`` reads the code that trims 2.70 V from its own 27 C search rather
 than a bench of its own. CI therefore misses the 30 min aim by 2.4 min on this machine, and
-the 150 min of CPU time by far. The run is bound by CPU time, with all 8 cores busy until the
+the 150 min of CPU time by far. A second clean-clone run at a2b9cd4, whose circuits and
+benches equal run D's (it changes comment lines, the fault patches' line numbers and the
+trimmed mismatch script, which CI does not run), gave the same values.csv in every row and
+ended SIGNOFF PASS on all four configurations, but took 36 min 12 s with 264 min of CPU time:
+its first 7 min shared the machine with the last single-thread run of ``make model-report``,
+and its bench runs summed to 266 min against 236 min, within the machine's known variation
+of about a fifth. The run is bound by CPU time, with all 8 cores busy until the
 spec stage ends, so the order of the benches gains nothing; a further cut has to come from
 the CPU time of the largest benches of both modes (the test-mode samples, the key bench, the
 model, trim and drift benches).
