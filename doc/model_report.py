@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from baotrip.model import load  # noqa: E402
+from baotrip.model import DESIGN_TRIP, load  # noqa: E402
 
 RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "model_report" / "spec" / "report"
 OUT = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc"
@@ -19,9 +19,9 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 TEMPS = np.linspace(-40, 125, 34)
 
 # THRESHOLDS BY SEL5
-# target and trimmed limit in V, file suffix, label
-THRESHOLDS = {0: (2.70, 0.054, "", ""),
-              1: (4.30, 0.086, "_5v", ", SEL5 high")}
+# target and trimmed limit (2% of it) in V, file suffix, label
+THRESHOLDS = {sel5: (DESIGN_TRIP[sel5], 0.02 * DESIGN_TRIP[sel5], suffix, label)
+              for sel5, suffix, label in ((0, "", ""), (1, "_5v", ", SEL5 high"))}
 
 
 def models():
