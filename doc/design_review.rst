@@ -248,5 +248,17 @@ They were fixed while the core was drawn.
        2.70 V, so a part trimmed far from code 0 has its temperature slope tilted.
      - low
      - A 5 V trimmed mismatch run of 40 samples, trimmed at 27 C with SEL5 high and measured
-       at -40 and 125 C, recorded in the design notes: @MM5@.
+       at -40 and 125 C, recorded in the design notes: every sample stays within 4.214 to
+       4.386 V (4.2446 to 4.3387 V, schematic divider and output, extracted core).
      - ``make trimmed-mismatch`` (``mismatch_5v``), outside CI.
+   * - X1 to X7
+     - The review of the landed design: CI's time (X1), the make targets on the drawn blocks
+       (X2), the card-restored hysteresis near its floor (X3), a model without the card
+       coefficient (X4), the false-branch power-up case (X5), the 5 V supply budget (X6) and
+       undriven static inputs (X7).
+     - high to low
+     - X6 needs no change: the 5 V supply row judges it, 10.38 uA against 12 uA in run D.
+       The others are not built yet and stand in signoff/pending, with run D's figures
+       where there is one (X1: 32 min 24 s and 239 min of CPU; X3: 44.4 mV at fast_hot and
+       125 C).
+     - ``sel5_supply_current`` (``supply_5v``) for X6, in CI; none yet for the others.

@@ -21,7 +21,7 @@ coefficient, so the balance sits at 1.202 V and k = 0.4452.
 Trim, hysteresis and test mode move resistance between the two ends of the string, so k
 changes and Rth stays put. SEL5 adds 222 kohm to the upper leg and shorts 70 kohm of the
 lower one, so k falls to 0.2800 for the 4.30 V trip while Rth, and with it K, stays within
-1.1%.
+1.1% (divider block runs of run D at tt, schematic).
 
 The power-on delay charges C_T with a stack of sixteen unit PMOS on VBP and compares it
 with the drop of one unit in R_T, so the bias current cancels:
@@ -156,30 +156,31 @@ Rows marked 5 V run with SEL5 high and power up to 5.0 V at every corner.
 "Extracted core" means the stage, the bias cell and the comparator extracted from their
 layout, with the divider, the output stage, the power-on delay and the level shifters as
 schematics. "Card coefficient restored" means that every xhigh_po body length of the
-detector was scaled by the kit's model-card factor at the run's temperature, because
-ngspice drops that resistor's temperature coefficient (see the datasheet). Run D took
-32 min 24 s on 8 cores with 239 min of CPU time, over the 30 min aim; the 5 V benches take
-76 min of it, and the design notes give the time of each bench. A later clean-clone run at
-a2b9cd4, with the same circuits and benches, gave the same figures in every row and took
-36 min 12 s with 264 min, on a machine that was partly busy for its first 7 min. The test-mode mismatch
-samples run the centre code only, and the design notes give the reason. The mismatch
-samples differ from those of earlier runs, because the divider's devices changed and each
-takes its own draw.
+detector was scaled by the kit's model-card factor at the run's temperature, because ngspice
+drops that resistor's temperature coefficient (see the datasheet). Run D took 32 min 24 s on
+8 cores with 239 min of CPU time, over the 30 min aim; the 5 V benches take 76 min of it,
+and the design notes give the time of each bench. A later clean-clone run at a2b9cd4, with
+the same circuits and benches, gave the same figures in every row and took 36 min 12 s with
+264 min, on a machine that was partly busy for its first 7 min. The test-mode mismatch
+samples run the centre code only, and the design notes give the reason. The mismatch samples
+differ from those of earlier runs, because the divider's devices changed and each takes its
+own draw.
 
 The divider is centred on the card: with the card's coefficient restored the trimmed drift
 is 10 to 13 ppm/C, while the simulator, which holds the xhigh_po body flat, reads 55 to
-59 ppm/C. The datasheet gives both curves.
+59 ppm/C (run D, extracted core). The datasheet gives both curves.
 
 The block benches were also run outside CI at the crossings of the ranges (`make
 crossings`). In the first such run, before the power-on delay was added, the reset response
 missed its 20 us with ff devices, high R and C, -40 C and a step from 5.5 V (29.25 us). A
 2.1 pF MIM capacitor from VBP to VDD in the bias cell mends it, and the project row
 reset_response_ff_cold_rchigh now holds that crossing in CI. The latest run, with the 5 V
-benches, meets every row at every crossing but one: the whole-detector run at ff, high R and
-C, 125 C and 5.5 V stopped on a time step too small, and runs through at a tighter
-truncation tolerance. `make trimmed-mismatch` trims 40 mismatch samples in each mode at
-27 C, and every sample stays within 2% at -40 and 125 C (2.6669 to 2.7159 V and 4.2446 to
-4.3387 V). The design notes give these runs in full.
+benches (extracted core, with the divider and output stage as schematics), meets every row
+at every crossing but one: the whole-detector run at ff, high R and C, 125 C and 5.5 V
+stopped on a time step too small, and runs through at a tighter truncation tolerance. `make
+trimmed-mismatch` trims 40 mismatch samples in each mode at 27 C, and every sample stays
+within 2% at -40 and 125 C (2.6669 to 2.7159 V and 4.2446 to 4.3387 V, same netlists). The
+design notes give these runs in full.
 
 ![Whole detector at tt](doc/system_tt.png)
 
