@@ -1377,8 +1377,12 @@ Simulation of the 5 V benches
 First clean-clone run
 ~~~~~~~~~~~~~~~~~~~~~
 
-The first clean-clone run with the 5 V threshold (run D1, commit 36987f9) ended SIGNOFF FAIL
-on the models configuration, in 31 min 49 s:
+A clean-clone run at 8b14022 was stopped after 12 min, before any verdict: the planted SEL5
+fault's patch had been written against the divider before XRH5 and no longer applied, and
+the lower-leg fault's patch against the string before its re-centring. Both patches are now
+written against the divider as it stands, and ``git apply --check`` passes for every patch.
+The first clean-clone run with the 5 V threshold (run D1, commit 36987f9) then ended SIGNOFF
+FAIL on the models configuration, in 31 min 49 s:
 
 * **Mismatch sample 34 of ``testmode`` stopped.** It stopped on a time step too small at
   0.97 ms, as the comparator decided on the test ramp (2.70 V mode, tt). The same deck at
