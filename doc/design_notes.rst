@@ -1555,7 +1555,9 @@ trimmed mismatch script, which CI does not run), gave the same values.csv in eve
 ended SIGNOFF PASS on all four configurations, but took 36 min 12 s with 264 min of CPU time:
 its first 7 min shared the machine with the last single-thread run of ``make model-report``,
 and its bench runs summed to 266 min against 236 min, within the machine's known variation
-of about a fifth. The run is bound by CPU time, with all 8 cores busy until the
+of about a fifth. A third, at e4c606c with the same circuits and benches and nothing else
+running, again gave the same values.csv and SIGNOFF PASS, and took 37 min 39 s with 278 min
+of CPU time. Over the three runs the wall time spans 32 to 38 min on this machine. The run is bound by CPU time, with all 8 cores busy until the
 spec stage ends, so the order of the benches gains nothing; a further cut has to come from
 the CPU time of the largest benches of both modes (the test-mode samples, the key bench, the
 model, trim and drift benches).

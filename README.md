@@ -161,7 +161,8 @@ drops that resistor's temperature coefficient (see the datasheet). Run D took 32
 8 cores with 239 min of CPU time, over the 30 min aim; the 5 V benches take 76 min of it,
 and the design notes give the time of each bench. A later clean-clone run at a2b9cd4, with
 the same circuits and benches, gave the same figures in every row and took 36 min 12 s with
-264 min, on a machine that was partly busy for its first 7 min. The test-mode mismatch
+264 min, on a machine that was partly busy for its first 7 min; a third at e4c606c, on an
+idle machine, also gave them and took 37 min 39 s with 278 min. The test-mode mismatch
 samples run the centre code only, and the design notes give the reason. The mismatch samples
 differ from those of earlier runs, because the divider's devices changed and each takes its
 own draw.
