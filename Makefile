@@ -23,9 +23,11 @@ pytest:
 logic:
 	PYTHONPATH=. $(PYTHON) benches/logic.py
 
-# Stage, bias cell and comparator into build/gds
+# Drawn blocks into build/gds, one script a block
+BLOCKS := stage bias comparator
+
 layout:
-	$(PYTHON_EXE) layout/core.py
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
 
 # The configurations run side by side, each into its own log, which is printed in turn once
 # all have ended. The target fails if any did.

@@ -1,4 +1,4 @@
-"""Pictures of the drawn blocks for the README, from the GDS that layout/core.py writes."""
+"""Pictures of the drawn blocks for the README, from the GDS that the layout scripts write."""
 
 import os
 import sys

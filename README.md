@@ -196,7 +196,8 @@ curves in the datasheet by doc/model_report.py from `make model-report`.
 
 ## Drawn core
 
-layout/core.py draws the three blocks by hand with klayout.db into build/gds/, reading the
+One klayout.db script a block (layout/stage.py, bias.py and comparator.py, with the shapes they share
+in layout/shapes.py) draws each block by hand into build/gds/, reading the
 kit's pnp_05v5 W3p40L3p40 cell from the kit's GDS at run time. Each block has its own
 configuration (signoff/baotrip_stage.toml, baotrip_bias.toml and baotrip_comparator.toml),
 which requires zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
@@ -247,7 +248,7 @@ make, patch and git and the packages of requirements.txt, checks the EDA tools, 
 | folder | content |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
-| layout/ | the klayout.db script that draws the stage, the bias cell and the comparator |
+| layout/ | one klayout.db script a drawn block and the shapes they share |
 | benches/ | ngspice decks and the Python that reads their raw files |
 | baotrip/ | the threshold extractor, the model and the netlist converter, product code with their own tests |
 | rtl/ | the test-mode controller and its Icarus benches |
