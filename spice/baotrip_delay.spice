@@ -9,8 +9,9 @@
 
 * ENABLE
 * With DLY low the timer draws nothing and stands still, and RSTD follows RST.
-XMdp DLYB DLY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic
-XMdn DLYB DLY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum logic
+XMdp DLYB DLY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ strong, threshold above VDD/2 for the keeper
+XMdn DLYB DLY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ weak, threshold above VDD/2 for the keeper
+XMdk DLY DLYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper, an undriven DLY reads low
 XMen VDDT DLYB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ under 1 mV drop at 0.2 uA
 
 * THRESHOLD

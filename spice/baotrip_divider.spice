@@ -118,24 +118,37 @@ XMS2P N5S TMB TAP VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=
 
 * GATE DRIVERS
 * Code bits drive both ends of their pair. The sign bit is inverted once, so code 0 is the centre.
-XMB0N T0B TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static input
-XMB0P T0B TRIM0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static input
+XMB0N T0B TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, threshold above VDD/2 for the keeper
+XMB0P T0B TRIM0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ strong, threshold above VDD/2 for the keeper
 XMG0N G0 T0B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static gate net
 XMG0P G0 T0B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static gate net
-XMB1N T1B TRIM1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static input
-XMB1P T1B TRIM1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static input
+XMB1N T1B TRIM1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, threshold above VDD/2 for the keeper
+XMB1P T1B TRIM1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ strong, threshold above VDD/2 for the keeper
 XMG1N G1 T1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static gate net
 XMG1P G1 T1B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static gate net
-XMB2N T2B TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static input
-XMB2P T2B TRIM2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static input
+XMB2N T2B TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, threshold above VDD/2 for the keeper
+XMB2P T2B TRIM2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ strong, threshold above VDD/2 for the keeper
 XMG2N G2 T2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static gate net
 XMG2P G2 T2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static gate net
-XMB3N T3B TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static input
-XMB3P T3B TRIM3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static input
+XMB3N T3B TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, threshold above VDD/2 for the keeper
+XMB3P T3B TRIM3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ strong, threshold above VDD/2 for the keeper
 XMG3N G3 T3B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static gate net
 XMG3P G3 T3B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static gate net
-XMG4N G4 TRIM4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sign bit inverted
-XMG4P G4 TRIM4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sign bit inverted
+XMG4N G4 TRIM4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, threshold above VDD/2 for the keeper
+XMG4P G4 TRIM4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ strong, threshold above VDD/2 for the keeper
+
+* INPUT KEEPERS
+* Each static input has a weak NMOS from the pin to VSS, gated by its own first inverter, whose
+* threshold is skewed above VDD/2. An undriven pin, even one pulled to VDD/2 through 1 Mohm, reads
+* low, so the keeper turns on and holds it near VSS and the input draws nothing. A driver
+* overrides the keeper, which turns off once the pin is past the threshold, so a high input draws
+* nothing either.
+XMK0 TRIM0 T0B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, overridden by any driver
+XMK1 TRIM1 T1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, overridden by any driver
+XMK2 TRIM2 T2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, overridden by any driver
+XMK3 TRIM3 T3B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, overridden by any driver
+XMK4 TRIM4 G4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, overridden by any driver
+XMK5 SEL5 S5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, overridden by any driver
 
 * HYSTERESIS DRIVER
 * BELOW has slow edges, so the first inverter is long to limit its crowbar current.
@@ -155,8 +168,8 @@ XMM2N TMD TMB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=
 XMM2P TMD TMB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum
 
 * SEL5 DRIVER
-XMS5AN S5B SEL5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static input
-XMS5AP S5B SEL5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static input
+XMS5AN S5B SEL5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, threshold above VDD/2 for the keeper
+XMS5AP S5B SEL5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ strong, threshold above VDD/2 for the keeper
 XMS5BN S5 S5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static gate net
 XMS5BP S5 S5B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static gate net
 
