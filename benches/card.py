@@ -10,7 +10,7 @@ import os
 import re
 from pathlib import Path
 
-from bench import FOLDER, fail
+from bench import FOLDER, ROOT, fail
 
 LENGTH_OFFSET = 0.0592   # um, drawn less effective length of the body
 TC2 = 2.7e-6             # 1/K2, body
@@ -23,6 +23,8 @@ SHEET = re.compile(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([-\d.eE+]+)\s*
 CORNER_FACTOR = re.compile(r"(?m)^\.param\s+corner_factor\s*=\s*([-\d.eE+]+)")
 RESISTOR_PARAMETERS = re.compile(r"(?m)^\.include\s+(\S*parameters_res_\w+\.spice)\s*$")
 TEMPERATURE = re.compile(r"(?m)^\.temp\s+(\S+)")
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
 
 
 def body_tc1(sheet):
@@ -83,6 +85,39 @@ def scaled_netlist(text, scale):
     return "\n".join(lines) + "\n", count
 
 
+def body_counts(text):
+    """xhigh_po bodies in each subcircuit of a netlist, less the dummies whose ends are joined."""
+    counts, current = {}, None
+    for line in text.splitlines():
+        opened = SUBCIRCUIT.match(line)
+        if opened:
+            current = opened.group(1).lower()
+            counts[current] = 0
+        elif ENDS.match(line):
+            current = None
+        elif current and line.lstrip()[:1] in ("x", "X") and DEVICE.search(line):
+            nodes = line.split()[1:3]
+            counts[current] += nodes[0].lower() != nodes[1].lower()
+    return counts
+
+
+def check_counts(text, folder=ROOT / "spice"):
+    """Refuse a netlist whose cells hold other numbers of xhigh_po bodies than their schematics.
+
+    An extracted cell whose bodies were merged or split would be scaled by another sum of
+    lengths, so its card-restored figures would not be those of the schematic's design."""
+    total = 0
+    for cell, count in body_counts(text).items():
+        schematic = folder / f"{cell}.spice"
+        if not schematic.exists():
+            continue
+        expected = body_counts(schematic.read_text()).get(cell, 0)
+        if count != expected:
+            raise ValueError(f"{cell} holds {count} xhigh_po bodies against {expected} in {schematic.name}")
+        total += count
+    return total
+
+
 def restored(name, header_path=None):
     """Write the run's netlist with the card's coefficient restored for the header's corner and temperature.
 
@@ -90,10 +125,13 @@ def restored(name, header_path=None):
     try:
         header = Path(header_path or os.environ["SIGNOFF_HEADER"]).read_text()
         scale = factor(temperature(header), sheet_resistance(header))
-        text, count = scaled_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), scale)
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        active = check_counts(netlist)
+        text, count = scaled_netlist(netlist, scale)
     except (KeyError, OSError, ValueError) as error:
         fail(f"card coefficient not restored: {error}")
     path = FOLDER / f"{name}.spice"
     path.write_text(text)
-    print(f"# card coefficient restored: {count} xhigh_po bodies scaled by {scale:.5f}")
+    print(f"# card coefficient restored: {count} xhigh_po bodies scaled by {scale:.5f}, "
+          f"{active} of them between two nets, as many as in the schematics")
     return str(path)

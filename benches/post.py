@@ -61,6 +61,22 @@ def supply(name="supply"):
     report(idd_ua=mean * 1e6)
 
 
+def open_inputs():
+    # Both runs average the supply over the last 0.1 ms of the plateau, RESETN released.
+    figures = {}
+    for name in ("open_inputs", "open_inputs_low"):
+        raw = load(FOLDER / f"{name}.raw")
+        time = raw["time"]
+        plateau = (time > 0.4e-3) & (time < 0.5e-3)
+        if (raw["v(resetn)"][plateau] < 0.9 * raw["v(vdd)"][plateau]).any():
+            fail(f"RESETN is not released on the plateau of {name}")
+        pins = [raw[f"v({pin})"][plateau].max() for pin in ("trim4", "trim3", "trim2", "trim1", "trim0", "dly", "sel5")]
+        figures[name] = (below_trip(raw), mean_current(raw, plateau), max(pins))
+    (trip_open, idd_open, pin_open), (trip_low, idd_low, _) = figures.values()
+    report(trip_shift_mv=(trip_open - trip_low) * 1e3, idd_extra_ua=(idd_open - idd_low) * 1e6,
+           pin_max_v=pin_open, idd_ua=idd_open * 1e6, trip=trip_open)
+
+
 def supply_5v():
     supply("supply_5v")
 
@@ -347,7 +363,7 @@ def sel5_change():
 
 
 if __name__ == "__main__":
-    benches = {function.__name__: function for function in (untrimmed, untrimmed_5v, stage, trim_range, trim_range_5v, supply, supply_5v,
+    benches = {function.__name__: function for function in (untrimmed, untrimmed_5v, stage, trim_range, trim_range_5v, supply, supply_5v, open_inputs,
                                                             powerup, powerup_5v, testmode, testmode_5v,
                                                             system, hold, hold_5v, startup, vccd_late, levelshift, vccd_absent,
                                                             dly_change, sel5_change)}

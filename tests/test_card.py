@@ -98,3 +98,37 @@ def test_garbled_header_fails(tmp_path, options):
 def test_header_without_one_temperature_fails(tmp_path, temp):
     with pytest.raises(ValueError):
         card.temperature(header(tmp_path, temp=temp))
+
+
+# BODY COUNTS
+def test_counts_by_subcircuit():
+    text = NETLIST + ".subckt other A B\nX1 A B VSS sky130_fd_pr__res_xhigh_po_5p73 l=9\n.ends\n"
+    assert card.body_counts(text) == {"part": 2, "other": 1}
+
+
+def test_counts_match_the_schematic(tmp_path):
+    (tmp_path / "part.spice").write_text(NETLIST)
+    extracted = NETLIST.replace("XR1 VDD n1", "X0 VDD n1")
+    assert card.check_counts(extracted, tmp_path) == 2
+
+
+def test_merged_bodies_refused(tmp_path):
+    (tmp_path / "part.spice").write_text(NETLIST)
+    merged = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("X7")) + "\n"
+    with pytest.raises(ValueError, match="part holds 1 xhigh_po bodies against 2"):
+        card.check_counts(merged, tmp_path)
+
+
+def test_project_schematics_count_their_own_bodies():
+    # Every drawn or schematic cell of the project passes against itself, and the divider and
+    # the output stage hold bodies at all.
+    for path in (ROOT / "spice").glob("baotrip*.spice"):
+        card.check_counts(path.read_text(), ROOT / "spice")
+    counts = card.body_counts((ROOT / "spice" / "baotrip_divider.spice").read_text())
+    assert counts["baotrip_divider"] > 30
+    assert card.body_counts((ROOT / "spice" / "baotrip_output.spice").read_text())["baotrip_output"] >= 5
+
+
+def test_joined_dummies_not_counted():
+    text = NETLIST.replace(".ends part", "X9 VSS VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=14.51\n.ends part")
+    assert card.body_counts(text) == {"part": 2}

@@ -51,8 +51,28 @@ within 2% after one trim at 27 C in that mode.
 | TEST | input | VCCD | test-mode key data |
 | TCLK | input | VCCD | tester clock of the key, rising edges |
 | TRIP | output | VDD | push-pull, the undeglitched comparator output in test mode, low otherwise |
-| DLY | input | VDD | static; 1 holds RESETN low for the power-on delay after every reset, 0 releases at once. It has no pull-down yet, so it must be tied or driven |
-| SEL5 | input | VDD | static; 1 moves the falling trip to 4.30 V for a 5 V rail, 0 keeps 2.70 V. It has no pull-down yet, so it must be tied or driven |
+| DLY | input | VDD | static; 1 holds RESETN low for the power-on delay after every reset, 0 releases at once |
+| SEL5 | input | VDD | static; 1 moves the falling trip to 4.30 V for a 5 V rail, 0 keeps 2.70 V |
+
+The static inputs TRIM4..TRIM0, DLY and SEL5 each have a keeper, a weak NMOS to VSS that is on
+while the pin reads low. An undriven pin, left open or driven from a domain that is not up yet,
+reads low, so the detector runs at code 0 with no delay and the 2.70 V threshold, and the pin
+draws no current. A driver overrides the keeper, which turns off once the pin reads high.
+
+| parameter | condition | min | max | unit |
+|---|---|---|---|---|
+| input low level V_IL | VDD 3.0 to 5.5 V, every corner | | 0.5 VDD | V |
+| input high level V_IH | VDD 3.0 to 5.5 V, every corner | 0.8 VDD | | V |
+| keeper current a driver must source to pass V_IH | VDD 5.5 V, every corner | | 40 | uA |
+| level of an undriven pin, half of VDD through 1 Mohm | every corner | | 0.18 | V |
+| supply current added by undriven inputs | every corner | | 0.02 | uA |
+
+The input thresholds lie between 0.58 VDD (ss, 3.0 V, -40 C) and 0.76 VDD (ff, 5.5 V,
+125 C), and the keeper's current peaks at 39.5 uA (ss, 5.5 V, -40 C), from DC sweeps of
+one trim input on the divider schematic. The last two rows come from the open_inputs bench
+(`signoff sim signoff/baotrip.toml open_inputs` at each corner, core extracted, divider,
+output stage and timer as schematics), which also finds the falling trip unchanged within
+0.1 uV of the same pins tied low.
 
 ## Operation
 
