@@ -6,6 +6,7 @@ from typing import NamedTuple, Optional
 import numpy as np
 
 from bench import FOLDER, ROOT, TARGET, TARGET_5V, VDD, below_trip, fail, load, read, report, run_deck, simulate
+from card import restored
 from trim import header_at
 from baotrip.model import SLOPE, Model, ModelError
 from baotrip.threshold import crossings
@@ -81,7 +82,7 @@ F8 0 e8 Vsense 1
 
 # DIVIDER
 
-def divider(temp, header, codes=CODES, threshold=NORMAL):
+def divider(temp, header, codes=CODES, threshold=NORMAL, netlist=None):
     """Tap ratio against VDD and Thevenin resistance for each code, normal mode, hysteresis released.
 
     A DC sweep of the string lands on the xhigh_po false solution at some points, so VDD is
@@ -97,7 +98,7 @@ def divider(temp, header, codes=CODES, threshold=NORMAL):
             f"Rload loaded 0 {LOAD}\n"
             ".save v(vdd) v(open) v(loaded)\n.tran 1u 2.5m 0 5u uic\n"
             f".control\nset num_threads=1\nset appendwrite\n{runs}.endc\n")
-    path = run_deck(name, body, header)
+    path = run_deck(name, body, header, netlist)
     rows = []
     for plot, code in enumerate(codes):
         raw = load(path, plot)
@@ -148,7 +149,7 @@ def supply_ramp(threshold, expected, turn, low, slow):
             f"{bend:.6e} {turn:.4f} {end:.6e} {low:.4f})\n"), fast, end
 
 
-def front_end(temp, header, ratio, rth, expected, slow, threshold=NORMAL):
+def front_end(temp, header, ratio, rth, expected, slow, threshold=NORMAL, netlist=None):
     """Stage balance and comparator decision on a falling ramp whose last part runs at slow V/s.
 
     Returns VDD, A, the tap and the branch current where the reference stage's A - B rises
@@ -161,7 +162,7 @@ def front_end(temp, header, ratio, rth, expected, slow, threshold=NORMAL):
             ".save v(vdd) v(below) v(reference_a) v(reference_b) v(reference_tap) i(vreference)\n"
             f".tran 0.2u {end:.6e} 0 1u uic\n{threshold.options}"
             f".control\nset num_threads=1\nrun\nwrite {name}.raw\n.endc\n")
-    raw = load(run_deck(name, body, header))
+    raw = load(run_deck(name, body, header, netlist))
     time, vdd = raw["time"], raw["v(vdd)"]
     ramp = time > fast
     balanced = [when for when, sense in crossings(time[ramp], (raw["v(reference_a)"] - raw["v(reference_b)"])[ramp], 0.0)
@@ -176,7 +177,7 @@ def front_end(temp, header, ratio, rth, expected, slow, threshold=NORMAL):
     return nodes, float(np.interp(decided[0], time, vdd))
 
 
-def comparator_and_stage(temp, header, row):
+def comparator_and_stage(temp, header, row, netlist=None):
     """Stage parameters at the balance and the comparator's tap-referred offset and ramp delay.
 
     The overdrive at which BELOW rises is V_os plus a ramp term that grows as the square root
@@ -184,8 +185,8 @@ def comparator_and_stage(temp, header, row):
     divider row's threshold, since the offset and delay move with the supply."""
     threshold = THRESHOLDS[row["sel5"]]
     ratio = float(np.interp(threshold.target, row["vdd"], row["ratio"]))
-    nodes, fast_trip = front_end(temp, header, ratio, row["rth"], BALANCE / ratio, SLOPE, threshold)
-    slow_nodes, slow_trip = front_end(temp, header, ratio, row["rth"], fast_trip, SLOPE / 4, threshold)
+    nodes, fast_trip = front_end(temp, header, ratio, row["rth"], BALANCE / ratio, SLOPE, threshold, netlist)
+    slow_nodes, slow_trip = front_end(temp, header, ratio, row["rth"], fast_trip, SLOPE / 4, threshold, netlist)
     overdrive = ratio * (fast_trip - nodes["vdd"])
     slow_overdrive = ratio * (slow_trip - slow_nodes["vdd"])
     offset = 2 * slow_overdrive - overdrive
@@ -208,36 +209,44 @@ def comparator_and_stage(temp, header, row):
 
 # WHOLE DETECTOR
 
-def detector_trip(temp, header, code, expected, threshold=NORMAL):
+def detector_trip(temp, header, code, expected, threshold=NORMAL, netlist=None):
     """Falling trip of the whole detector on its own ramp, 300 mV of 1 V/ms above the expected trip."""
     source, _, end = supply_ramp(threshold, expected, expected - 0.08, expected - 0.1, SLOPE)
     body = (f".param code={code} sel5={threshold.sel5}\n{source}.tran 0.2u {end:.6e} 0 1u uic\n"
             f"{threshold.options}"
             ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n")
-    return below_trip(simulate(f"detector{threshold.suffix}_{temp:g}_{code & 0x1F:02d}", body, header))
+    return below_trip(simulate(f"detector{threshold.suffix}_{temp:g}_{code & 0x1F:02d}", body, header, netlist=netlist))
 
 
-def parameters(temps, codes_at, thresholds=(NORMAL,)):
-    """Block parameters at each temperature and threshold; codes_at(temp) names the divider codes run there."""
+def cells_at(temp, header, card):
+    """The run's cells, or with card their xhigh_po bodies scaled by the card's factor at temp."""
+    return restored(f"card_cells_{temp:g}", header) if card else None
+
+
+def parameters(temps, codes_at, thresholds=(NORMAL,), card=False):
+    """Block parameters at each temperature and threshold; codes_at(temp) names the divider codes run there.
+
+    With card, every block run has the card's xhigh_po coefficient restored at its temperature."""
     table = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "stage": [], "comparator": [],
              "ramp": [], "divider": []}
     for threshold in thresholds:
         for temp in temps:
             header = header_at(temp)
-            dividers = divider(temp, header, codes_at(temp), threshold)
+            netlist = cells_at(temp, header, card)
+            dividers = divider(temp, header, codes_at(temp), threshold, netlist)
             centre = next(row for row in dividers if row["code"] == 0)
-            stage_row, comparator_row, ramp_row = comparator_and_stage(temp, header, centre)
+            stage_row, comparator_row, ramp_row = comparator_and_stage(temp, header, centre, netlist)
             table["divider"] += dividers
             table["stage"].append(stage_row)
             table["comparator"].append(comparator_row)
             table["ramp"].append(ramp_row)
-    (FOLDER / "model_parameters.json").write_text(json.dumps(table, indent=1))
+    (FOLDER / f"model_parameters{'_card' if card else ''}.json").write_text(json.dumps(table, indent=1))
     return table
 
 
-def compare(threshold=NORMAL):
+def compare(threshold=NORMAL, card=False):
     sel5 = threshold.sel5
-    table = parameters(TEMPS, lambda temp: CODES, (threshold,))
+    table = parameters(TEMPS, lambda temp: CODES, (threshold,), card)
     try:
         model = Model(table)
         predicted = {(temp, code): model.trip(temp, code, sel5=sel5) for temp in TEMPS for code in CODES}
@@ -247,7 +256,8 @@ def compare(threshold=NORMAL):
     # TRANSISTORS AGAINST THE MODEL
     errors = []
     for (temp, code), expected in predicted.items():
-        measured_trip = detector_trip(temp, header_at(temp), code, expected, threshold)
+        header = header_at(temp)
+        measured_trip = detector_trip(temp, header, code, expected, threshold, cells_at(temp, header, card))
         errors.append(measured_trip - expected)
         terms = model.terms(temp, code, sel5=sel5)
         print(f"# {temp:6.1f} C code {code:+3d}: model {expected:.5f} V, transistors {measured_trip:.5f} V, "
@@ -271,13 +281,17 @@ def trimmed(model, threshold):
 
 def trim_report(temps=REPORT_TEMPS):
     """Both thresholds: every code at the three temperatures of the trimmed rows and the centre
-    code at every temperature between; the model interpolates in temperature."""
-    table = parameters(temps, lambda temp: range(-16, 16) if temp in TEMPS else (0,), (NORMAL, FIVE_VOLT))
-    try:
-        model = Model(table)
-        figures = {**trimmed(model, NORMAL), **trimmed(model, FIVE_VOLT)}
-    except ModelError as error:
-        fail(str(error))
+    code at every temperature between; the model interpolates in temperature. The model is
+    built twice, from block runs as ngspice gives them and with the card's coefficient restored."""
+    figures = {}
+    for card in (False, True):
+        table = parameters(temps, lambda temp: range(-16, 16) if temp in TEMPS else (0,), (NORMAL, FIVE_VOLT), card)
+        try:
+            model = Model(table)
+            found = {**trimmed(model, NORMAL), **trimmed(model, FIVE_VOLT)}
+        except ModelError as error:
+            fail(str(error))
+        figures.update({f"{name}{'_card' if card else ''}": value for name, value in found.items()})
     report(**figures)
 
 
@@ -286,6 +300,8 @@ if __name__ == "__main__":
         trim_report()
     elif sys.argv[1:] == ["5v"]:
         compare(FIVE_VOLT)
+    elif sys.argv[1:] == ["card"]:
+        compare(card=True)
     elif sys.argv[1:] == ["centre"]:
         table = parameters((27.0,), lambda temp: (0,))
         try:

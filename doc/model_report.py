@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 # Writes the model curves of `make model-report` into doc/: model_trip.png and model_trimmed.png
-# for the 2.70 V threshold, model_trip_5v.png and model_trimmed_5v.png for SEL5 high.
+# for the 2.70 V threshold, model_trip_5v.png and model_trimmed_5v.png for SEL5 high. The trimmed
+# curves are drawn for the model from block runs as ngspice gives them (dashed) and with the
+# card's xhigh_po coefficient restored (solid).
 import sys
 from pathlib import Path
 
@@ -24,8 +26,9 @@ THRESHOLDS = {sel5: (DESIGN_TRIP[sel5], 0.02 * DESIGN_TRIP[sel5], suffix, label)
               for sel5, suffix, label in ((0, "", ""), (1, "_5v", ", SEL5 high"))}
 
 
-def models():
-    return {corner: load(RUN / corner / "model_parameters.json") for corner in CORNERS}
+def models(card=False):
+    name = "model_parameters_card.json" if card else "model_parameters.json"
+    return {corner: load(RUN / corner / name) for corner in CORNERS}
 
 
 def trip_against_code(model, sel5=0):
@@ -42,23 +45,24 @@ def trip_against_code(model, sel5=0):
     plt.close(figure)
 
 
-def trimmed(found, sel5=0):
+def trimmed(found, card_found, sel5=0):
     target, limit, suffix, label = THRESHOLDS[sel5]
     margin = limit * 1e3
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     lines = []
-    for corner, model in found.items():
-        code = min(range(-16, 16), key=lambda candidate: abs(model.trip(27.0, candidate, sel5=sel5) - target))
-        trips = np.array([model.trip(temp, code, sel5=sel5) for temp in TEMPS])
-        axis.plot(TEMPS, (trips - target) * 1e3, label=f"{corner}, code {code:+d}")
-        lines.append(f"{corner}{label}: code {code:+d}, {trips.min():.4f} to {trips.max():.4f} V, "
-                     f"box {(trips.max() - trips.min()) / (target * 165) * 1e6:.1f} ppm/C")
+    for colour, corner in zip(("C0", "C1", "C2"), CORNERS):
+        for model, style, kind in ((found[corner], "--", "ngspice"), (card_found[corner], "-", "card")):
+            code = min(range(-16, 16), key=lambda candidate: abs(model.trip(27.0, candidate, sel5=sel5) - target))
+            trips = np.array([model.trip(temp, code, sel5=sel5) for temp in TEMPS])
+            axis.plot(TEMPS, (trips - target) * 1e3, style, color=colour, label=f"{corner}, {kind}, code {code:+d}")
+            lines.append(f"{corner}{label}, {kind}: code {code:+d}, {trips.min():.4f} to {trips.max():.4f} V, "
+                         f"box {(trips.max() - trips.min()) / (target * 165) * 1e6:.1f} ppm/C")
     axis.axhspan(-margin, margin, color="grey", alpha=0.12, label=f"+/-{margin:.0f} mV")
     axis.set_ylim(-margin - 6, margin + 6)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel(f"falling trip - {target:.2f} V (mV)")
     axis.set_title(f"Model after one trim at 27 C{label}")
-    axis.legend(fontsize=8, loc="lower center")
+    axis.legend(fontsize=7, loc="lower center", ncol=2)
     figure.tight_layout()
     figure.savefig(OUT / f"model_trimmed{suffix}.png")
     plt.close(figure)
@@ -72,8 +76,8 @@ def code_ratios(model, sel5=0):
 
 
 if __name__ == "__main__":
-    found = models()
+    found, card_found = models(), models(card=True)
     for sel5 in THRESHOLDS:
         trip_against_code(found["tt"], sel5)
-        print("\n".join(trimmed(found, sel5)))
+        print("\n".join(trimmed(found, card_found, sel5)))
         print(f"trip ratio to code 0 at tt, 27 C{THRESHOLDS[sel5][3]}: " + ", ".join(code_ratios(found["tt"], sel5)))
