@@ -1562,6 +1562,64 @@ spec stage ends, so the order of the benches gains nothing; a further cut has to
 the CPU time of the largest benches of both modes (the test-mode samples, the key bench, the
 model, trim and drift benches).
 
+Undriven inputs
+---------------
+
+An open TRIM pin, or one driven from a domain that is not up yet, used to sit between the
+rails and draw a third of a milliampere through the divider's input inverters. Each static
+VDD-domain input (TRIM4..TRIM0 and SEL5 in the divider, DLY in the timer) now has a keeper:
+a weak NMOS (W = 0.42 um, L = 8 um) from the pin to VSS whose gate is the pin's own first
+inverter. That inverter is skewed (NMOS W = 1 um at L = 4 um, PMOS W = 4 um), so its threshold
+lies above half of VDD, and an undriven pin reads low. The keeper then turns on and holds the
+pin near VSS, so the detector runs at code 0 with no delay and the 2.70 V threshold, and the
+input draws nothing. A driver overrides the keeper, which turns off once the pin reads high.
+
+* **A keeper alone does not hold a pin at half of VDD.** With the first inverters as they
+  were (W = 1 and 2 um at L = 0.5 um), a divider run at tt with each input held at VDD/2 through
+  1 Mohm left every pin at 1.65 V and drew 336 uA, because the inverters' threshold (1.51 V at
+  tt, 3.3 V) lies below half of VDD, so the pin read high and the keeper stayed off. Skewing
+  the first inverter lifted the threshold to 2.12 V at tt, and the keeper then took the pins to
+  0.13 V at every corner. On the way up it takes hold between 0.3 and 2.2 V of VDD.
+* **A false solution in a scratch run.** In the same divider-alone run, the keepers of the
+  sign bit switching at about 1.3 V of VDD kicked the string through the 150 um switches' gates,
+  and the string's top segments settled at -5.9 and +7.9 V, the xhigh_po false branch. The
+  benches' guard refuses such a run. The open_inputs bench on the detector did not meet it.
+
+DC sweeps of one trim input on the divider schematic put the input threshold between
+0.58 VDD (ss, 3.0 V, -40 C) and 0.76 VDD (ff, 5.5 V, 125 C). The keeper's current, which a
+driver must source until the pin passes the threshold, peaks at 39.5 uA (ss, 5.5 V, -40 C).
+The open_inputs bench holds TRIM4..TRIM0, DLY and SEL5 at VDD/2 through 1 Mohm and runs the
+same detector again with the pins tied low. With the core extracted and the divider, output
+stage and timer as schematics (``signoff sim signoff/baotrip.toml open_inputs`` at each
+corner):
+
+=========  ===========  ==============  ===============  ==============
+corner     pin level    trip shift      added current    supply current
+=========  ===========  ==============  ===============  ==============
+tt         0.129 V      0.05 uV         0.0003 uA        8.91 uA
+slow_cold  0.108 V      0.05 uV         0.0004 uA        6.99 uA
+fast_hot   0.179 V      0.00 uV         0.018 uA         17.32 uA
+=========  ===========  ==============  ===============  ==============
+
+The supply current here is the mean at the top of the ramp (3.3, 3.25 and 5.5 V).
+
+Card-restored model
+-------------------
+
+The model took its temperature terms from block runs without the card's xhigh_po
+coefficient, so its trimmed curves showed the drift of the simulator and not the drift that
+the design is centred on. The model bench now also runs with every block's xhigh_po bodies
+scaled by the card's factor at each temperature (``benches/model.py card``), and the project
+row model_card_agreement holds that model to 10 mV of the card-restored transistors at codes
+-16, 0 and +15 at -40, 27 and 125 C, as model_agreement does without the card. `make
+model-report` builds both models and draws both trimmed curves.
+
+A first run at tt (with the divider and output stage as schematics) gave 0.01 to 1.1 mV
+at -40 and 27 C before it stopped on a changed schematic. The card run also checks that every
+cell holds as many xhigh_po bodies between two nets as its schematic does, and that check
+refused it: the output stage's filter had been redrawn as 35 segments in the schematic while
+the run's netlist held the old five.
+
 Missed limits
 -------------
 
