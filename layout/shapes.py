@@ -405,6 +405,28 @@ def mim(cell, x, y, width, length, plate=True):
     return bottom, top
 
 
+def mim_centred(cell, x, y, width, length, plate=True):
+    """cap_mim_m3_1 as mim draws it, with as many via3 as fit, centred on the capm.
+
+    mim rounds its count of cuts, which for a 31 um side puts the last row past the top plate.
+    """
+    box(cell, CAPM, x, y, x + width, y + length)
+    bottom = (x - MIM_PLATE, y - MIM_PLATE, x + width + MIM_PLATE, y + length + MIM_PLATE)
+    if plate:
+        box(cell, MET3, *bottom)
+    top = box(cell, MET4, x + MIM_TOP, y + MIM_TOP, x + width - MIM_TOP, y + length - MIM_TOP)
+    columns = int(math.floor((width - 2 * MIM_CUT_EDGE - 0.2) / MIM_CUT_PITCH + 1e-9)) + 1
+    rows = int(math.floor((length - 2 * MIM_CUT_EDGE - 0.2) / MIM_CUT_PITCH + 1e-9)) + 1
+    start_x = snap(x + (width - (columns - 1) * MIM_CUT_PITCH - 0.2) / 2)
+    start_y = snap(y + (length - (rows - 1) * MIM_CUT_PITCH - 0.2) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            left = start_x + column * MIM_CUT_PITCH
+            bottom_y = start_y + row * MIM_CUT_PITCH
+            box(cell, VIA3, left, bottom_y, left + 0.2, bottom_y + 0.2)
+    return bottom, top
+
+
 # SHORT GATES
 def short_gate(cell, row, index, side, shift):
     """Contact for a gate too short for mos's row of licons, with li to met1 beside it.

@@ -22,11 +22,42 @@ XMinl BELOWB HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29
 * DEGLITCH FILTER
 * The capacitor is referenced to VSS so that DG powers up at 0 V, which is the reset state.
 * After a large supply drop DG can sit above VDD for a few microseconds, which lengthens the next assertion.
-XRdg1 BELOWB DG1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=215.14   $ sets filter time constant
-XRdg2 DG1 DG2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=215.14      $ sets filter time constant
-XRdg3 DG2 DG3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=215.14      $ sets filter time constant
-XRdg4 DG3 DG4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=215.14      $ sets filter time constant
-XRdg5 DG4 DG VSS sky130_fd_pr__res_xhigh_po W=1.41 L=215.14       $ sets filter time constant
+* Each resistor is seven equal segments of one serpentine under XCdg, as drawn.
+XRdg1_1 BELOWB dg1_1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735   $ sets filter time constant, 7 segments
+XRdg1_2 dg1_1 dg1_2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg1_3 dg1_2 dg1_3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg1_4 dg1_3 dg1_4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg1_5 dg1_4 dg1_5 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg1_6 dg1_5 dg1_6 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg1_7 dg1_6 DG1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg2_1 DG1 dg2_1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735   $ sets filter time constant, 7 segments
+XRdg2_2 dg2_1 dg2_2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg2_3 dg2_2 dg2_3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg2_4 dg2_3 dg2_4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg2_5 dg2_4 dg2_5 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg2_6 dg2_5 dg2_6 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg2_7 dg2_6 DG2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg3_1 DG2 dg3_1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735   $ sets filter time constant, 7 segments
+XRdg3_2 dg3_1 dg3_2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg3_3 dg3_2 dg3_3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg3_4 dg3_3 dg3_4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg3_5 dg3_4 dg3_5 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg3_6 dg3_5 dg3_6 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg3_7 dg3_6 DG3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg4_1 DG3 dg4_1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735   $ sets filter time constant, 7 segments
+XRdg4_2 dg4_1 dg4_2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg4_3 dg4_2 dg4_3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg4_4 dg4_3 dg4_4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg4_5 dg4_4 dg4_5 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg4_6 dg4_5 dg4_6 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg4_7 dg4_6 DG4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg5_1 DG4 dg5_1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735   $ sets filter time constant, 7 segments
+XRdg5_2 dg5_1 dg5_2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg5_3 dg5_2 dg5_3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg5_4 dg5_3 dg5_4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg5_5 dg5_4 dg5_5 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg5_6 dg5_5 dg5_6 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
+XRdg5_7 dg5_6 DG VSS sky130_fd_pr__res_xhigh_po W=1.41 L=30.735
 XCdg DG VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31            $ sets filter time constant
 
 * SCHMITT TRIGGER
@@ -60,17 +91,5 @@ XMtn1 TRIPB BELOWD TNM VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.5
 XMtn2 TNM TM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ offsets series stacking
 XMop TRIP TRIPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 5 pF pad load
 XMon TRIP TRIPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 5 pF pad load
-
-* WIRE LOADS
-Cw_belowb BELOWB VSS 5f   $ wire load estimate
-Cw_hold HOLD VSS 3f       $ wire load estimate
-Cw_dg DG VSS 5f           $ wire load estimate
-Cw_sch SCH VSS 3f         $ wire load estimate
-Cw_rel REL VSS 3f         $ wire load estimate
-Cw_rst RST VSS 10f        $ wire load estimate
-Cw_resetn RESETN VSS 20f  $ wire load estimate
-Cw_belowd BELOWD VSS 3f   $ wire load estimate
-Cw_tripb TRIPB VSS 3f     $ wire load estimate
-Cw_trip TRIP VSS 20f      $ wire load estimate
 
 .ends baotrip_output
