@@ -42,20 +42,45 @@ XMTH NTH GH NT0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.24 L=0.5 ad=1.23 as=1.23 pd
 * gives 2.1%. XM5HG shorts XRH5 while hysteresis is held, one edge after GH, so the upper leg
 * then loses 2.6 kohm and the step falls by 0.3% of k to about 2.1%.
 XRH5 NTH N5H VSS sky130_fd_pr__res_xhigh_po W=5.73 L=8.75     $ 3.1 kohm, 2.6 kohm net of XM5HG
-XR5T N5H N5T VSS sky130_fd_pr__res_xhigh_po W=1.41 L=148.2   $ with XRH5, upper leg from 381 to 604 kohm
+XR5T_1 N5H r5t_1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.525  $ 148.2 um in 8 pieces. With XRH5, upper leg from 381 to 604 kohm
+XR5T_2 r5t_1 r5t_2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.525
+XR5T_3 r5t_2 r5t_3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.525
+XR5T_4 r5t_3 r5t_4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.525
+XR5T_5 r5t_4 r5t_5 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.525
+XR5T_6 r5t_5 r5t_6 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.525
+XR5T_7 r5t_6 r5t_7 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.525
+XR5T_8 r5t_7 N5T VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.525
 XM5T NTH S5 N5T VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ 240 ohm, 0.06% of the string
 XM5HG NTH GHD N5H VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ about 0.5 kohm at 4.4 V, small kick
 
 * FIXED STRING
-XRTF N5T TAP1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=220.895  $ sets k near 0.445
+XRTF_1 N5T rtf_1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41  $ 220.895 um in 12 pieces, sets k near 0.445
+XRTF_2 rtf_1 rtf_2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41
+XRTF_3 rtf_2 rtf_3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41
+XRTF_4 rtf_3 rtf_4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41
+XRTF_5 rtf_4 rtf_5 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41
+XRTF_6 rtf_5 rtf_6 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41
+XRTF_7 rtf_6 rtf_7 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41
+XRTF_8 rtf_7 rtf_8 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41
+XRTF_9 rtf_8 rtf_9 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41
+XRTF_10 rtf_9 rtf_10 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41
+XRTF_11 rtf_10 rtf_11 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.41
+XRTF_12 rtf_11 TAP1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.385
 XRUF TAP1 N5U VSS sky130_fd_pr__res_xhigh_po W=5.73 L=23.28   $ lower leg above TAP2
-XRLF TAP2 N5L VSS sky130_fd_pr__res_xhigh_po W=1.41 L=112.435 $ lower leg below TAP2
+XRLF_1 TAP2 rlf_1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.74  $ 112.435 um in 6 pieces, lower leg below TAP2
+XRLF_2 rlf_1 rlf_2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.74
+XRLF_3 rlf_2 rlf_3 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.74
+XRLF_4 rlf_3 rlf_4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.74
+XRLF_5 rlf_4 rlf_5 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.74
+XRLF_6 rlf_5 N5L VSS sky130_fd_pr__res_xhigh_po W=1.41 L=18.735
 
 * 5 V LOWER SEGMENTS
 * Shorted with SEL5 high, split around TAP2 in the ratio of the rest of the lower leg. Each
 * switch's resistance is added to its segment.
 XR5U N5U NU4 VSS sky130_fd_pr__res_xhigh_po W=5.73 L=22.75   $ 7.8 kohm shorted above TAP2
-XR5L N5L NL4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=42.38   $ 62.4 kohm shorted below TAP2
+XR5L_1 N5L r5l_1 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=14.125  $ 42.38 um in 3 pieces, 62.4 kohm shorted below TAP2
+XR5L_2 r5l_1 r5l_2 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=14.125
+XR5L_3 r5l_2 NL4 VSS sky130_fd_pr__res_xhigh_po W=1.41 L=14.13
 XM5U N5U S5 NU4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 230 ohm at 4.3 V
 XM5L N5L S5 NL4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 190 ohm at 4.3 V
 
@@ -173,11 +198,9 @@ XMS5AP S5B SEL5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 p
 XMS5BN S5 S5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static gate net
 XMS5BP S5 S5B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static gate net
 
-* WIRE LOADS
-Cw_tap1 TAP1 VSS 20f  $ wire load estimate
-Cw_tap2 TAP2 VSS 20f  $ wire load estimate
-Cw_tap TAP VSS 10f    $ wire load estimate
-Cw_gh GH VSS 10f      $ wire load estimate
-Cw_ghd GHD VSS 10f    $ wire load estimate
-Cw_hyst HYST VSS 5f   $ wire load estimate
+* ROW END DUMMIES
+XRD_1 VSS VSS VSS sky130_fd_pr__res_xhigh_po W=1.41 L=19.74
+XRD_2 VSS VSS VSS sky130_fd_pr__res_xhigh_po W=1.41 L=19.74
+XRD_3 VSS VSS VSS sky130_fd_pr__res_xhigh_po W=5.73 L=23.28
+XRD_4 VSS VSS VSS sky130_fd_pr__res_xhigh_po W=5.73 L=23.28
 .ends baotrip_divider
