@@ -1,5 +1,5 @@
 CONFIG := signoff/baotrip.toml
-DRAWN := signoff/baotrip_stage.toml signoff/baotrip_bias.toml signoff/baotrip_comparator.toml signoff/baotrip_output.toml
+DRAWN := signoff/baotrip_stage.toml signoff/baotrip_bias.toml signoff/baotrip_comparator.toml signoff/baotrip_divider.toml signoff/baotrip_output.toml
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 3
@@ -24,7 +24,7 @@ logic:
 	PYTHONPATH=. $(PYTHON) benches/logic.py
 
 # Drawn blocks into build/gds, one script a block
-BLOCKS := stage bias comparator output
+BLOCKS := divider stage bias comparator output
 
 layout:
 	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
