@@ -8,7 +8,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-BLOCKS = ("baotrip_stage", "baotrip_bias", "baotrip_comparator")
+BLOCKS = ("baotrip_stage", "baotrip_bias", "baotrip_comparator", "baotrip_divider", "baotrip_output")
 WIDTH = 640
 
 

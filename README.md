@@ -194,24 +194,31 @@ design notes give these runs in full.
 The plots are written by doc/plots.py from the raw files of the same run, and the model's
 curves in the datasheet by doc/model_report.py from `make model-report`.
 
-## Drawn core
+## Drawn blocks
 
-One klayout.db script a block (layout/stage.py, bias.py and comparator.py, with the shapes they share
-in layout/shapes.py) draws each block by hand into build/gds/, reading the
-kit's pnp_05v5 W3p40L3p40 cell from the kit's GDS at run time. Each block has its own
-configuration (signoff/baotrip_stage.toml, baotrip_bias.toml and baotrip_comparator.toml),
-which requires zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
-match, and its row on the extracted block at every corner.
+One klayout.db script a block (layout/divider.py, stage.py, bias.py, comparator.py and
+output.py, with the shapes they share in layout/shapes.py) draws each block by hand into
+build/gds/, reading the kit's pnp_05v5 W3p40L3p40 cell from the kit's GDS at run time. Each
+block has its own configuration (signoff/baotrip_divider.toml, baotrip_stage.toml,
+baotrip_bias.toml, baotrip_comparator.toml and baotrip_output.toml), which requires zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row on the
+extracted block. The power-on delay timer and the level shifters are still schematics.
 
 | block | size | area | matching |
 |---|---|---|---|
+| divider | 316.4 x 72.8 um | 23025 um2 | one xhigh_po row a width (1.41 and 5.73 um) at one pitch, a dummy at both ends of each, every segment under the same met3 line; folded resistors drawn as their schematic segments; TAP1 and TAP2 on one track span; PMOS switches, NMOS switches and drivers in their own rings |
 | stage | 177.3 x 34.7 um | 6151 um2 | Q1 in the centre of a 3 x 3 core of pnp units, 16 dummies around it; R1, R1 and R2 interleaved in one row of 75 segments, symmetric about the middle, dummy at each end |
 | bias | 120.7 x 37.7 um | 4548 um2 | 1:9 pair as twenty half units in two mirrored rows with a common centroid; PMOS units side by side with dummies; R1 and R2 as ABBA segments |
 | comparator | 108.3 x 56.5 um | 6117 um2 | input pair AABB over BBAA in its own n-well on TAIL; NMOS mirror crossed; VBP units in three rows with a common centroid |
+| output stage | 67.5 x 52.2 um | 3520 um2 | 35 filter segments in one row under the 31 x 31 um MIM; PMOS in their own n-well; the open-drain pair in its own p-tap ring |
 
 ![Stage](doc/baotrip_stage_layout.png)
 
 ![Bias cell](doc/baotrip_bias_layout.png) ![Comparator](doc/baotrip_comparator_layout.png)
+
+![Divider](doc/baotrip_divider_layout.png)
+
+![Output stage](doc/baotrip_output_layout.png)
 
 doc/layout_pictures.py writes the pictures from the built GDS.
 
@@ -230,7 +237,7 @@ and run everything:
 Other targets:
 
     make test              # pytest, then the layout, the controller's netlist and signoff
-    make layout            # the drawn core into build/gds
+    make layout            # the drawn blocks into build/gds
     make testctl           # the controller through the flow's synthesis, as an ngspice netlist
     make logic             # the controller's Icarus bench and reset test
     make flow              # the controller through the whole stock flow into build/flow

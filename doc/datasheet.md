@@ -435,15 +435,21 @@ section above are the ones the design is centred on.
 
 ![Whole detector at tt, run D](system_tt.png)
 
-The drawn core, from `make layout`:
+The drawn blocks, from `make layout`:
 
 | block | size | area |
 |---|---|---|
+| resistor divider | 316.4 x 72.8 um | 23025 um2 |
 | delta-VBE stage | 177.3 x 34.7 um | 6151 um2 |
 | bias cell | 120.7 x 37.7 um | 4548 um2 |
 | comparator | 108.3 x 56.5 um | 6117 um2 |
+| output stage | 67.5 x 52.2 um | 3520 um2 |
 
 ![Stage layout](baotrip_stage_layout.png)
+
+![Divider layout](baotrip_divider_layout.png)
+
+![Output stage layout](baotrip_output_layout.png)
 
 ## Noise
 
@@ -457,9 +463,9 @@ model and is not included. The stage's pnp devices give about half of the total.
 
 ## Not covered
 
-* The divider, the output stage and the level shifters are not drawn, and they are
-  simulated as schematics with estimated wire loads. The controller is simulated as its
-  synthesised netlist of kit cells, not its routed one.
+* The power-on delay timer and the level shifters are not drawn, and they are simulated as
+  schematics with estimated wire loads. The controller is simulated as its synthesised
+  netlist of kit cells, not its routed one.
 * The extraction is capacitance only.
 * The rows are judged without mismatch, except the untrimmed spread and the test-mode
   ratio, which run 40 samples at tt. A trimmed mismatch run at -40 and 125 C is recorded
