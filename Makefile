@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 3
 
-.PHONY: all setup sim test pytest logic layout signoff testctl flow crossings trimmed-mismatch model-report dly-change sel5-change cases clean
+.PHONY: all setup sim test pytest logic layout signoff testctl flow crossings trimmed-mismatch model-report dly-change sel5-change branch-grids cases clean
 
 all: test
 
@@ -100,6 +100,13 @@ sel5-change: layout
 	@mkdir -p build
 	@status=0; signoff sim benches/sel5/baotrip_sel5_change.toml change --out build/sel5_change \
 	  > build/sel5_change.txt 2>&1 || status=1; cat build/sel5_change.txt; exit $$status
+
+# The false-branch power-up case with its first step moved by 0 to 23 mV, at typical,
+# recorded in build/branch_grids.txt
+branch-grids: layout
+	@mkdir -p build
+	@status=0; signoff sim benches/branch/baotrip_branch.toml grids --out build/branch \
+	  > build/branch_grids.txt 2>&1 || status=1; cat build/branch_grids.txt; exit $$status
 
 cases:
 	$(PYTHON) tests/make_cases.py
