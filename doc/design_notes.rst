@@ -1562,6 +1562,86 @@ spec stage ends, so the order of the benches gains nothing; a further cut has to
 the CPU time of the largest benches of both modes (the test-mode samples, the key bench, the
 model, trim and drift benches).
 
+Layout scripts
+--------------
+
+The layout is one klayout.db script a block (layout/divider.py, stage.py, bias.py,
+comparator.py and output.py) with the shapes they share in layout/shapes.py: boxes, cuts and
+contacts, a MOS row, a resistor segment, taps and guard rings, and the MIM. The three blocks
+drawn before the split come out of it identical (KLayout's LayoutDiff of each GDS against the
+one written before), so their size, DRC, LVS and extraction are unchanged.
+
+Drawn output stage
+------------------
+
+The output stage is 67.5 x 52.2 um (3520 um2). The five filter resistors are 35 segments of
+30.735 um at W = 1.41 um in one row, seven to a resistor, with the 31 x 31 um MIM (bottom plate
+on VSS) over part of them. A channel of met2 tracks runs above, and one device row across the
+top holds the PMOS in their own n-well and n-tap ring, the NMOS on the substrate, and the
+open-drain pair (XModn, XModd) in its own p-tap ring. The schematic carries the 35 segments
+and lost its ``Cw_*`` wire loads; extraction gives 307 fF of wiring.
+
+Its configuration judges output_response with the comparator's own pull-up (a copy of XMP4,
+six VBP units, from the bias cell's schematic) driving BELOW, released by a switch of XMN3's
+size. On the extracted block the response is 4.04, 5.28 and 3.06 us at tt, slow_cold and
+fast_hot (``signoff run signoff/baotrip_output.toml``), against 3.78, 4.82 and 2.80 us on the
+schematic, within its 20 us. The fault with a RESETN drain via left off is caught by LVS.
+
+These failures were met while drawing:
+
+* **Sources of XMsp3 and XMsn3 open.** The Schmitt trigger's feedback devices have their
+  sources on VSS (PMOS) and VDD (NMOS). The track loop skipped the drop of every supply strip,
+  not only those on the ring. Every strip now gets its drop.
+* **Via3 past the top plate.** The MIM's cut count was rounded up for a 31 um side, so the
+  last row stood outside the met4 plate (capm.4, m4.3 and via3 rules, about 150 errors). The
+  shared shapes gained a MIM that places only the cuts that fit, centred.
+* **Bottom-plate stack under the capm edge** (Magic's capm.8 and via2.4). The capm was
+  raised 0.3 um.
+* **Implant spacing.** The driver's ring stood 0.6 um from the outer ring and the resistor's
+  p+ implant 0.155 um from the ring's (psdm.1). The rings are 0.9 um apart and one p+ box now
+  covers the resistor row and its ring, as in the stage.
+* **A ring joined through the substrate only.** The open-drain pair's ring reached VSS only
+  through the substrate, which ``signoff extract`` passed and the full LVS refused. Two met1
+  columns now join it to the outer ring.
+
+Drawn divider
+-------------
+
+The divider is 316.4 x 72.8 um (23025 um2). The string is two xhigh_po rows, one at W = 1.41 um
+and one at W = 5.73 um, each in its own p-tap ring with a dummy at both ends. Every segment
+stands vertically at the row's pitch under the same met3 line. XR5T, XRTF, XRLF and XR5L are
+folded into 8, 12, 6 and 3 segments of their total length, and the schematic carries the same
+segments and the four dummies (63 xhigh_po bodies in both). The upper and lower shares of a
+code bit stand side by side where they have one width. The segments on TAP1 and TAP2 meet where
+the rows meet, above the tap select, and TAP1 and TAP2 take one track span in the met2 channel
+below the rows (extracted 29.9 and 42.3 fF, TAP 30.9 fF). The PMOS switches are in one n-well,
+every NMOS in one p-tap ring, and the PMOS drivers in a second n-well beside their NMOS halves.
+
+Its configuration judges divider_range on the stage schematic fed by the drawn divider, on a
+1 V/ms ramp at tt. The extracted divider gives 8.56% down and 9.49% up (balances 2.4749,
+2.7066 and 2.9633 V at codes -16, 0 and +15), against 8.56% on the schematic. The project row
+divider_range_5v gives 10.23% down and 12.08% up with SEL5 high, and a guard row counts runs
+whose string leaves the supply (none). The fault with the gate straps of XMU1A and XMU0A
+exchanged is caught by LVS. In the models configuration, the divider's faults (the sign bit
+uninverted, XM5T's gate on S5B, a lower-leg segment drawn long and TRIM2's keeper left out)
+are now planted in the layout, since every detector bench simulates the extracted divider.
+
+These failures were met while drawing:
+
+* **Ring implants.** The two resistor rings stood 0.6 um apart, leaving their psdm 0.35 um
+  apart (psdm.1, 0.38 um). They are 1.0 um apart.
+* **li around the gate contacts** (li.5, 55 errors in KLayout, 336 in Magic). The gate li bar
+  started at the first licon and was 0.17 um tall. It starts 0.08 um before the first licon
+  and rises 0.08 um above the row.
+* **ngspice echo of a vector element.** The range deck printed ``$&falls[1]``, which ngspice
+  cannot echo. Each element is copied to a scalar first, and the run counters live in the
+  constant plot, because resetting between runs clears the others.
+* **Stale fault patches.** Folding XR5T and XRLF broke two schematic fault patches, which
+  were regenerated and then moved to the layout.
+* **First cut too large** (28,783 um2, with long TAP tracks). Nets whose spans never meet share
+  a track, the track pitch went from 0.8 to 0.7 um, the PMOS drivers moved next to their NMOS
+  halves and the tap select under the tap segments.
+
 Undriven inputs
 ---------------
 
