@@ -1700,6 +1700,81 @@ cell holds as many xhigh_po bodies between two nets as its schematic does, and t
 refused it: the output stage's filter had been redrawn as 35 segments in the schematic while
 the run's netlist held the old five.
 
+Drawn divider and output stage in the detector
+----------------------------------------------
+
+Every detector bench now simulates the divider and the output stage extracted, beside the
+stage, the bias cell and the comparator, and only the timer and the level shifters remain
+schematics. The card-restored runs scale 199 xhigh_po bodies, 191 of them between two nets,
+and each card run checks that every cell holds as many bodies between two nets as its
+schematic does; the row-end dummies of the bias cell's layout, which its schematic does not
+carry, join both ends to VSS and are not counted.
+
+First runs at one corner (``signoff sim signoff/baotrip.toml BENCH``, five blocks extracted):
+
+* ``trim_range`` at tt: 8.58% down and 9.51% up, smallest step 13.46 mV, centre 2.7017 V,
+  against 8.59%, 9.52% and 2.7005 V in run D.
+* ``system`` at tt: 2.6967 V on RESETN, against 2.6964 V in run D.
+* ``trim`` at fast_hot and 125 C: hysteresis 49.19 mV, and 44.05 mV with the card's
+  coefficient restored (review X3), against 44.4 mV in run D. The drawn divider's and output
+  stage's wiring took 0.35 mV of it; the bench's card-restored ramp delay is 6.26 us.
+* ``model_card`` at fast_hot: 2.54 mV between the card-restored model and transistors.
+
+Corner crossings on the drawn blocks (review X2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` (three jobs beside other runs, 74 min, 194 CPU-min) with all five analog
+blocks extracted meets every row at every crossing but one, the same one as before:
+
+* stage balance 2.6778 to 2.7127 V, comparator response 1.83 to 6.19 us, reset response
+  4.71 to 14.17 us (ff, high R and C, -40 C), power-up hold 0.036 to 0.075 V, bias start-up
+  at 0.99 to 1.26 V, and the whole detector's trip 2.6742 to 2.7044 V where it was read;
+* with SEL5 high, the centre trip 4.2519 to 4.3116 V, the reset response 4.66 to 9.51 us,
+  the power-up hold 0.040 to 0.075 V, and reset held at every rest under the rising trip.
+* **Miss: ``system`` at ff_rchigh_hot** (ff, high R and C, 125 C, 5.5 V). After the 50 us dip
+  to 2.45 V, whose edges take 2 us, VDD came back to 5.4877 V through the 10 ohm source
+  resistance (1.2 mA drawn), BELOW stayed at 2.96 V and RESETN low, so the function and
+  chatter rows have no figure. The same deck with every node saved stopped on a time step
+  too small at 4.0045 ms, at the drain of XMB3P in the divider. With the time step bounded to
+  0.1 us, or at trtol = 2, the deck runs through and releases RESETN after the dip. The stop
+  belongs to the time grid at the dip's 2 us edges, and the state with 1.2 mA drawn is not
+  a solution the guard can see, because the bench saves no node inside the blocks. It stays
+  listed in signoff/pending.
+
+Trimmed mismatch on the drawn blocks (review X2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make trimmed-mismatch`` (40 samples in each mode, tt, three jobs beside other runs,
+102 min) with all five analog blocks extracted:
+
+==========  ======  =========  ========  ===============================
+mode        temp    mean       sigma     worst sample
+==========  ======  =========  ========  ===============================
+SEL5 low    27 C    2.7009 V   4.3 mV    4, 2.6918 V (-8.2 mV)
+            -40 C   2.7054 V   5.4 mV    27, 2.7171 V (+17.1 mV)
+            125 C   2.6786 V   5.4 mV    30, 2.6705 V (-29.5 mV)
+SEL5 high   27 C    4.2967 V   8.4 mV    30, 4.2848 V (-15.2 mV)
+            -40 C   4.3086 V   9.0 mV    12, 4.3255 V (+25.5 mV)
+            125 C   4.2579 V   10.4 mV   30, 4.2372 V (-62.9 mV)
+==========  ======  =========  ========  ===============================
+
+Every sample stays within 2.646 to 2.754 V and 4.214 to 4.386 V at both ends of the range,
+on codes -3 to +3 in both modes. The 5 V trip at 27 C keeps an rms error of 13.6 mV about
+4.30 V at the code that trims 2.70 V, against 42.8 mV at the centre code. The samples' draws
+differ from the earlier run's, because the extracted divider and output stage take their own.
+
+False-branch power-up case (review X5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review's case (mismatch seed 108, tt, -40 C, code +1, card coefficient restored, a
+50 mV step and then the power-up ramp) is now the bench ``branch_case``, whose row
+branch_case_trip must read a falling trip within the untrimmed window. On the five-block
+netlist it trips at 2.7380 V. ``make branch-grids`` runs it again with the first step moved
+by 0 to 23 mV, which shifts each run's time grid: none of the 24 runs left the real branch,
+and all read 2.73801 V. The draws of seed 108 now fall on other devices than in the review,
+because the extracted divider and output stage take their own, so the case no longer
+reproduces the review's run exactly.
+
 Missed limits
 -------------
 
