@@ -38,9 +38,13 @@ def ramp(rise=False):
             ".tran 0.2u {trise} 0 1u uic\n")
 
 
-def simulate(name, body, header=None, fixture="detector.inc", netlist=None):
-    """Run one deck in the run folder with the corner's models and the cells' netlist; return its raw file."""
-    control = f".control\nset num_threads=1\nrun\nwrite {name}.raw\n.endc\n"
+def simulate(name, body, header=None, fixture="detector.inc", netlist=None, decided=False):
+    """Run one deck in the run folder with the corner's models and the cells' netlist; return its raw file.
+
+    With decided, the run stops once the ramp runs and BELOW is above the deck's level decided,
+    as on a falling ramp whose trip is all that is read."""
+    stop = "stop when time > $&ramping when v(xdut.below) > $&decided\n" if decided else ""
+    control = f".control\nset num_threads=1\n{stop}run\nwrite {name}.raw\n.endc\n"
     return load(run_deck(name, f".include {ROOT / 'benches' / fixture}\n{body}\n{control}", header, netlist))
 
 

@@ -144,7 +144,8 @@ def supply_ramp(threshold, expected, turn, low, slow):
     fast = 0.5e-3 + (high - top) / 1e4 + 1e-9
     bend = fast + (top - turn) / SLOPE
     end = bend + (turn - low) / slow
-    return (f"Vsupply vsrc 0 PWL(0 0 1n 0.05 0.2m {high:.4f} 0.5m {high:.4f} {fast:.6e} {top:.4f} "
+    return (f".csparam ramping={fast:.6e} decided={(0.5 * top + low) / 2:.4f}\n"
+            f"Vsupply vsrc 0 PWL(0 0 1n 0.05 0.2m {high:.4f} 0.5m {high:.4f} {fast:.6e} {top:.4f} "
             f"{bend:.6e} {turn:.4f} {end:.6e} {low:.4f})\n"), fast, end
 
 
@@ -214,7 +215,7 @@ def detector_trip(temp, header, code, expected, threshold=NORMAL):
     body = (f".param code={code} sel5={threshold.sel5}\n{source}.tran 0.2u {end:.6e} 0 1u uic\n"
             f"{threshold.options}"
             ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n")
-    return below_trip(simulate(f"detector{threshold.suffix}_{temp:g}_{code & 0x1F:02d}", body, header))
+    return below_trip(simulate(f"detector{threshold.suffix}_{temp:g}_{code & 0x1F:02d}", body, header, decided=True))
 
 
 def parameters(temps, codes_at, thresholds=(NORMAL,)):

@@ -7,3 +7,8 @@
 .param vfloor=0.05 top=3.25 low=2.35 high={max(vdd,top)}
 .param tpower=0.2m tsettle=0.5m tfast={tsettle+(high-top)/1e4+1n} tlow={tfast+(top-low)/1e3}
 .param trise={tlow+(top-low)/1e3}
+
+* A falling ramp stops once it is past ramping and BELOW is above decided, since nothing after
+* the trip is read. The level lies above half of VDD anywhere on the ramp and below VDD wherever
+* the ramp can trip.
+.csparam ramping={tfast} decided={(0.5*top+low)/2}

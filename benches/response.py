@@ -66,7 +66,7 @@ if modes == ["5v"]:
     params = ".param sel5=1\n.option trtol=1\n"
 
 saved = ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n"
-vtrip = below_trip(simulate("trip", params + ramp() + window + saved, header, netlist=netlist))
+vtrip = below_trip(simulate("trip", params + ramp() + window + saved, header, netlist=netlist, decided=True))
 
 # The step run steps to 50 mV first, where nothing is judged, as the ramp does.
 target = vtrip - OVERDRIVE

@@ -22,6 +22,8 @@ foreach code $codes
   alterparam top = 3.25
   alterparam low = 2.35
   reset
+  delete all
+  stop when time > $&ramping when v(xdut.below) > $&decided
   run
   write testmode_{$code}_0.raw
   destroy all
@@ -30,6 +32,8 @@ foreach code $codes
   alterparam top = 3.6
   alterparam low = 2.75
   reset
+  delete all
+  stop when time > $&ramping when v(xdut.below) > $&decided
   run
   write testmode_{$code}_1.raw
   destroy all

@@ -23,6 +23,8 @@ foreach code $codes
   alterparam top = 4.85
   alterparam low = 3.85
   reset
+  delete all
+  stop when time > $&ramping when v(xdut.below) > $&decided
   run
   write testmode_5v_{$code}_0.raw
   destroy all
@@ -32,6 +34,8 @@ foreach code $codes
   alterparam top = 5.5
   alterparam low = 4.35
   reset
+  delete all
+  stop when time > $&ramping when v(xdut.below) > $&decided
   run
   write testmode_5v_{$code}_1.raw
   destroy all

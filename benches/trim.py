@@ -57,7 +57,8 @@ def search(target=TARGET, step=STEP, window="", start=0):
 
     def falling(code):
         if code not in falls:
-            falls[code] = below_trip(simulate(f"{prefix}_{code & 0x1F:02d}", ramp_deck(code, False, window), header))
+            falls[code] = below_trip(simulate(f"{prefix}_{code & 0x1F:02d}", ramp_deck(code, False, window), header,
+                                              decided=True))
             if not np.isfinite(falls[code]):
                 fail(f"no falling trip at code {code} in the search")
         return falls[code]
@@ -105,7 +106,7 @@ def ramp_delay(raw, top):
 
 def measure_fall(code, header=None, name="measure", netlist=None, window=""):
     """Falling trip alone at the header's temperature."""
-    return below_trip(simulate(name, ramp_deck(code, False, window), header, netlist=netlist))
+    return below_trip(simulate(name, ramp_deck(code, False, window), header, netlist=netlist, decided=True))
 
 
 def measure(code, header=None, name="measure", netlist=None, window=""):

@@ -8,6 +8,8 @@ let code = -16
 while code <= 15
   alterparam code = $&code
   reset
+  delete all
+  stop when time > $&ramping when v(xdut.below) > $&decided
   run
   write trim_range_{$&code}.raw
   destroy all

@@ -23,6 +23,8 @@ while code <= 15
   alterparam top = $&start
   alterparam low = $&finish
   reset
+  delete all
+  stop when time > $&ramping when v(xdut.below) > $&decided
   run
   write trim_range_5v_{$&code}.raw
   destroy all

@@ -12,6 +12,7 @@ baotrip untrimmed falling trip at the centre code, 5 V threshold
 .save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)
 .control
 set num_threads=1
+stop when time > $&ramping when v(xdut.below) > $&decided
 run
 write untrimmed_5v.raw
 .endc

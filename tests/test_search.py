@@ -13,7 +13,7 @@ def searched(monkeypatch, trip_of, *arguments, **options):
     runs = []
     monkeypatch.setattr(trim, "header_at", lambda temp: "header")
     monkeypatch.setattr(trim, "ramp_deck", lambda code, rise, window="": code)
-    monkeypatch.setattr(trim, "simulate", lambda name, code, header: runs.append(code) or code)
+    monkeypatch.setattr(trim, "simulate", lambda name, code, header, **options: runs.append(code) or code)
     monkeypatch.setattr(trim, "below_trip", trip_of)
     code, falls = trim.search(*arguments, **options)
     return code, runs
