@@ -2,6 +2,7 @@ baotrip bias start-up with the comparator and the output stage as its load
 .include ../spice/baotrip_comparator.spice
 .include ../spice/baotrip_output.spice
 .param tramp=1m
+* Every ramp starts from exactly 0 V, since the rows read where on the ramp the bias cell starts.
 Rsupply vsrc vdd 10
 Vsupply vsrc 0 PWL(0 0 {tramp} {vdd})
 Xbias vdd 0 vbp vbn biasok baotrip_bias
