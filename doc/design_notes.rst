@@ -1562,6 +1562,72 @@ spec stage ends, so the order of the benches gains nothing; a further cut has to
 the CPU time of the largest benches of both modes (the test-mode samples, the key bench, the
 model, trim and drift benches).
 
+CI time after review X1
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Review X1 asks for CI within 25 min on 8 cores and 150 min of CPU time. The threshold ramps
+already stepped their source to 50 mV in 1 ns, so the crawl below 40 mV that X1 measured at
+125 C is gone from them. One falling ramp at tt and code 0 on the extracted core spends its
+Newton iterations as below (ngspice's own counts, runs cut at each phase's end):
+
+=====================================  =======  =======
+phase                                  27 C     125 C
+=====================================  =======  =======
+power-up to 3.3 V, to 0.2 ms           3,442    2,859
+of which the first 10 us               161      523
+hold at 3.3 V, to 0.5 ms               607      606
+ramp, trip and decision, to 1.4 ms     3,138    3,057
+whole run                              7,187    6,522
+=====================================  =======  =======
+
+The power-up and its hold take more than half of every ramp, and most of the power-up goes
+to the bias cell starting between 1.0 and 1.7 V and to the rising trip, which no faster
+power-up avoids (a 20 us power-up took 7,041 iterations).
+
+We kept one change. A falling ramp now stops at the first point after ``ramping`` (the start
+of the 1 V/ms ramp) at which BELOW is above the level ``decided`` of ramp.inc, halfway between
+half of ``top`` and ``low``, since nothing after the trip is read. Run two at a time, the
+CPU time of ``testmode`` at the three corners fell from 327 to 283 s, of ``untrimmed_5v`` from
+69 to 55 s and of ``response_delay`` from 212 to 149 s, and those benches and three mismatch
+samples each of ``untrimmed``, ``untrimmed_5v`` and ``testmode`` read every figure as before to
+the last digit printed. The stop can add a time point at ``ramping`` where the run without it
+had none, which moves a trip by up to 14 uV: in the full run below, 9 of the 655 figures that
+the runs at c366c6c also printed moved, the largest being ``model`` at tt (error_mv 1.35955
+against 1.3457, from detector trips up to 14 uV apart), ``drift_card`` at tt (10.2835 against
+10.2875 ppm/C) and ``testmode_5v`` (by 1e-7 %).
+
+Two other starts were tried and not kept:
+
+* **Ramps from the operating point at their plateau.** Each ramp started from the operating
+  point at the higher of VDD and top, found by gmin stepping, held it for 20 us and then
+  fell, with the same stop. A run then cost 40 to 66% less (``model_5v`` at fast_hot 343
+  against 118 s, ``testmode`` at the corners 327 against 166 s) and the trips moved by at
+  most 10 uV. But gmin stepping put the divider's top segments on the xhigh_po false branch
+  in 2 of about 100 starts: ``untrimmed_5v`` sample 3 at tt (NT4 at 16.1 V and NT3 at 8.4 V
+  on a 5.0 V supply) and ``stage`` at tt and 27 C (NT4 at -3.2 V and NT3 at -6.4 V on
+  3.3 V). The guard sees only the saved nodes, so neither run was refused, and BELOW never
+  rose. Source stepping alone (``gminsteps=0``) did not converge on the first case. The
+  response step run from the operating point at the supply also read the response up to
+  0.28 us away from the run with a power-up (``response_delay`` at fast_hot, 5.61 against
+  5.89 us).
+* **Power-up decks from the operating point at 50 mV** in place of the 1 ns step. This saved
+  no measurable time (``system`` 114 against 117 s over the corners), and ``system`` at tt
+  read 0.22 mV lower (2.69643 against 2.69621 V), so the step stays.
+
+A start from the plateau would need every node of the initial solution checked, with a
+power-up as the fallback, before it could be used in CI.
+
+The models configuration with the stop (``signoff run`` at the commit that adds it, alone on
+8 cores) took 31 min 5 s with 230 min of CPU time. The spec stage passed all 65 items in
+28.6 min. It ended SIGNOFF FAIL on one fault: the patch of
+tests/faults/divider_sign_bit_buffered.patch no longer applies to spice/baotrip_divider.spice
+at c366c6c, whose input keepers moved the lines it changes. The bench runs summed to 227 min
+against 236 min in run D, and the stop saves little under full load (``testmode`` 1709
+against 1725 s). CI therefore still misses review X1's 25 min and 150 min. The ten longest
+runs were ``trim_range_5v`` (630 s), ``trim_range`` (512 s), ``testmode_key`` at slow_cold,
+tt and fast_hot (418, 408 and 388 s), ``model_5v`` at fast_hot, slow_cold and tt (361, 348 and
+330 s), ``drift`` at fast_hot (264 s) and ``model`` at fast_hot (263 s).
+
 Missed limits
 -------------
 
