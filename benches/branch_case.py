@@ -37,7 +37,7 @@ def case(shift_mv=0.0):
             f"Vsupply vsrc 0 PWL(0 0 1n {floor:g} {{tpower}} {{high}} {{tsettle}} {{high}} {{tfast}} {{top}} {{tlow}} {{low}})\n"
             ".tran 0.2u {tlow} 0 1u uic\n"
             ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n")
-    raw = simulate(f"case_{shift_mv:g}", body, header, netlist=restored("card_cells", header))
+    raw = simulate(f"case_{shift_mv:g}", body, header, netlist=restored("card_cells", header), decided=True)
     return below_trip(raw)
 
 

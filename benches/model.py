@@ -246,12 +246,12 @@ def parameters(temps, codes_at, thresholds=(NORMAL,), card=False):
     return table
 
 
-def compare(threshold=NORMAL, card=False):
+def compare(threshold=NORMAL, card=False, codes=CODES):
     sel5 = threshold.sel5
-    table = parameters(TEMPS, lambda temp: CODES, (threshold,), card)
+    table = parameters(TEMPS, lambda temp: codes, (threshold,), card)
     try:
         model = Model(table)
-        predicted = {(temp, code): model.trip(temp, code, sel5=sel5) for temp in TEMPS for code in CODES}
+        predicted = {(temp, code): model.trip(temp, code, sel5=sel5) for temp in TEMPS for code in codes}
     except ModelError as error:
         fail(str(error))
 
@@ -303,7 +303,9 @@ if __name__ == "__main__":
     elif sys.argv[1:] == ["5v"]:
         compare(FIVE_VOLT)
     elif sys.argv[1:] == ["card"]:
-        compare(card=True)
+        # The card moves the temperature terms, which the centre code shows. The terms of the
+        # code are the same divider runs as without it, and model_agreement judges them.
+        compare(card=True, codes=(0,))
     elif sys.argv[1:] == ["centre"]:
         table = parameters((27.0,), lambda temp: (0,))
         try:

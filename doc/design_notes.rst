@@ -1690,12 +1690,16 @@ The model took its temperature terms from block runs without the card's xhigh_po
 coefficient, so its trimmed curves showed the drift of the simulator and not the drift that
 the design is centred on. The model bench now also runs with every block's xhigh_po bodies
 scaled by the card's factor at each temperature (``benches/model.py card``), and the project
-row model_card_agreement holds that model to 10 mV of the card-restored transistors at codes
--16, 0 and +15 at -40, 27 and 125 C, as model_agreement does without the card. `make
-model-report` builds both models and draws both trimmed curves.
+row model_card_agreement holds that model to 10 mV of the card-restored transistors at code 0
+and -40, 27 and 125 C. The card moves the temperature terms, which the centre code shows,
+while the terms of the code come from the same divider runs with or without it, and
+model_agreement judges them at codes -16, 0 and +15. A first version ran all three codes, and
+took 463 s at fast_hot, against 264 s for the model bench; code 0 alone takes about half.
+`make model-report` builds both models and draws both trimmed curves.
 
 A first run at tt (with the divider and output stage as schematics) gave 0.01 to 1.1 mV
-at -40 and 27 C before it stopped on a changed schematic. The card run also checks that every
+at -40 and 27 C before it stopped on a changed schematic, and one at fast_hot on the five
+drawn blocks gave 2.54 mV over the three codes. The card run also checks that every
 cell holds as many xhigh_po bodies between two nets as its schematic does, and that check
 refused it: the output stage's filter had been redrawn as 35 segments in the schematic while
 the run's netlist held the old five.
