@@ -1846,6 +1846,58 @@ runs were ``trim_range_5v`` (630 s), ``trim_range`` (512 s), ``testmode_key`` at
 tt and fast_hot (418, 408 and 388 s), ``model_5v`` at fast_hot, slow_cold and tt (361, 348 and
 330 s), ``drift`` at fast_hot (264 s) and ``model`` at fast_hot (263 s).
 
+Run E, all five analog blocks extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of ``bash .ci/run`` at a352e18 (run E) is the first with the divider and
+the output stage extracted in every detector bench. The five block configurations ended
+SIGNOFF PASS (divider_range 8.56%, divider_range_5v 10.23%, output_response 3.06 to 5.28 us,
+and the stage, bias cell and comparator rows as before). The models configuration met 65 of
+its 70 items, and every row that was measured is met, but it ended SIGNOFF FAIL:
+
+* ``system`` at fast_hot reached the false branch (v(xdut.b) at 251 V, refused by the
+  guard), so function_corners and no_chatter have no figure there.
+* ``model`` at tt stopped on a time step too small in the detector run at -40 C and code
+  +15, and ``model_5v`` at fast_hot in the same run with SEL5 high.
+* ``untrimmed_5v`` sample 16 reached the false branch (v(xdut.b) at 270 V).
+* The divider's lower-leg fault stopped the model's front-end run at tt (BELOW never rose)
+  instead of moving model_centre_trip out of its window, so the fault is not caught. The
+  other five faults were caught.
+
+These stand in signoff/pending under review X5. Run E took 57 min 53 s on 8 cores with
+426 min of CPU time, against 32 min 24 s and 239 min in run D. Every detector bench ran about
+1.8 times longer than in run D (``testmode`` 3172 against 1725 s, ``trim`` 1824 against
+1035 s, ``trim_5v`` 1688 against 1029 s), so the five-block netlist itself costs that much:
+the divider's and output stage's 98 xhigh_po bodies (39 in their schematics of run D, before
+the long resistors were folded into segments) and 2.3 pF of their extracted wiring. The
+new benches added 13 min (``model_card`` 574 s, ``open_inputs`` 211 s, ``branch_case`` 26 s
+and the divider and output configurations). The ten longest bench runs:
+
+================  =======  =====================
+bench             runs     longest run
+================  =======  =====================
+trim_range_5v     1        1176 s, tt
+trim_range        1        940 s, tt
+testmode_key      3        764 s, fast_hot
+model_5v          3        531 s, tt
+drift             3        467 s, fast_hot
+model             3        458 s, fast_hot
+drift_card        3        451 s, fast_hot
+vccd_late         3        422 s, fast_hot
+testmode_5v       3        348 s, slow_cold
+trim              9        239 s, tt at -40 C
+================  =======  =====================
+
+The benches' times come from their run folders' file times, the whole run's from
+/usr/bin/time. Other figures of run E on the five drawn blocks: trimmed falling trip
+2.6785 to 2.7079 V, card-restored 2.6943 to 2.7049 V, hysteresis 49.19 to 63.40 mV,
+card-restored 44.05 to 65.44 mV (review X3), trim range 8.58% and 9.51%, supply current
+8.90 uA, reset response 6.01 to 8.99 us, whole-detector trip 2.6967 V at tt, model
+agreement with the card restored 1.27 to 1.52 mV, the false-branch case 2.7380 V, and with
+SEL5 high the trimmed trip 4.2519 to 4.3116 V, hysteresis 82.6 to 112.9 mV and supply
+current 10.37 uA. TM with VCCD absent rose to 0.225 V at slow_cold (0.144 V in run D,
+limit 0.33 V).
+
 Missed limits
 -------------
 

@@ -5,8 +5,10 @@ The plan was reviewed before design work by readers who had only the specificati
 the plan. Each finding below was worked as a concrete failing case and the plan was changed.
 A second review added the cases S1 to S3, a review of the first cut V1 to V4, and a review
 of the drawn core, the model and the controller W1 to W3. The review of the added modes gave
-P1 for the power-on delay, and P2 to P5 for the 5 V threshold. The last column names the
-run that covers each case now; run D is the clean-clone run at commit 6056f26.
+P1 for the power-on delay, and P2 to P5 for the 5 V threshold, and the review of the landed
+design X1 to X7. The last column names the
+run that covers each case now; run D is the clean-clone run at commit 6056f26, run E the one at
+a352e18 with all five analog blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -251,14 +253,60 @@ They were fixed while the core was drawn.
        at -40 and 125 C, recorded in the design notes: every sample stays within 4.214 to
        4.386 V (4.2446 to 4.3387 V, schematic divider and output, extracted core).
      - ``make trimmed-mismatch`` (``mismatch_5v``), outside CI.
-   * - X1 to X7
-     - The review of the landed design: CI's time (X1), the make targets on the drawn blocks
-       (X2), the card-restored hysteresis near its floor (X3), a model without the card
-       coefficient (X4), the false-branch power-up case (X5), the 5 V supply budget (X6) and
-       undriven static inputs (X7).
-     - high to low
-     - X6 needs no change: the 5 V supply row judges it, 10.38 uA against 12 uA in run D.
-       The others are not built yet and stand in signoff/pending, with run D's figures
-       where there is one (X1: 32 min 24 s and 239 min of CPU; X3: 44.4 mV at fast_hot and
-       125 C).
-     - ``sel5_supply_current`` (``supply_5v``) for X6, in CI; none yet for the others.
+   * - X1
+     - CI spends most of its time below 40 mV of VDD at 125 C, and its serial tail is
+       vccd_absent at fast_hot; run D took 32 min 24 s and 239 min of CPU.
+     - high
+     - Not met. A falling ramp now stops once BELOW has decided (13 to 20% less per ramp);
+       starts from an operating point were tried and dropped because gmin stepping reached
+       the false branch. Run E, with all five analog blocks extracted, took 57 min 53 s and
+       426 min of CPU. Listed in signoff/pending.
+     - CI's wall and CPU time in the design notes (section "CI time on the drawn blocks").
+   * - X2
+     - The crossings and the trimmed mismatch run predated the present divider and bias cell.
+     - medium
+     - Both were run with all five analog blocks extracted. Every crossing meets its rows
+       but ``system`` at ff, high R and C, 125 C and 5.5 V, where the run after the 50 us dip
+       has no figure (listed in signoff/pending). Every trimmed mismatch sample stays within
+       2% in both modes (2.6705 to 2.7171 V and 4.2372 to 4.3255 V).
+     - ``make crossings`` and ``make trimmed-mismatch``, outside CI, recorded in the design
+       notes.
+   * - X3
+     - The card-restored hysteresis kept 4.8 mV above its 40 mV floor at fast_hot and 125 C.
+     - low
+     - Read again on the drawn blocks: 44.05 mV in a ``trim`` run at fast_hot and 125 C,
+       0.35 mV below run D's, moved by the drawn divider's and output stage's wiring.
+       Run E reads 44.05 mV there.
+     - ``hysteresis_card`` (``trim`` bench) at every corner and temperature, in CI.
+   * - X4
+     - The model and its curves ignored the card coefficient that the design is centred on.
+     - medium
+     - The model is also built from card-restored block runs; the project row
+       model_card_agreement holds it to 10 mV of the card-restored transistors, and `make
+       model-report` draws both trimmed curves. Run E: 1.27 to 1.52 mV at code 0.
+     - ``model_card_agreement`` (``model_card`` bench) at every corner, in CI.
+   * - X5
+     - A power-up could put the stage's xhigh_po segments on the kit model's
+       negative-resistance branch, and the benches' guard then turns CI red.
+     - medium
+     - The review's case is the bench ``branch_case``, which must read a trip (2.7380 V on
+       the five-block netlist). Over 24 shifted time grids (``make branch-grids``) none left
+       the real branch. Run E still met the branch in two runs and a time-step stop in two
+       others on the five-block netlist, so Newton is not yet kept on the real branch in
+       every bench (signoff/pending).
+     - ``branch_case_trip`` in CI; ``make branch-grids`` outside CI.
+   * - X6
+     - The 5 V supply budget lost most of its margin with the re-centring.
+     - low
+     - None needed: the 5 V supply row judges it, 10.37 uA against 12 uA in run E.
+     - ``sel5_supply_current`` (``supply_5v``), in CI.
+   * - X7
+     - An undriven trim input drew a third of a milliampere.
+     - medium
+     - Every static VDD-domain input (TRIM4..TRIM0, DLY, SEL5) has a keeper and a first
+       inverter skewed above VDD/2, so an undriven pin reads low and draws nothing; the
+       datasheet gives the input levels and the undriven behaviour. Run E: pins held at
+       0.108 to 0.179 V, the trip moved by at most 0.05 uV and 0.018 uA added.
+     - ``open_inputs_trip``, ``open_inputs_current`` and ``open_inputs_level``
+       (``open_inputs`` bench) at every corner, in CI, and the fault with TRIM2's keeper left
+       out of the layout.

@@ -36,9 +36,10 @@ R_T is 2.6 Mohm of res_high_po and C_T 19.7 pF of stacked MIM, for 1.0 ms at tt.
           +-----v----v----v--+   TAP   +-----------+  A, B  +------------+  BELOW  +------------+
  VDD -----+ baotrip_divider  +-------->+ baotrip_  +------->+ baotrip_   +-------->+ baotrip_   +--> RESETN
           |  TAP1 / TAP2     |         | stage     |        | comparator |    |    | output     +--> TRIP
-          +--------^---------+         | Q1 : 8xQ8 |        | (drawn)    |    |    | deglitch,  +--> RST
-                   |                   | (drawn)   |        +-----^------+    |    | open drain |
-                   |                   +-----------+              | VBP, VBN  |    +-^---^----+-+
+          |  (drawn)         |         | Q1 : 8xQ8 |        | (drawn)    |    |    | deglitch,  +--> RST
+          +--------^---------+         | (drawn)   |        +-----^------+    |    | open drain |
+                   |                   +-----------+              | VBP, VBN  |    | (drawn)    |
+                   |                                              |           |    +-^---^----+-+
                    +--------------- HYST (BELOW) -----------------|-----------+      |   |    | RST
                                                             +-----+--------+  BIASOK |   |RSTD|
                                                             | baotrip_bias +---------+   |    |
@@ -48,12 +49,12 @@ R_T is 2.6 Mohm of res_high_po and C_T 19.7 pF of stacked MIM, for 1.0 ms at tt.
 ```
 | block | file | content | drawn |
 |---|---|---|---|
-| divider | spice/baotrip_divider.spice | 689 kohm string (836 kohm with SEL5 high), five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select, SEL5 segments | no |
+| divider | spice/baotrip_divider.spice | 689 kohm string (836 kohm with SEL5 high), five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select, SEL5 segments, keepers on the static inputs | 316.4 x 72.8 um, 23025 um2 |
 | stage | spice/baotrip_stage.spice | Q1, eight Q8 units and 16 dummies, R1, R1 and R2 as 34, 34 and 5 segments of 14.51 um at W = 1.41 um | 177.3 x 34.7 um, 6151 um2 |
 | bias | spice/baotrip_bias.spice | weak-inversion beta multiplier with a 1:9 pair, start-up, BIASOK | 120.7 x 37.7 um, 4548 um2 |
 | comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis | 108.3 x 56.5 um, 6117 um2 |
-| output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN on RST and a second one on RSTD, TRIP driver, RST | no |
-| delay | spice/baotrip_delay.spice | power-on delay: C_T of 19.7 pF charged by a sixteen-unit stack on VBP against one unit in a 2.6 Mohm R_T, comparator, end-of-delay latch, RSTD | no |
+| output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN on RST and a second one on RSTD, TRIP driver, RST | 67.5 x 52.2 um, 3520 um2 |
+| delay | spice/baotrip_delay.spice | power-on delay: C_T of 19.7 pF charged by a sixteen-unit stack on VBP against one unit in a 2.6 Mohm R_T, comparator, end-of-delay latch, RSTD, keeper on DLY | no |
 | analog top | spice/baotrip_analog.spice | the six blocks, ports VDD VSS RESETN TRIP TRIM4..TRIM0 TM RST DLY SEL5 | no |
 | level shifters | spice/baotrip_levelshift.spice | VCCD-present detector, down-shifter of the controller's reset, up-shifter of TM forced low from the VDD side | no |
 | controller | rtl/baotrip_testctl.sv | 16-bit key on TEST and TCLK, runs on VCCD, 21 sky130_fd_sc_hd cells | routed by the stock flow |
