@@ -1861,10 +1861,15 @@ its 70 items, and every row that was measured is met, but it ended SIGNOFF FAIL:
   +15, and ``model_5v`` at fast_hot in the same run with SEL5 high.
 * ``untrimmed_5v`` sample 16 reached the false branch (v(xdut.b) at 270 V).
 * The divider's lower-leg fault stopped the model's front-end run at tt (BELOW never rose)
-  instead of moving model_centre_trip out of its window, so the fault is not caught. The
-  other five faults were caught.
+  instead of moving model_centre_trip out of its window, so the fault was not caught. The
+  other five faults were caught. The planted segment (97.42 um, and 58.735 um in a second
+  try) was longer than every other segment of its row, and the divider script then drew the
+  row so that the string came apart: the model's divider run read k = 0.99996. The fault now
+  draws the six pieces of XRLF at 13.74 um for 18.74 um, which the row holds as drawn, and
+  ``model_centre`` at tt then reads 2.9217 V with k = 0.4065, out of the 2.538 to 2.862 V
+  window. A drawn segment longer than the row's dummies is a trap of the divider script.
 
-These stand in signoff/pending under review X5. Run E took 57 min 53 s on 8 cores with
+The four runs stand in signoff/pending under review X5. Run E took 57 min 53 s on 8 cores with
 426 min of CPU time, against 32 min 24 s and 239 min in run D. Every detector bench ran about
 1.8 times longer than in run D (``testmode`` 3172 against 1725 s, ``trim`` 1824 against
 1035 s, ``trim_5v`` 1688 against 1029 s), so the five-block netlist itself costs that much:

@@ -90,7 +90,8 @@ Rows marked 5 V run with SEL5 high and power up to 5.0 V at every corner.
 The divider and the output stage are now drawn too (section Drawn blocks). The clean-clone
 run E at a352e18, the first with all five analog blocks extracted, met every row it measured,
 but four runs gave no value (two on the xhigh_po false branch, two stopped on a time step too
-small) and the divider's lower-leg fault stopped a run instead of failing its row. It took
+small) and the divider's lower-leg fault stopped a run instead of failing its row (the fault
+is now drawn so that its row fails, checked at tt). It took
 57 min 53 s on 8 cores with 426 min of CPU time, and it ended SIGNOFF FAIL. Those items stand
 in signoff/pending, the design notes give the run, and the table below stays run D's until a
 run with the five blocks ends SIGNOFF PASS.
