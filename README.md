@@ -185,13 +185,12 @@ The block benches were also run outside CI at the crossings of the ranges (`make
 crossings`). In the first such run, before the power-on delay was added, the reset response
 missed its 20 us with ff devices, high R and C, -40 C and a step from 5.5 V (29.25 us). A
 2.1 pF MIM capacitor from VBP to VDD in the bias cell mends it, and the project row
-reset_response_ff_cold_rchigh now holds that crossing in CI. The latest run, with the 5 V
-benches (extracted core, with the divider and output stage as schematics), meets every row
-at every crossing but one: the whole-detector run at ff, high R and C, 125 C and 5.5 V
-stopped on a time step too small, and runs through at a tighter truncation tolerance. `make
-trimmed-mismatch` trims 40 mismatch samples in each mode at 27 C, and every sample stays
-within 2% at -40 and 125 C (2.6669 to 2.7159 V and 4.2446 to 4.3387 V, same netlists). The
-design notes give these runs in full.
+reset_response_ff_cold_rchigh now holds that crossing in CI. The latest run, with all five
+analog blocks extracted, meets every row at every crossing but one: the whole-detector run
+at ff, high R and C, 125 C and 5.5 V has no figure after its 50 us dip (listed in
+signoff/pending). `make trimmed-mismatch` trims 40 mismatch samples in each mode at 27 C, and
+every sample stays within 2% at -40 and 125 C (2.6705 to 2.7171 V and 4.2372 to 4.3255 V,
+five blocks extracted). The design notes give these runs in full.
 
 ![Whole detector at tt](doc/system_tt.png)
 
