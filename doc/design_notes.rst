@@ -1869,7 +1869,15 @@ its 70 items, and every row that was measured is met, but it ended SIGNOFF FAIL:
   ``model_centre`` at tt then reads 2.9217 V with k = 0.4065, out of the 2.538 to 2.862 V
   window. A drawn segment longer than the row's dummies is a trap of the divider script.
 
-The four runs stand in signoff/pending under review X5. Run E took 57 min 53 s on 8 cores with
+The four runs stand in signoff/pending under review X5. The deck of ``system`` at fast_hot,
+rerun alone from run E's folder, stopped on a time step too small at 4.003 ms, at the drain
+of XMG4P (the sign bit's first inverter, which drives the 150 um switches' gates) in the
+extracted divider, 3 us after the supply's 2 us edge back from the dip; run E's own run of
+the same deck went on to the false branch there. The same deck with PWL points every 0.25 us
+along the supply's edges still reached the false branch (v(xdut.b) at 244.9 V), but with its
+longest step bounded to 0.25 us over the whole run it ran through and released RESETN after
+the dip (18,326 points against about 5,700). A bounded step after the supply's fast edges,
+not only along them, is where review X5's repair starts. Run E took 57 min 53 s on 8 cores with
 426 min of CPU time, against 32 min 24 s and 239 min in run D. Every detector bench ran about
 1.8 times longer than in run D (``testmode`` 3172 against 1725 s, ``trim`` 1824 against
 1035 s, ``trim_5v`` 1688 against 1029 s), so the five-block netlist itself costs that much:
