@@ -1914,7 +1914,10 @@ limit 0.33 V).
 Missed limits
 -------------
 
-No locked or project row is missed in the last CI run (run D). The stretch row
+Run E, the first clean-clone run with all five analog blocks extracted, missed no row that
+it measured, but four runs gave no value (section "Run E, all five analog blocks
+extracted"), and CI's time misses review X1 by far. No locked or project row is missed in
+run D. The stretch row
 trimmed_drift read 60.31 ppm/C at slow_cold in run D1 and 59.0 ppm/C in run D, after one
 attempt (section "5 V threshold", first clean-clone run). signoff/pending keeps the parts of
 review P3 that are not built: the hysteresis shares' dependence on gate drive and the 5 V
