@@ -1869,7 +1869,7 @@ its 70 items, and every row that was measured is met, but it ended SIGNOFF FAIL:
   ``model_centre`` at tt then reads 2.9217 V with k = 0.4065, out of the 2.538 to 2.862 V
   window. A drawn segment longer than the row's dummies is a trap of the divider script.
 
-The four runs stand in signoff/pending under review X5. The deck of ``system`` at fast_hot,
+The four runs stand in signoff/pending under review X5. The clean-clone run F at 1f70126, with them and the then-uncaught fault listed, ended with exit status 0 and SIGNOFF OPEN (the same 65 of 70 items, 57 min 26 s, 407 min of CPU); the lower-leg fault was redrawn after it and checked at tt only. The deck of ``system`` at fast_hot,
 rerun alone from run E's folder, stopped on a time step too small at 4.003 ms, at the drain
 of XMG4P (the sign bit's first inverter, which drives the 150 um switches' gates) in the
 extracted divider, 3 us after the supply's 2 us edge back from the dip; run E's own run of
