@@ -1911,14 +1911,40 @@ SEL5 high the trimmed trip 4.2519 to 4.3116 V, hysteresis 82.6 to 112.9 mV and s
 current 10.37 uA. TM with VCCD absent rose to 0.225 V at slow_cold (0.144 V in run D,
 limit 0.33 V).
 
+Simulated drift on the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stretch row trimmed_drift (60 ppm/C) is missed with all five analog blocks extracted.
+``drift`` at slow_cold (``signoff sim`` at 6741da1, timer schematic) trimmed to code 0 and
+read 62.28 ppm/C, a box of 27.78 mV from 2.7080 V at -25 C to 2.6802 V at 125 C (2.7079 V at
+-40 C), against 59.0 ppm/C in run D with the divider and the output stage as schematics,
+where the trip read 2.7074 V at -40 C and 2.6811 V at 125 C. The drawn blocks lower the
+125 C trip by 0.9 mV and raise the -40 C trip by 0.5 mV, more than run D's 1.0 ppm/C (0.45 mV of
+box) to spare. At tt and fast_hot the same bench read 59.15 and 57.75 ppm/C (56.3 and
+55.5 ppm/C in run D), within the row. Nothing was changed: a stretch row gates nothing, and K is
+set for the card-restored drift, which the design is centred on (section "Resistor
+temperature coefficient"); the card-restored drift was not run on the drawn blocks.
+
+Trim reading of a low part
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet's trim procedure read the code-0 trip on one test-mode swing from 3.3 down to
+2.95 V, which sees a part only if its code-0 falling trip lies above 2.95 / 1.125 = 2.622 V,
+2.9% below 2.70 V, while the specification allows 6% at 3 sigma before trim and the
+untrimmed spread reaches -102 mV at 3 sigma (run D). On such a part TRIP never rises and the
+tester has no reading, although the trim range holds it. With SEL5 high the 4.60 V swing end
+reads down to 4.089 V, 4.9% low. The procedure now swings a second time at code +8 (one bit
+from code 0) when TRIP has not risen, and divides by 1.125 r(+8), which reads code-0 trips
+down to 2.500 V (7.4% low) and 3.854 V (10.4% low). No circuit changed.
+
 Missed limits
 -------------
 
-Run E, the first clean-clone run with all five analog blocks extracted, missed no row that
-it measured, but four runs gave no value (section "Run E, all five analog blocks
-extracted"), and CI's time misses review X1 by far. No locked or project row is missed in
-run D. The stretch row
-trimmed_drift read 60.31 ppm/C at slow_cold in run D1 and 59.0 ppm/C in run D, after one
-attempt (section "5 V threshold", first clean-clone run). signoff/pending keeps the parts of
-review P3 that are not built: the hysteresis shares' dependence on gate drive and the 5 V
-test trip at code +15.
+Run E, the first clean-clone run with all five analog blocks extracted, missed no locked or
+project row that it measured, but four runs gave no value (section "Run E, all five analog
+blocks extracted"), and CI's time misses review X1 by far. No locked or project row is
+missed in run D. The stretch row trimmed_drift read 60.31 ppm/C at slow_cold in run D1 and
+59.0 ppm/C in run D, after one attempt (section "5 V threshold", first clean-clone run), and
+62.28 ppm/C at slow_cold with the five drawn blocks (section "Simulated drift on the drawn
+blocks"). signoff/pending keeps the parts of review P3 that are not built: the hysteresis
+shares' dependence on gate drive and the 5 V test trip at code +15.

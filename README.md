@@ -121,8 +121,8 @@ run with the five blocks ends SIGNOFF PASS.
 | model against transistors | 10 mV | 2.01 mV (1.36 to 2.01) | slow_cold | model and extracted core |
 | model's centre-code trip (project row) | 2.538 to 2.862 V | 2.7013 V | tt | model |
 | trip noise, estimate from .noise (stretch) | 1 mV | 0.86 mV (0.82 to 0.86) | tt | estimate from .noise, extracted core |
-| trimmed drift, box method (stretch) | 60 ppm/C | 59.0 ppm/C (55.5 to 59.0) | slow_cold | extracted core |
-| trimmed drift, card coefficient restored (stretch, project row) | 60 ppm/C | 13.2 ppm/C (10.3 to 13.2) | slow_cold | extracted core, card coefficient restored |
+| trimmed drift, box method (stretch) | 60 ppm/C | 59.0 ppm/C (55.5 to 59.0) | slow_cold | extracted core, divider and output stage schematics (missed with five drawn blocks, below) |
+| trimmed drift, card coefficient restored (stretch, project row) | 60 ppm/C | 13.2 ppm/C (10.3 to 13.2) | slow_cold | extracted core, divider and output stage schematics, card coefficient restored |
 | 5 V trimmed falling trip, SEL5 high (project row) | 4.214 to 4.386 V | 4.2523 V (4.2523 to 4.3103) | fast_hot, 125 C | extracted core |
 | 5 V trimmed falling trip, card coefficient restored (project row) | 4.214 to 4.386 V | 4.2672 V (4.2672 to 4.3001) | fast_hot, 125 C | extracted core, card coefficient restored |
 | 5 V hysteresis (project row) | 65 to 130 mV | 113.6 mV (83.1 to 113.6) | slow_cold, -40 C | extracted core |
@@ -179,7 +179,11 @@ own draw.
 
 The divider is centred on the card: with the card's coefficient restored the trimmed drift
 is 10 to 13 ppm/C, while the simulator, which holds the xhigh_po body flat, reads 55 to
-59 ppm/C (run D, extracted core). The datasheet gives both curves.
+59 ppm/C, within the 60 ppm/C of the stretch row (run D, divider and output stage as
+schematics). With all five analog blocks extracted the simulated drift misses the stretch
+row at slow_cold, 62.3 ppm/C (`signoff sim` of the drift bench at commit 6741da1). At tt and
+fast_hot it reads 59.2 and 57.7 ppm/C, within the row. A stretch row gates nothing. The
+datasheet gives both curves of run D.
 
 The block benches were also run outside CI at the crossings of the ranges (`make
 crossings`). In the first such run, before the power-on delay was added, the reset response

@@ -133,8 +133,8 @@ it. The rows of the top cell run the controller as its
 | trim range below / above code 0 | codes -16 and +15 | 8.59 | | 9.52 | % | extracted, run D |
 | trim step | codes -16 to +15 | 0.55 | 0.59 | 0.63 | % | model, make model-report |
 | smallest trim step, 32 codes | tt, 27 C | 13.4 | | | mV | extracted, run D |
-| trimmed drift, box method, card coefficient restored | after one trim at 27 C, every corner | 10.3 | 10.3 | 13.2 | ppm/C | extracted, card coefficient restored, run D |
-| trimmed drift, box method, as simulated | after one trim at 27 C, every corner | 55.5 | 56.3 | 59.0 | ppm/C | extracted, run D |
+| trimmed drift, box method, card coefficient restored | after one trim at 27 C, every corner | 10.3 | 10.3 | 13.2 | ppm/C | extracted, divider and output stage schematics, card coefficient restored, run D |
+| trimmed drift, box method, as simulated | after one trim at 27 C, every corner | 55.5 | 56.3 | 59.0 | ppm/C | extracted, divider and output stage schematics, run D (five drawn blocks: section "Resistor temperature coefficient") |
 | supply current, baotrip_analog | reset released, test mode off, DLY low | | 8.91 | | uA | extracted, run D |
 | supply current, baotrip_analog, DLY high | reset released after the delay, test mode off | | 9.10 | | uA | extracted, timer schematic, run D |
 | supply current, level shifters and VCCD detector, from VDD | | | 0.077 | | uA | schematic, run D |
@@ -218,7 +218,14 @@ The trip is trimmed once, at 27 C, through the test mode, so the rail never has 
    RESETN to rise.
 2. Enter the key and swing VDD from 3.3 V down to 2.95 V at 1 V/ms, as in the test-mode
    screen below. Capture the VDD at which TRIP rises, V_T. The normal falling trip at code 0
-   is then V_0 = V_T / 1.125.
+   is then V_0 = V_T / 1.125. This swing reads a part whose V_0 lies between 2.622 and
+   2.933 V (2.95 / 1.125 and 3.3 / 1.125). If TRIP has not risen by 2.95 V, V_0 is lower:
+   bring VDD back to 3.3 V, apply code +8 (01000), swing again, and take
+   V_0 = V_T / (1.125 r(+8)), with r(+8) = 1.0488 from the table below. The test mode is
+   still open, as no trip has reset it and TCLK stays low, and code +8 differs from code 0
+   in one bit, so no other code is passed on the way. The second swing reads V_0 down to
+   2.500 V (2.95 / (1.125 x 1.0488)), 7.4% below 2.70 V, beyond the 6% at 3 sigma that the
+   specification allows before trim.
 3. Compute the code that brings V_0 nearest 2.70 V. Each code moves the trip by the ratio in
    the table below, so the code is the one whose V_0 x r(code) lies nearest 2.70 V. Near the
    centre one code is about 0.59% (16 mV), and the steps grow to about 0.63% (19 mV) at the
@@ -328,6 +335,8 @@ procedure of the trim section with these values:
 | target V_0 | 2.70 V | 4.30 V |
 | test trip at code 0, V_T = 1.125 V_0 | about 3.04 V | about 4.84 V |
 | swing for the trim reading | 3.3 V down to 2.95 V | 5.5 V down to 4.60 V |
+| V_0 that the swing at code 0 reads | 2.622 to 2.933 V | 4.089 to 4.889 V |
+| lowest V_0 that the swing at code +8 reads, r(+8) | 2.500 V (7.4% low), 1.0488 | 3.854 V (10.4% low), 1.0610 |
 | one code near the centre | 0.59% (15.9 mV) | 0.72% (31.0 mV) |
 | accept after trim, V_T / 1.125, half the largest step (+14 to +15) | 2.70 V +/- 9.3 mV | 4.30 V +/- 19.4 mV |
 
@@ -395,9 +404,15 @@ both ways.
 | fast_hot | -40 / 27 / 125 C | 2.7033 / 2.6995 / 2.6788 V | 2.6956 / 2.6995 / 2.6938 V |
 | box drift, tt / slow_cold / fast_hot | -40 to 125 C, 13 points | 56.3 / 59.0 / 55.5 ppm/C | 10.3 / 13.2 / 13.0 ppm/C |
 
-All figures are from run D on the extracted core. The simulated drift stays within the
-60 ppm/C of the stretch row, with 1.0 ppm/C to spare at slow_cold, after K was raised by
-0.1% for it (design notes).
+All figures of the table are from run D, with the stage, the bias cell and the comparator
+extracted and the divider and the output stage as schematics. There the simulated drift
+stays within the 60 ppm/C of the stretch row, at 59.0 ppm/C at slow_cold, after K was raised
+by 0.1% for it (design notes). With all five analog blocks drawn and extracted, the
+simulated drift misses the stretch row at slow_cold: 62.3 ppm/C, a box of 27.8 mV from
+2.7080 V at -25 C to 2.6802 V at 125 C (`signoff sim` of the drift bench at commit 6741da1,
+timer schematic). At tt and fast_hot the same bench reads 59.2 and 57.7 ppm/C, within the
+row. A stretch row gates nothing. The card-restored drift was not run on the five drawn
+blocks.
 
 ![Trimmed trip, simulated and with the card coefficient restored, run D](drift_card.png)
 
@@ -422,7 +437,8 @@ each corner and temperature, and agrees with the whole detector within 2.01 mV a
 twelve temperatures and draws the trip at every code, and the trimmed trip at each corner.
 Code 0 is the trimmed code at every corner. The model, like the simulator, holds the
 xhigh_po body flat, so its trimmed box is 55.0, 57.7 and 54.4 ppm/C at tt, slow_cold and
-fast_hot, against 56.3, 59.0 and 55.5 ppm/C from the transistors in run D. With SEL5 high
+fast_hot, against 56.3, 59.0 and 55.5 ppm/C from the transistors in run D (divider and
+output stage as schematics). With SEL5 high
 it is 68.8, 71.6 and 70.9 ppm/C, where the transistors with the card coefficient restored
 hold the trimmed trip within 4.2672 to 4.3001 V (run D). The card-restored curves of the
 section above are the ones the design is centred on.
