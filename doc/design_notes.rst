@@ -1937,6 +1937,21 @@ reads down to 4.089 V, 4.9% low. The procedure now swings a second time at code 
 from code 0) when TRIP has not risen, and divides by 1.125 r(+8), which reads code-0 trips
 down to 2.500 V (7.4% low) and 3.854 V (10.4% low). No circuit changed.
 
+Run time-outs on a slower machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of ``bash .ci/run`` at 0fc9c3d, with the same circuits and benches as
+run E, took 1 h 55 min 52 s and 836 min of CPU time on a machine that ran each deck about
+twice as long (``drift`` at slow_cold 894 s, ``trim_range`` 1640 s). It ended SIGNOFF FAIL:
+``trim_range_5v`` at tt had not finished after its 30 min time-out, so the rows
+sel5_trim_steps_positive, sel5_trim_range_down and sel5_trim_range_up had no value, and
+``model_5v`` at slow_cold passed its 20 min. The trimmed trip (2.6785 to 2.7079 V), the
+hysteresis (49.19 to 63.40 mV) and the untrimmed spread (0.0836 V) read as in run E, and the
+items of signoff/pending failed as listed there. The longest runs stood within a factor
+of 1.3 of their time-outs (``testmode_key`` at fast_hot 1479 s of 30 min, ``drift`` at
+fast_hot 1018 s of 20 min), so the models configuration now sets patience = 2, which
+doubles every run's time-out and changes no figure; review X1 is where the runs get shorter.
+
 Missed limits
 -------------
 
