@@ -1923,7 +1923,9 @@ where the trip read 2.7074 V at -40 C and 2.6811 V at 125 C. The drawn blocks lo
 box) to spare. At tt and fast_hot the same bench read 59.15 and 57.75 ppm/C (56.3 and
 55.5 ppm/C in run D), within the row. Nothing was changed: a stretch row gates nothing, and K is
 set for the card-restored drift, which the design is centred on (section "Resistor
-temperature coefficient"); the card-restored drift was not run on the drawn blocks.
+temperature coefficient"); with the card's coefficient restored the drawn blocks read
+10.47 to 13.78 ppm/C (clean-clone run H at b664437, ``bash .ci/run``, which also read 62.28 ppm/C
+simulated at slow_cold).
 
 Trim reading of a low part
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

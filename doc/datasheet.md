@@ -411,8 +411,8 @@ by 0.1% for it (design notes). With all five analog blocks drawn and extracted, 
 simulated drift misses the stretch row at slow_cold: 62.3 ppm/C, a box of 27.8 mV from
 2.7080 V at -25 C to 2.6802 V at 125 C (`signoff sim` of the drift bench at commit 6741da1,
 timer schematic). At tt and fast_hot the same bench reads 59.2 and 57.7 ppm/C, within the
-row. A stretch row gates nothing. The card-restored drift was not run on the five drawn
-blocks.
+row. A stretch row gates nothing. With the card coefficient restored the five drawn blocks
+read 10.5 to 13.8 ppm/C (clean-clone run of `bash .ci/run` at b664437, run H).
 
 ![Trimmed trip, simulated and with the card coefficient restored, run D](drift_card.png)
 
