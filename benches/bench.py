@@ -35,7 +35,7 @@ def ramp(rise=False):
         return f".include {ROOT / 'benches' / 'falling.inc'}\n"
     return (f".include {ROOT / 'benches' / 'ramp.inc'}\n"
             "Vsupply vsrc 0 PWL(0 0 1n {vfloor} {tpower} {high} {tsettle} {high} {tfast} {top} {tlow} {low} {trise} {top})\n"
-            ".tran 0.2u {trise} 0 1u uic\n")
+            ".tran 0.2u {trise} 0 {tstepmax} uic\n")
 
 
 def simulate(name, body, header=None, fixture="detector.inc", netlist=None, decided=False):
@@ -46,6 +46,77 @@ def simulate(name, body, header=None, fixture="detector.inc", netlist=None, deci
     stop = "stop when time > $&ramping when v(xdut.below) > $&decided\n" if decided else ""
     control = f".control\nset num_threads=1\n{stop}run\nwrite {name}.raw\n.endc\n"
     return load(run_deck(name, f".include {ROOT / 'benches' / fixture}\n{body}\n{control}", header, netlist))
+
+
+class Segment:
+    """One falling 1 V/ms ramp of a sweep: the pins held on it and the ramp's ends in volts."""
+
+    def __init__(self, top, low, code=0, mode=0):
+        self.top, self.low, self.code, self.mode = top, low, code, mode
+
+    def pins(self):
+        word = self.code & 0x1F
+        return {**{f"trim{bit}": (word >> bit) & 1 for bit in range(5)}, "tm": self.mode}
+
+
+# SWEEP TIMING
+# The power-up is that of the threshold ramps (ramp.inc). Each segment then sets its pins on
+# the plateau, holds them 50 us, falls fast to its top, ramps at 1 V/ms to its low end and
+# comes back fast to the plateau.
+SWEEP_POWER = 0.2e-3     # s, power-up from 50 mV to the plateau
+SWEEP_HOLD = 0.1e-3      # s, plateau after the power-up
+SWEEP_SETTLE = 50e-6     # s, plateau after the pins change
+SWEEP_FAST = 1e4         # V/s, fall to a ramp's top and the way back to the plateau
+SWEEP_SLOPE = 1e3        # V/s, the threshold ramp
+SWEEP_EDGE = 10e-9       # s, pin edges
+SWEEP_STEP = 2e-6        # s, longest time step, as on the threshold ramps (ramp.inc)
+
+
+def sweep(name, segments, high, header=None, netlist=None, options=""):
+    """Falling trips of several ramps after one power-up, one for each segment, in order.
+
+    A fresh power-up for every ramp costs more than half of each run, mostly in the bias cell's
+    start and the rising trip. Here the detector powers up once at the first segment's pins and
+    each later segment changes TRIM and TM on the plateau, as a tester does, 50 us before its
+    fall. Each ramp runs 1 V/ms from its top, 300 mV or more above its expected trip, to its
+    low end, and the trip is read within that ramp alone."""
+    supply = [(0.0, 0.0), (1e-9, 0.05), (SWEEP_POWER, high)]
+    now = SWEEP_POWER + SWEEP_HOLD
+    pins = {pin: [(0.0, level)] for pin, level in segments[0].pins().items()}
+    windows = []
+    for index, segment in enumerate(segments):
+        if not high >= segment.top > segment.low:
+            fail(f"sweep segment {index} runs from {segment.top} to {segment.low} V under a {high} V plateau")
+        if index:
+            for pin, level in segment.pins().items():
+                if level != pins[pin][-1][1]:
+                    pins[pin] += [(now, pins[pin][-1][1]), (now + SWEEP_EDGE, level)]
+        now += SWEEP_SETTLE
+        supply.append((now, high))
+        start = now + (high - segment.top) / SWEEP_FAST + 1e-9
+        end = start + (segment.top - segment.low) / SWEEP_SLOPE
+        supply += [(start, segment.top), (end, segment.low)]
+        windows.append((start, end))
+        now = end + (high - segment.low) / SWEEP_FAST
+        supply.append((now, high))
+
+    def pwl(points):
+        return " ".join(f"{when:.9g} {level:.6g}" for when, level in points)
+
+    sources = [f"Vsupply vsrc 0 PWL({pwl(supply)})"]
+    for pin, points in pins.items():
+        source = pin.replace("trim", "t") if pin.startswith("trim") else "tms"
+        sources += [f"B{pin} {source} 0 V=v(vdd)*v(k{pin})", f"Vk{pin} k{pin} 0 PWL({pwl(points)})",
+                    f"R{pin} {source} {pin} 10k"]
+    # The run stops once BELOW has risen on the last ramp, as a single falling ramp does.
+    last = segments[-1]
+    body = ("\n".join(sources) + "\n"
+            "Edly dlys 0 vdd 0 {delay}\nEsel5 sel5s 0 vdd 0 {sel5}\nRdly dlys dly 10k\nRsel5 sel5s sel5 10k\n"
+            f"{options}.tran 0.2u {now:.9g} 0 {SWEEP_STEP:g} uic\n"
+            f".csparam ramping={windows[-1][0]:.9g} decided={(0.5 * last.top + last.low) / 2:.4f}\n"
+            ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n")
+    raw = simulate(name, body, header, fixture="dut.inc", netlist=netlist, decided=True)
+    return [below_trip(raw, start=start, stop=end, window=10e-6) for start, end in windows]
 
 
 def run_deck(name, body, header=None, netlist=None):

@@ -1,18 +1,7 @@
-* DETECTOR UNDER TEST
-* The pull-up, TRIM, TM, DLY and SEL5 sources hang on the supply node ahead of the VDD ammeter,
-* so i(vidd) is the detector's own current.
-.include ../spice/baotrip_analog.spice
-.param code=0 mode=0 delay=0 sel5=0
-
+* DETECTOR UNDER TEST WITH STATIC INPUTS
+* TRIM[4:0] carries code, TM mode, DLY delay and SEL5 sel5, each a level at VDD through 10 kohm.
+.include dut.inc
 .include code.inc
-Rsupply vsrc vdd 10
-Vidd vdd vdd_dut 0
-Xdut vdd_dut 0 resetn trip trim4 trim3 trim2 trim1 trim0 tm rst dly sel5 baotrip_analog
-
-* OUTPUT LOADS
-Rpullup vdd resetn 10k
-Cresetn resetn 0 20p
-Ctrip trip 0 5p
 
 * STATIC INPUTS
 Etrim4 t4 0 vdd 0 {bit4}

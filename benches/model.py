@@ -5,7 +5,7 @@ from typing import NamedTuple, Optional
 
 import numpy as np
 
-from bench import FOLDER, ROOT, TARGET, TARGET_5V, VDD, below_trip, fail, load, read, report, run_deck, simulate
+from bench import FOLDER, ROOT, TARGET, TARGET_5V, VDD, Segment, fail, load, read, report, run_deck, sweep
 from card import restored
 from trim import header_at
 from baotrip.model import SLOPE, Model, ModelError
@@ -16,6 +16,7 @@ TEMPS = (-40.0, 27.0, 125.0)
 REPORT_TEMPS = (-40.0, -25.0, -10.0, 5.0, 27.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0)
 BALANCE = 1.202        # V, design balance at the tap, for the sweep windows only
 LOAD = 1.2e6           # ohm, tap load of the Thevenin measurement, near the stage's own current
+STEP_MAX = 2e-6        # s, longest time step of the ramps, as in the threshold ramps (ramp.inc)
 
 
 class Threshold(NamedTuple):
@@ -142,11 +143,11 @@ def supply_ramp(threshold, expected, turn, low, slow):
     else:
         high = min(5.5, max(threshold.start, expected + 0.3))
     top = min(high, expected + 0.3)
-    fast = 0.5e-3 + (high - top) / 1e4 + 1e-9
+    fast = 0.3e-3 + (high - top) / 1e4 + 1e-9
     bend = fast + (top - turn) / SLOPE
     end = bend + (turn - low) / slow
     return (f".csparam ramping={fast:.6e} decided={(0.5 * top + low) / 2:.4f}\n"
-            f"Vsupply vsrc 0 PWL(0 0 1n 0.05 0.2m {high:.4f} 0.5m {high:.4f} {fast:.6e} {top:.4f} "
+            f"Vsupply vsrc 0 PWL(0 0 1n 0.05 0.2m {high:.4f} 0.3m {high:.4f} {fast:.6e} {top:.4f} "
             f"{bend:.6e} {turn:.4f} {end:.6e} {low:.4f})\n"), fast, end
 
 
@@ -161,7 +162,7 @@ def front_end(temp, header, ratio, rth, expected, slow, threshold=NORMAL, netlis
     body = (f"Rsupply vsrc vdd {threshold.feed:g}\n{source}"
             f".param kratio={ratio:.6f} rth={rth:.1f}\n{FRONT_END}"
             ".save v(vdd) v(below) v(reference_a) v(reference_b) v(reference_tap) i(vreference)\n"
-            f".tran 0.2u {end:.6e} 0 1u uic\n{threshold.options}"
+            f".tran 0.2u {end:.6e} 0 {STEP_MAX:g} uic\n{threshold.options}"
             f".control\nset num_threads=1\nrun\nwrite {name}.raw\n.endc\n")
     raw = load(run_deck(name, body, header, netlist))
     time, vdd = raw["time"], raw["v(vdd)"]
@@ -210,14 +211,14 @@ def comparator_and_stage(temp, header, row, netlist=None):
 
 # WHOLE DETECTOR
 
-def detector_trip(temp, header, code, expected, threshold=NORMAL, netlist=None):
-    """Falling trip of the whole detector on its own ramp, 300 mV of 1 V/ms above the expected trip."""
-    source, _, end = supply_ramp(threshold, expected, expected - 0.08, expected - 0.1, SLOPE)
-    body = (f".param code={code} sel5={threshold.sel5}\n{source}.tran 0.2u {end:.6e} 0 1u uic\n"
-            f"{threshold.options}"
-            ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n")
-    return below_trip(simulate(f"detector{threshold.suffix}_{temp:g}_{code & 0x1F:02d}", body, header,
-                               netlist=netlist, decided=True))
+def detector_trips(temp, header, codes, expected, threshold=NORMAL, netlist=None):
+    """Falling trips of the whole detector at several codes after one power-up (bench.sweep),
+    each on its own 1 V/ms ramp from 300 mV above to 100 mV below its expected trip."""
+    peak = max(expected) + 0.3
+    high = max(VDD, peak) if threshold.start is None else min(5.5, max(threshold.start, peak))
+    segments = [Segment(top=min(high, trip + 0.3), low=trip - 0.1, code=code) for code, trip in zip(codes, expected)]
+    return sweep(f"detector{threshold.suffix}_{temp:g}", segments, high, header, netlist,
+                 options=f".param sel5={threshold.sel5}\n{threshold.options}")
 
 
 def cells_at(temp, header, card):
@@ -257,9 +258,14 @@ def compare(threshold=NORMAL, card=False, codes=CODES):
 
     # TRANSISTORS AGAINST THE MODEL
     errors = []
-    for (temp, code), expected in predicted.items():
+    transistors = {}
+    for temp in TEMPS:
         header = header_at(temp)
-        measured_trip = detector_trip(temp, header, code, expected, threshold, cells_at(temp, header, card))
+        trips = detector_trips(temp, header, codes, [predicted[(temp, code)] for code in codes], threshold,
+                               cells_at(temp, header, card))
+        transistors.update({(temp, code): trip for code, trip in zip(codes, trips)})
+    for (temp, code), expected in predicted.items():
+        measured_trip = transistors[(temp, code)]
         errors.append(measured_trip - expected)
         terms = model.terms(temp, code, sel5=sel5)
         print(f"# {temp:6.1f} C code {code:+3d}: model {expected:.5f} V, transistors {measured_trip:.5f} V, "

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from bench import FOLDER, TARGET, TARGET_5V, below_trip, fail, load, measured, report, rising_trip
-from baotrip.threshold import crossings, edge_count, largest_step, peak, trip
+from baotrip.threshold import crossings, edge_count, peak, trip
 
 
 def untrimmed(name="untrimmed", target=TARGET):
@@ -23,20 +23,6 @@ def stage():
     # The stage's own balance: A - B rises through zero as VDD falls.
     raw = load(FOLDER / "stage.raw")
     report(vfall=measured(trip, raw, "balance", 0.0, direction="falling", edge="rise"))
-
-
-def trim_range(name="trim_range"):
-    codes = range(-16, 16)
-    falls = [below_trip(load(FOLDER / f"{name}_{code}.raw")) for code in codes]
-    centre = falls[codes.index(0)]
-    if not all(np.diff(falls) > 0):
-        print("# the falling trip does not rise with every code: " + " ".join(f"{value:.4f}" for value in falls))
-    report(down_pct=(1 - falls[0] / centre) * 100, up_pct=(falls[-1] / centre - 1) * 100,
-           max_step_mv=largest_step(falls) * 1e3, min_step_mv=float(np.min(np.diff(falls))) * 1e3, centre=centre)
-
-
-def trim_range_5v():
-    trim_range("trim_range_5v")
 
 
 def mean_current(raw, window):
@@ -92,25 +78,6 @@ def powerup(name="powerup"):
 
 def powerup_5v():
     powerup("powerup_5v")
-
-
-def testmode(name="testmode"):
-    try:
-        codes = [int(word) for word in (FOLDER / f"{name}_codes.txt").read_text().split()]
-    except (OSError, ValueError) as error:
-        fail(f"no list of the codes that the testmode deck ran: {error}")
-    if 0 not in codes:
-        fail(f"the {name} deck ran codes {codes} without the centre code")
-    for code in codes:
-        normal = below_trip(load(FOLDER / f"{name}_{code}_0.raw"))
-        test = below_trip(load(FOLDER / f"{name}_{code}_1.raw"))
-        report(ratio_error_pct=(test / (1.125 * normal) - 1) * 100)
-        if code == 0:
-            report(vtrip=test, vnormal=normal)
-
-
-def testmode_5v():
-    testmode("testmode_5v")
 
 
 def system():
@@ -363,8 +330,8 @@ def sel5_change():
 
 
 if __name__ == "__main__":
-    benches = {function.__name__: function for function in (untrimmed, untrimmed_5v, stage, trim_range, trim_range_5v, supply, supply_5v, open_inputs,
-                                                            powerup, powerup_5v, testmode, testmode_5v,
+    benches = {function.__name__: function for function in (untrimmed, untrimmed_5v, stage, supply, supply_5v, open_inputs,
+                                                            powerup, powerup_5v,
                                                             system, hold, hold_5v, startup, vccd_late, levelshift, vccd_absent,
                                                             dly_change, sel5_change)}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:

@@ -1954,6 +1954,66 @@ of 1.3 of their time-outs (``testmode_key`` at fast_hot 1479 s of 30 min, ``drif
 fast_hot 1018 s of 20 min), so the models configuration now sets patience = 2, which
 doubles every run's time-out and changes no figure; review X1 is where the runs get shorter.
 
+CI time on a slower machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run H took 1 h 50 min 51 s and 788 min of CPU time, and on a machine of the same kind CI
+passed its two hours before it ended. Review X1 asks for 25 min and 150 min of CPU.
+
+**Where the time goes.** One untrimmed mismatch sample at tt and 27 C (sample 1, five blocks
+extracted, ``signoff sim`` deck rerun alone with ngspice's counters) spent 38.2 s of its
+54.7 s transient in loading the matrix. With the xhigh_po body made linear in a copy of the
+kit's resistor models (a measurement only, used by no bench) the load fell to 6.9 s: the 199
+xhigh_po bodies of the five drawn blocks, each a behavioural resistor, take about four fifths
+of every run. Newton iterations by phase of that run (5,709 in all): 532 to 50 us, 1,894 from
+50 to 100 us, where VDD passes 0.86 to 1.67 V and the bias cell starts, 149 to 150 us, 847 to
+200 us through the rising trip, 619 on the 0.3 ms hold, 1,065 on the ramp, set by the 1 us
+step limit, and 603 through the trip. A faster start does not help: the 50 mV step raised to
+1.2, 2.0 and 3.3 V gave 5,790, 5,587 and 4,827 iterations against 5,663.
+
+**Kept.**
+
+* The threshold ramps (ramp.inc, the decks' falling ramp, the ramps of bench.py and model.py)
+  hold the plateau 0.1 ms after the power-up instead of 0.3 ms, and their longest step is
+  2 us instead of 1 us. On the same sample the falling trip moved by +0.4 uV at 27 C
+  (4,594 iterations against 5,663), +0.7 uV at 125 C (4,098 against 5,251) and -4.3 uV at
+  -40 C (5,252 against 6,430). A 4 us step moved it by 2.4 uV and a 10 us step by 3.9 mV, so
+  2 us was kept. ``trim`` at tt moved vfall by at most 10 uV, vrise by at most 30 uV, the
+  hysteresis by at most 0.06 mV (card-restored, 125 C) and the ramp delay by 0.03 us;
+  ``drift`` at tt read 59.1806 against 59.1548 ppm/C; ``testmode`` at tt took 340 against
+  475 s.
+* A sweep (bench.py) powers up once and then runs one falling ramp for each of several codes
+  or modes, setting TRIM and TM on the plateau 50 us before each ramp, as a tester does, and
+  coming back to the plateau at 10 V/ms between ramps. Each ramp still falls at 1 V/ms from
+  300 mV or more above its expected trip, and the run stops once BELOW has risen on the last
+  one. ``trim_range``, ``trim_range_5v``, ``testmode``, ``testmode_5v`` and the detector runs
+  of the model benches (three codes at each temperature) run as sweeps. A further ramp costs
+  about 2,700 to 3,100 iterations against about 4,600 for a run of its own: in a profile of a
+  two-ramp ``testmode`` sample, about 1,000 to 1,400 through the trip, 900 through the rising
+  trip on the way back, 450 for the pins' change and 650 on the ramps. At tt the 32 trips of
+  ``trim_range`` lie within 16 uV of the runs of their own at b664437 (down 8.57954 against
+  8.57953%, up 9.51156 against 9.51097%, largest step 18.6491 against 18.6229 mV, smallest
+  13.4592 against 13.4624 mV) and the bench took 1,064 against 2,648 s, both beside other
+  runs. ``testmode`` at tt read within 5.5e-4 % of its former ratio errors and took 238 s,
+  and its samples within 4.4e-4 % in 92 against 154 s. ``testmode_5v`` at tt read within
+  6e-6 % in 501 against 838 s. ``trim_range_5v`` at tt read 10.2677% down, 12.1266% up
+  and a smallest step of 24.9041 mV, against 10.268, 12.127 and 24.904 in run H, in
+  1,871 s. ``model`` at tt read transistor trips within 40 uV of runs of their own and an
+  agreement of 1.5396 mV; at b664437 the same bench at tt stopped on a time step too small
+  at -40 C and code +15, as in run E.
+
+**Tried and not kept.**
+
+* KLU in place of the default solver gave the same trips to 1 nV and 7 to 13% less time on
+  runs of their own, but with the sweep's behavioural pin sources the power-up alone took
+  8,678 iterations against 3,338 with the default solver.
+* A 2 us step in ``vccd_late`` (with the VCCD ramp held to 0.5 us steps by its own PWL
+  points) cut the deck's CPU time by 30%, but tm_max_v read 35.7 mV against 8.3 mV: the
+  peak of a glitch read on a coarser grid. The deck keeps its 0.5 us step.
+* The same in ``testmode_key`` saved only 6% at tt (1,298 against 1,386 s), since its 1 fC
+  charge tolerance sets the steps, and moved pulse_us from 3.43097 to 3.48574 us. The bench
+  keeps its 0.5 us step.
+
 Missed limits
 -------------
 
