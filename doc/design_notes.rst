@@ -2002,6 +2002,14 @@ step limit, and 603 through the trip. A faster start does not help: the 50 mV st
   agreement of 1.5396 mV; at b664437 the same bench at tt stopped on a time step too small
   at -40 C and code +15, as in run E.
 
+Three of the four runs of run E that gave no value now run through (``signoff sim`` at
+356249f, one bench and corner at a time): ``model`` reads 1.5396, 1.8412 and 1.6957 mV at
+tt, slow_cold and fast_hot, ``model_5v`` 1.6438, 1.4390 and 2.2989 mV, and ``untrimmed_5v``
+measures all 40 samples at tt (sample 16 at 4.2760 V) with a three-sigma spread of 0.1290 V.
+Their rows leave signoff/pending. The fourth, ``system`` at fast_hot, has the same deck and
+grid as before and stays listed. ``testmode`` and ``testmode_5v`` at slow_cold and fast_hot
+met their rows (-0.335 to 0.087% and -0.085 to 0.112%).
+
 **Tried and not kept.**
 
 * KLU in place of the default solver gave the same trips to 1 nV and 7 to 13% less time on
@@ -2019,7 +2027,8 @@ Missed limits
 
 Run E, the first clean-clone run with all five analog blocks extracted, missed no locked or
 project row that it measured, but four runs gave no value (section "Run E, all five analog
-blocks extracted"), and CI's time misses review X1 by far. No locked or project row is
+blocks extracted"), and CI's time misses review X1 by far. Three of those runs now read and
+meet their rows; ``system`` at fast_hot is left (section "CI time on a slower machine"). No locked or project row is
 missed in run D. The stretch row trimmed_drift read 60.31 ppm/C at slow_cold in run D1 and
 59.0 ppm/C in run D, after one attempt (section "5 V threshold", first clean-clone run), and
 62.28 ppm/C at slow_cold with the five drawn blocks (section "Simulated drift on the drawn

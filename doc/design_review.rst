@@ -292,8 +292,9 @@ They were fixed while the core was drawn.
      - The review's case is the bench ``branch_case``, which must read a trip (2.7380 V on
        the five-block netlist). Over 24 shifted time grids (``make branch-grids``) none left
        the real branch. Run E still met the branch in two runs and a time-step stop in two
-       others on the five-block netlist, so Newton is not yet kept on the real branch in
-       every bench (signoff/pending).
+       others on the five-block netlist. With the shorter hold, the 2 us step and the sweeps
+       three of them run through; ``system`` at fast_hot still meets the branch, so Newton
+       is not yet kept on the real branch in every bench (signoff/pending).
      - ``branch_case_trip`` in CI; ``make branch-grids`` outside CI.
    * - X6
      - The 5 V supply budget lost most of its margin with the re-centring.
