@@ -1,5 +1,6 @@
 """Shared parts of the command benches and the post scripts."""
 
+import math
 import os
 import re
 import subprocess
@@ -70,6 +71,18 @@ SWEEP_FAST = 1e4         # V/s, fall to a ramp's top and the way back to the pla
 SWEEP_SLOPE = 1e3        # V/s, the threshold ramp
 SWEEP_EDGE = 10e-9       # s, pin edges
 SWEEP_STEP = 2e-6        # s, longest time step, as on the threshold ramps (ramp.inc)
+
+
+# SEL5 high. The 5 V threshold's power-up and decision edges put the stage on the xhigh_po
+# false branch within one time step at some codes, so its sweeps tighten the truncation error
+# tolerance to 1.
+SEL5_OPTIONS = ".param sel5=1\n.option trtol=1\n"
+
+
+def expected_trip(code, five=False):
+    """Falling trip near a code at typical, only to place a ramp: the target times a steady step
+    a code of 0.57%, or 0.75% with SEL5 high, near the mean steps of the two trim ranges."""
+    return TARGET_5V * math.exp(0.0075 * code) if five else TARGET * math.exp(0.0057 * code)
 
 
 def sweep(name, segments, high, header=None, netlist=None, options=""):

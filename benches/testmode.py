@@ -9,20 +9,14 @@ plateau is the 5.5 V top of the supply range, as a tester's swing starts. Code +
 with SEL5 high, since its test trip lies near 5.4 V, too close to the top for a 1 V/ms swing.
 """
 
-import math
 import os
 import re
 import sys
 
-from bench import TARGET, TARGET_5V, VDD, Segment, fail, report, sweep
+from bench import SEL5_OPTIONS, VDD, Segment, expected_trip, fail, report, sweep
 
 RATIO = 1.125          # test trip over normal trip
-STEP, STEP_5V = 0.0057, 0.0075   # relative trip step a code, only to place the ramps
-ABOVE, BELOW = 0.4, 0.2          # V, ramp from above to below each expected trip, past the corners' spread
-
-# The 5 V threshold's power-up and decision edges put the stage on the xhigh_po false branch
-# within one time step at some codes, so there the truncation error tolerance is tightened.
-OPTIONS_5V = ".param sel5=1\n.option trtol=1\n"
+ABOVE, BELOW = 0.4, 0.2  # V, ramp from above to below each expected trip, past the corners' spread
 
 modes = sys.argv[1:]
 if modes not in ([], ["5v"]):
@@ -32,16 +26,16 @@ header = os.environ.get("SIGNOFF_HEADER", "")
 sampled = bool(header) and re.search(r"(?m)^\.param MC_MM_SWITCH=1\b", open(header).read()) is not None
 
 if five:
-    target, step, high, codes = TARGET_5V, STEP_5V, 5.5, (-8, -1, 0, 7)
+    high, codes = 5.5, (-8, -1, 0, 7)
 else:
-    target, step, high, codes = TARGET, STEP, max(VDD, 3.6), (0,) if sampled else (-8, 0, 7)
+    high, codes = max(VDD, 3.6), (0,) if sampled else (-8, 0, 7)
 
 segments = []
 for code in codes:
-    normal = target * math.exp(step * code)
+    normal = expected_trip(code, five)
     for mode, expected in ((0, normal), (1, RATIO * normal)):
         segments.append(Segment(top=min(high, expected + ABOVE), low=expected - BELOW, code=code, mode=mode))
-trips = sweep("testmode_5v" if five else "testmode", segments, high, options=OPTIONS_5V if five else "")
+trips = sweep("testmode_5v" if five else "testmode", segments, high, options=SEL5_OPTIONS if five else "")
 
 for index, code in enumerate(codes):
     normal, test = trips[2 * index], trips[2 * index + 1]
