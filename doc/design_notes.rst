@@ -2010,6 +2010,33 @@ Their rows leave signoff/pending. The fourth, ``system`` at fast_hot, has the sa
 grid as before and stays listed. ``testmode`` and ``testmode_5v`` at slow_cold and fast_hot
 met their rows (-0.335 to 0.087% and -0.085 to 0.112%).
 
+**Run I.** The clean-clone run of ``bash .ci/run`` at 8d6632c (run I) ended with exit
+status 0: the five block configurations SIGNOFF PASS, the models configuration SIGNOFF OPEN
+with 68 of 70 spec items (function_corners and no_chatter, ``system`` at fast_hot on the
+false branch at 251.2 V, as listed) and 6 of 6 faults caught. It took 2 h 0 min 36 s and
+865 min of CPU time (user 51,885 s), against 1 h 50 min 51 s and 788 min for run H. The
+machine was slower again: ``testmode_key``, whose deck did not change, took 1,853 s at
+fast_hot against 1,479 s at 0fc9c3d, and ``vccd_late`` 1,048 s. Against that bench,
+``drift`` took 861 against 894 s at slow_cold and ``trim_range`` 1,122 against 1,640 s, so
+the changes cut about a fifth of the ramps' time and two fifths of the sweeps', but the run
+still does not meet review X1 and passed two hours on this machine. Its longest benches were
+``testmode_key`` (4,894 s over three runs), ``testmode`` (4,503 s over 43), ``trim_5v``
+(3,742 s), ``trim`` (3,503 s), ``untrimmed_5v`` (3,258 s over 43) and ``model_5v``
+(3,255 s); ``model_card`` started last and ended 1 h 48 min into the run, and the faults
+took 574 s after it. Figures of run I, five blocks extracted: trim range 8.57954% and
+9.51156% (5 V: 10.2677% and 12.1266%), model agreement 1.540 to 1.841 mV (5 V: 1.439 to
+2.299 mV, card: 1.266 to 1.508 mV), untrimmed spread 0.0836 V (5 V: 0.1290 V), trimmed
+trip 2.6785 to 2.7079 V (card 2.6943 to 2.7049 V), hysteresis 49.14 to 63.37 mV (card
+44.03 to 65.40 mV), trimmed drift 57.70 to 62.12 ppm/C (stretch row missed at slow_cold;
+card 10.53 to 13.75 ppm/C).
+
+What is left for review X1, largest first: the xhigh_po bodies themselves (fewer, longer
+segments in the stage's and divider's layouts would cut every run), the test-mode samples
+(the normal trip could be read on the same ramp after the test trip clears, as
+``testmode_key`` does), and the order of the runs: signoff starts the locked file's rows
+first, so the long project benches (``testmode_key``, ``model_card``, ``vccd_absent``) form
+the tail.
+
 **Tried and not kept.**
 
 * KLU in place of the default solver gave the same trips to 1 nV and 7 to 13% less time on

@@ -260,8 +260,11 @@ They were fixed while the core was drawn.
      - Not met. A falling ramp now stops once BELOW has decided (13 to 20% less per ramp);
        starts from an operating point were tried and dropped because gmin stepping reached
        the false branch. Run E, with all five analog blocks extracted, took 57 min 53 s and
-       426 min of CPU. Listed in signoff/pending.
-     - CI's wall and CPU time in the design notes (section "CI time on the drawn blocks").
+       426 min of CPU. The ramps now hold 0.1 ms and step at most 2 us, and five benches
+       sweep several ramps after one power-up; run I took 2 h 0 min 36 s and 865 min on a
+       machine that ran an unchanged bench 25% longer than run G's. Listed in
+       signoff/pending.
+     - CI's wall and CPU time in the design notes (sections "CI time on the drawn blocks" and "CI time on a slower machine").
    * - X2
      - The crossings and the trimmed mismatch run predated the present divider and bias cell.
      - medium
