@@ -264,7 +264,8 @@ They were fixed while the core was drawn.
        sweep several ramps after one power-up; run I took 2 h 0 min 36 s and 865 min on a
        machine that ran an unchanged bench 25% longer than run G's. Listed in
        signoff/pending.
-     - CI's wall and CPU time in the design notes (sections "CI time on the drawn blocks" and "CI time on a slower machine").
+     - CI's wall and CPU time in the design notes (sections "CI time after review X1",
+       "Run E, all five analog blocks extracted" and "CI time on a slower machine").
    * - X2
      - The crossings and the trimmed mismatch run predated the present divider and bias cell.
      - medium
