@@ -70,7 +70,7 @@ SWEEP_SETTLE = 50e-6     # s, plateau after the pins change
 SWEEP_FAST = 1e4         # V/s, fall to a ramp's top and the way back to the plateau
 SWEEP_SLOPE = 1e3        # V/s, the threshold ramp
 SWEEP_EDGE = 10e-9       # s, pin edges
-SWEEP_STEP = 2e-6        # s, longest time step, as on the threshold ramps (ramp.inc)
+RAMP_STEP = 2e-6         # s, longest time step of the ramps, as tstepmax of ramp.inc
 
 
 # SEL5 high. The 5 V threshold's power-up and decision edges put the stage on the xhigh_po
@@ -125,7 +125,7 @@ def sweep(name, segments, high, header=None, netlist=None, options=""):
     last = segments[-1]
     body = ("\n".join(sources) + "\n"
             "Edly dlys 0 vdd 0 {delay}\nEsel5 sel5s 0 vdd 0 {sel5}\nRdly dlys dly 10k\nRsel5 sel5s sel5 10k\n"
-            f"{options}.tran 0.2u {now:.9g} 0 {SWEEP_STEP:g} uic\n"
+            f"{options}.tran 0.2u {now:.9g} 0 {RAMP_STEP:g} uic\n"
             f".csparam ramping={windows[-1][0]:.9g} decided={(0.5 * last.top + last.low) / 2:.4f}\n"
             ".save v(vdd) v(xdut.below) v(xdut.a) v(xdut.b) v(xdut.tap)\n")
     raw = simulate(name, body, header, fixture="dut.inc", netlist=netlist, decided=True)

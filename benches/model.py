@@ -5,7 +5,7 @@ from typing import NamedTuple, Optional
 
 import numpy as np
 
-from bench import FOLDER, ROOT, TARGET, TARGET_5V, VDD, Segment, fail, load, read, report, run_deck, sweep
+from bench import FOLDER, RAMP_STEP, ROOT, TARGET, TARGET_5V, VDD, Segment, fail, load, read, report, run_deck, sweep
 from card import restored
 from trim import header_at
 from baotrip.model import SLOPE, Model, ModelError
@@ -16,7 +16,6 @@ TEMPS = (-40.0, 27.0, 125.0)
 REPORT_TEMPS = (-40.0, -25.0, -10.0, 5.0, 27.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0)
 BALANCE = 1.202        # V, design balance at the tap, for the sweep windows only
 LOAD = 1.2e6           # ohm, tap load of the Thevenin measurement, near the stage's own current
-STEP_MAX = 2e-6        # s, longest time step of the ramps, as in the threshold ramps (ramp.inc)
 
 
 class Threshold(NamedTuple):
@@ -162,7 +161,7 @@ def front_end(temp, header, ratio, rth, expected, slow, threshold=NORMAL, netlis
     body = (f"Rsupply vsrc vdd {threshold.feed:g}\n{source}"
             f".param kratio={ratio:.6f} rth={rth:.1f}\n{FRONT_END}"
             ".save v(vdd) v(below) v(reference_a) v(reference_b) v(reference_tap) i(vreference)\n"
-            f".tran 0.2u {end:.6e} 0 {STEP_MAX:g} uic\n{threshold.options}"
+            f".tran 0.2u {end:.6e} 0 {RAMP_STEP:g} uic\n{threshold.options}"
             f".control\nset num_threads=1\nrun\nwrite {name}.raw\n.endc\n")
     raw = load(run_deck(name, body, header, netlist))
     time, vdd = raw["time"], raw["v(vdd)"]
