@@ -424,7 +424,7 @@ fast_hot, against 4.17, 3.99 and 1.51 us on the schematic.
 Drawn bias cell
 ---------------
 
-The bias cell is drawn by ``draw_bias`` in 120.7 x 37.7 um inside a VSS substrate ring. The
+The bias cell is drawn by ``draw_bias`` in 120.8 x 37.8 um inside a VSS substrate ring. The
 NMOS pair sits at the bottom left with the resistor row beside it, a band above the pair
 holds the three small MIM capacitors and the small NMOS devices below a substrate tap bar, and
 the PMOS devices share one n-well along the top. The VBP capacitor XC4 fills the cell's
@@ -733,9 +733,8 @@ only 0.04 us, so VBN is left as it was.
 The bias cell now holds XC4, a cap_mim_m3_1 of 29 x 35.8 um (2.1 pF, 1.84 to 2.35 pF over
 the C corners) from VBP to VDD. Its top plate is on VBP, so the bottom plate's capacitance to
 the substrate sits on VDD. It stands on bare field beside the resistor row and fills the
-cell's height, which takes the cell from 91.0 x 37.7 um (3429 um2) to 120.7 x 37.7 um
-(4548 um2). Its bottom plate joins the end of the VDD bar on met3, and its top plate runs on
-met4 to the VBP trunk. With the MIM at its low corner and everything else as in the row,
+cell's height, which adds 29.7 um to the cell's width. Its bottom plate joins the end of the
+VDD bar on met3, and its top plate runs on met4 to the VBP trunk. With the MIM at its low corner and everything else as in the row,
 the step deck gives 14.1 us.
 
 A first check of start-up showed the cost. XC4 drags VBP up with VDD on a fast ramp, which
@@ -1571,10 +1570,22 @@ contacts, a MOS row, a resistor segment, taps and guard rings, and the MIM. The 
 drawn before the split come out of it identical (KLayout's LayoutDiff of each GDS against the
 one written before), so their size, DRC, LVS and extraction are unchanged.
 
+The divider, bias cell, comparator and output stage hold g5v0d10v5 devices, so each lies under
+one HVI box drawn by ``hv_cover``, at least 0.18 um beyond all its diffusion and tap
+(diff/tap.22 of the periphery rules, hvdifftap.22 in the kit's sky130A.lydrc). The KLayout
+deck that sign-off runs, sky130A_mr.drc, holds no such rule, and Magic reads HVI only to tell
+5 V diffusion from 1.8 V. sky130A.lydrc checks it in its FEOL group, which ships switched off.
+Run by hand on the four GDS of ``make layout`` with that group on, it finds no hvdifftap.22
+error. It still reports 3,792 items of other rules there, which sign-off's decks do not
+(licon.1, licon.7, licon.12, capm.10, m3.3ab and m4.5ab); they were not looked into. CI does
+not run that deck. HVI moves no extracted device or wire: the pex netlists of the four blocks
+are byte for byte those of the same blocks with HVI 0.18 um smaller on every side, so the
+figures of earlier runs stand.
+
 Drawn output stage
 ------------------
 
-The output stage is 67.5 x 52.2 um (3520 um2). The five filter resistors are 35 segments of
+The output stage is 67.6 x 52.3 um (3534 um2). The five filter resistors are 35 segments of
 30.735 um at W = 1.41 um in one row, seven to a resistor, with the 31 x 31 um MIM (bottom plate
 on VSS) over part of them. A channel of met2 tracks runs above, and one device row across the
 top holds the PMOS in their own n-well and n-tap ring, the NMOS on the substrate, and the
@@ -1607,7 +1618,7 @@ These failures were met while drawing:
 Drawn divider
 -------------
 
-The divider is 316.4 x 72.8 um (23025 um2). The string is two xhigh_po rows, one at W = 1.41 um
+The divider is 316.6 x 73.0 um (23116 um2). The string is two xhigh_po rows, one at W = 1.41 um
 and one at W = 5.73 um, each in its own p-tap ring with a dummy at both ends. Every segment
 stands vertically at the row's pitch under the same met3 line. XR5T, XRTF, XRLF and XR5L are
 folded into 8, 12, 6 and 3 segments of their total length, and the schematic carries the same

@@ -172,8 +172,8 @@ They were fixed while the core was drawn.
        nothing until the bias recovered, and RESETN fell only after about 30 us.
      - high
      - A 2.1 pF MIM capacitor from VBP to VDD in the bias cell, twice the gate load on VBP,
-       so VBP follows the step. The crossing now resets in 13.6 us. The bias cell grew to
-       120.7 x 37.7 um.
+       so VBP follows the step. The crossing now resets in 13.6 us. It adds 29.7 um to
+       the bias cell's width.
      - ``reset_response_ff_cold_rchigh`` (``response_rchigh`` bench, fast_hot devices with R
        and C moved to high, -40 C) and ``bias_startup``, ``bias_startup_fast`` in CI.
    * - W2

@@ -348,7 +348,7 @@ def draw_bias(layout):
     vdd_x = xc2_x + 2.0
     box(cell, MET4, xc2_top[0], xc2_top[1], xc2_top[2], vdd_bar[1])
     via_stack(cell, vdd_x - 0.3, vdd_bar[0], vdd_x + 0.3, vdd_bar[1], MET1, MET4)
-    box(cell, HVI, 0, 0, width, height)
+    hv_cover(cell, 0, 0, width, height)
 
     for name, x in (("VBN", vbn_x), ("VBP", vbp_x), ("BIASOK", biasok_x)):
         pin(cell, MET3, x - 0.2, height - 1.0, x + 0.2, height, name)

@@ -277,7 +277,7 @@ def draw_comparator(layout):
     trunk(cell, x_vbp, 0, high.contact_row("t"))
     trunk(cell, x_vss, leaker[1].contact_row("t"), height - ring / 2)
     trunk(cell, x_vbn, 0, top + GATE_ROW)
-    box(cell, HVI, 0, 0, width, height)
+    hv_cover(cell, 0, 0, width, height)
 
     # PORTS
     for name, x in (("VDD", x_vdd), ("A", x_a), ("VBN", x_vbn), ("B", x_b), ("VBP", x_vbp), ("BELOW", x_below)):

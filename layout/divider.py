@@ -368,7 +368,7 @@ def draw_divider(layout):
 
     top = max(resistor_bottom + TAP_WIDTH + RES_SPACE + span + RES_SPACE + TAP_WIDTH
               for _, _, _, span, _ in rows)
-    box(cell, HVI, 0, 0, right_edge, top)
+    hv_cover(cell, 0, 0, right_edge, top)
     return cell
 
 

@@ -251,7 +251,7 @@ def draw_output(layout):
     # One p+ implant covers the ring and the resistor's own, which stand too close to part.
     guard_ring(cell, "p", 0, 0, width, height)
     box(cell, PSDM, -SELECT, -SELECT, width + SELECT, poly_top + IMPLANT)
-    box(cell, HVI, 0, 0, width, height)
+    hv_cover(cell, 0, 0, width, height)
 
     # PORTS
     for net in PORTS:

@@ -237,6 +237,7 @@ GATE_OVER = 0.485      # poly beyond the diffusion, room for a row of gate conta
 GATE_ROW = 0.32        # centre of that row, 0.235 from the diffusion as HV pdiff needs
 SELECT = 0.125         # nsdm or psdm around diffusion and tap
 HVNTM_OVER = 0.185
+HVI_OVER = 0.18        # HVI beyond every diffusion and tap (diff/tap.22)
 RING_WIDTH = 0.29       # one licon with 0.06 of tap on each side
 WELL_OVER = 0.33       # n-well beyond HV p+ diffusion and n-tap
 ISLAND_GAP = 0.35      # dummy island to the row it ends
@@ -449,6 +450,11 @@ def short_gate(cell, row, index, side, shift):
 
 def column(cell, x, y1, y2):
     box(cell, MET1, x - 0.115, y1, x + 0.115, y2)
+
+
+def hv_cover(cell, x1, y1, x2, y2):
+    """HVI over a whole block whose outermost diffusion and tap lie on or inside the given box."""
+    box(cell, HVI, x1 - HVI_OVER, y1 - HVI_OVER, x2 + HVI_OVER, y2 + HVI_OVER)
 
 
 # WIRING

@@ -49,11 +49,11 @@ R_T is 2.6 Mohm of res_high_po and C_T 19.7 pF of stacked MIM, for 1.0 ms at tt.
 ```
 | block | file | content | drawn |
 |---|---|---|---|
-| divider | spice/baotrip_divider.spice | 689 kohm string (836 kohm with SEL5 high), five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select, SEL5 segments, keepers on the static inputs | 316.4 x 72.8 um, 23025 um2 |
+| divider | spice/baotrip_divider.spice | 689 kohm string (836 kohm with SEL5 high), five two's-complement trim pairs, hysteresis pair, TAP2 for test mode, tap select, SEL5 segments, keepers on the static inputs | 316.6 x 73.0 um, 23116 um2 |
 | stage | spice/baotrip_stage.spice | Q1, eight Q8 units and 16 dummies, R1, R1 and R2 as 34, 34 and 5 segments of 14.51 um at W = 1.41 um | 177.3 x 34.7 um, 6151 um2 |
-| bias | spice/baotrip_bias.spice | weak-inversion beta multiplier with a 1:9 pair, start-up, BIASOK | 120.7 x 37.7 um, 4548 um2 |
-| comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis | 108.3 x 56.5 um, 6117 um2 |
-| output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN on RST and a second one on RSTD, TRIP driver, RST | 67.5 x 52.2 um, 3520 um2 |
+| bias | spice/baotrip_bias.spice | weak-inversion beta multiplier with a 1:9 pair, start-up, BIASOK | 120.8 x 37.8 um, 4565 um2 |
+| comparator | spice/baotrip_comparator.spice | PMOS pair with clamped first stage, NMOS second stage, leaker, small output hysteresis | 108.5 x 56.6 um, 6135 um2 |
+| output | spice/baotrip_output.spice | RC deglitch, Schmitt trigger, open-drain RESETN on RST and a second one on RSTD, TRIP driver, RST | 67.6 x 52.3 um, 3534 um2 |
 | delay | spice/baotrip_delay.spice | power-on delay: C_T of 19.7 pF charged by a sixteen-unit stack on VBP against one unit in a 2.6 Mohm R_T, comparator, end-of-delay latch, RSTD, keeper on DLY | no |
 | analog top | spice/baotrip_analog.spice | the six blocks, ports VDD VSS RESETN TRIP TRIM4..TRIM0 TM RST DLY SEL5 | no |
 | level shifters | spice/baotrip_levelshift.spice | VCCD-present detector, down-shifter of the controller's reset, up-shifter of TM forced low from the VDD side | no |
@@ -215,15 +215,18 @@ build/gds/, reading the kit's pnp_05v5 W3p40L3p40 cell from the kit's GDS at run
 block has its own configuration (signoff/baotrip_divider.toml, baotrip_stage.toml,
 baotrip_bias.toml, baotrip_comparator.toml and baotrip_output.toml), which requires zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row on the
-extracted block. The power-on delay timer and the level shifters are still schematics.
+extracted block. The divider, bias cell, comparator and output stage each lie under one HVI
+box that reaches at least 0.18 um beyond their outermost diffusion and tap, as the periphery
+rule diff/tap.22 asks of every diffusion and tap inside HVI; the stage has no HVI. The power-on
+delay timer and the level shifters are still schematics.
 
 | block | size | area | matching |
 |---|---|---|---|
-| divider | 316.4 x 72.8 um | 23025 um2 | one xhigh_po row a width (1.41 and 5.73 um) at one pitch, a dummy at both ends of each, every segment under the same met3 line; folded resistors drawn as their schematic segments; TAP1 and TAP2 on one track span; PMOS switches, NMOS switches and drivers in their own rings |
+| divider | 316.6 x 73.0 um | 23116 um2 | one xhigh_po row a width (1.41 and 5.73 um) at one pitch, a dummy at both ends of each, every segment under the same met3 line; folded resistors drawn as their schematic segments; TAP1 and TAP2 on one track span; PMOS switches, NMOS switches and drivers in their own rings |
 | stage | 177.3 x 34.7 um | 6151 um2 | Q1 in the centre of a 3 x 3 core of pnp units, 16 dummies around it; R1, R1 and R2 interleaved in one row of 75 segments, symmetric about the middle, dummy at each end |
-| bias | 120.7 x 37.7 um | 4548 um2 | 1:9 pair as twenty half units in two mirrored rows with a common centroid; PMOS units side by side with dummies; R1 and R2 as ABBA segments |
-| comparator | 108.3 x 56.5 um | 6117 um2 | input pair AABB over BBAA in its own n-well on TAIL; NMOS mirror crossed; VBP units in three rows with a common centroid |
-| output stage | 67.5 x 52.2 um | 3520 um2 | 35 filter segments in one row under the 31 x 31 um MIM; PMOS in their own n-well; the open-drain pair in its own p-tap ring |
+| bias | 120.8 x 37.8 um | 4565 um2 | 1:9 pair as twenty half units in two mirrored rows with a common centroid; PMOS units side by side with dummies; R1 and R2 as ABBA segments |
+| comparator | 108.5 x 56.6 um | 6135 um2 | input pair AABB over BBAA in its own n-well on TAIL; NMOS mirror crossed; VBP units in three rows with a common centroid |
+| output stage | 67.6 x 52.3 um | 3534 um2 | 35 filter segments in one row under the 31 x 31 um MIM; PMOS in their own n-well; the open-drain pair in its own p-tap ring |
 
 ![Stage](doc/baotrip_stage_layout.png)
 

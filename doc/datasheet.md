@@ -455,11 +455,11 @@ The drawn blocks, from `make layout`:
 
 | block | size | area |
 |---|---|---|
-| resistor divider | 316.4 x 72.8 um | 23025 um2 |
+| resistor divider | 316.6 x 73.0 um | 23116 um2 |
 | delta-VBE stage | 177.3 x 34.7 um | 6151 um2 |
-| bias cell | 120.7 x 37.7 um | 4548 um2 |
-| comparator | 108.3 x 56.5 um | 6117 um2 |
-| output stage | 67.5 x 52.2 um | 3520 um2 |
+| bias cell | 120.8 x 37.8 um | 4565 um2 |
+| comparator | 108.5 x 56.6 um | 6135 um2 |
+| output stage | 67.6 x 52.3 um | 3534 um2 |
 
 ![Stage layout](baotrip_stage_layout.png)
 
