@@ -734,8 +734,8 @@ The bias cell now holds XC4, a cap_mim_m3_1 of 29 x 35.8 um (2.1 pF, 1.84 to 2.3
 the C corners) from VBP to VDD. Its top plate is on VBP, so the bottom plate's capacitance to
 the substrate sits on VDD. It stands on bare field beside the resistor row and fills the
 cell's height, which adds 29.7 um to the cell's width. Its bottom plate joins the end of the
-VDD bar on met3, and its top plate runs on met4 to the VBP trunk. With the MIM at its low corner and everything else as in the row,
-the step deck gives 14.1 us.
+VDD bar on met3, and its top plate runs on met4 to the VBP trunk. With the MIM at its low
+corner and everything else as in the row, the step deck gives 14.1 us.
 
 A first check of start-up showed the cost. XC4 drags VBP up with VDD on a fast ramp, which
 the start-up NMOS XMN5 must pull back down, so on the 10 us ramp the bias reaches half its
@@ -1573,14 +1573,14 @@ one written before), so their size, DRC, LVS and extraction are unchanged.
 The divider, bias cell, comparator and output stage hold g5v0d10v5 devices, so each lies under
 one HVI box drawn by ``hv_cover``, at least 0.18 um beyond all its diffusion and tap
 (diff/tap.22 of the periphery rules, hvdifftap.22 in the kit's sky130A.lydrc). The KLayout
-deck that sign-off runs, sky130A_mr.drc, holds no such rule, and Magic reads HVI only to tell
-5 V diffusion from 1.8 V. sky130A.lydrc checks it in its FEOL group, which ships switched off.
-Run by hand on the four GDS of ``make layout`` with that group on, it finds no hvdifftap.22
-error. It still reports 3,792 items of other rules there, which sign-off's decks do not
-(licon.1, licon.7, licon.12, capm.10, m3.3ab and m4.5ab); they were not looked into. CI does
-not run that deck. HVI moves no extracted device or wire: the pex netlists of the four blocks
-are byte for byte those of the same blocks with HVI 0.18 um smaller on every side, so the
-figures of earlier runs stand.
+deck that sign-off runs, sky130A_mr.drc, holds no such rule, and Magic's full rules, as
+sign-off runs them, do not report it. sky130A.lydrc checks it in its FEOL group, which ships
+switched off. Run by hand on the four GDS of ``make layout`` with that group on, it finds no
+hvdifftap.22 error. It still reports 3,792 items of other rules there, which sign-off's decks
+do not report (licon.1, licon.7, licon.12, capm.10, m3.3ab and m4.5ab); they were not looked
+into. CI does not run that deck. HVI moves no extracted device or wire: the pex netlists of
+the four blocks are byte for byte those of the same blocks with HVI 0.18 um smaller on every
+side, so the figures of earlier runs stand.
 
 Drawn output stage
 ------------------
